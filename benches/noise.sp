@@ -1,0 +1,26 @@
+ORTAF output noise, 1 kHz to 1 MHz
+
+.option num_threads=1
+.include spice/ortaf_gm.spice
+.include spice/ortaf.spice
+.include benches/fixture.spice
+
+XDUT inp inn outp outn vcm iref ena vccd vdda 0 ortaf
+Vccd vccd 0 {vccd}
+Vena ena_src 0 {vccd}
+
+* The load gate's nfet is held off: the PDK gives a fully-on
+* nfet_g5v0d10v5 negative thermal noise. Its pfet alone still ties the
+* 2 pF to the output through a few kohm, a pole far above 1 MHz.
+Vtgn tg_ngate 0 0
+
+Vip inp_src 0 DC 1.65 AC 1
+Vin inn_src 0 DC 1.65
+
+.control
+noise v(outp,outn) Vip dec 20 1k 1meg
+setplot noise2
+let vn_uvrms = onoise_total*1e6
+echo "vn_uvrms = $&vn_uvrms"
+.endc
+.end

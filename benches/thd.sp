@@ -1,0 +1,25 @@
+ORTAF distortion: 50 kHz at 1 Vppd
+
+.option num_threads=1
+.include spice/ortaf_gm.spice
+.include spice/ortaf.spice
+.include benches/fixture.spice
+
+XDUT inp inn outp outn vcm iref ena vccd vdda 0 ortaf
+Vtgn tg_ngate 0 {vdd}
+Vccd vccd 0 {vccd}
+Vena ena_src 0 PWL(0 0 1u 0 1.01u {vccd})
+
+* 0.5 V peak differential
+Vip inp_src 0 SIN(1.65 0.25 50k)
+Vin inn_src 0 SIN(1.65 -0.25 50k)
+
+.save v(outp) v(outn)
+.tran 5n 141u 60u
+
+.control
+run
+let vod = v(outp) - v(outn)
+write thd.raw vod
+.endc
+.end
