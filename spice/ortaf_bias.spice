@@ -3,12 +3,14 @@
 .subckt ortaf_bias iref ena vccd vbn vbc vbp vbcp xp xn yp yn cmc1 cmc2 cmc3 cmc4 vdda vssa
 
 * enable input
-* The pull-up holds pdx high, so power-down is the default. Only ENA with VCCD present
+* The pull-up, five minimum-width devices of L = 20 um (the model's longest) in series,
+* holds pdx high, so power-down is the default. Only ENA with VCCD present
 * releases it, which keeps the filter off when VCCD is missing.
-XPU1 pdx vssa pu1 vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=25 ad=0.21 as=0.21 pd=1.42 ps=1.42
-XPU2 pu1 vssa pu2 vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=25 ad=0.21 as=0.21 pd=1.42 ps=1.42
-XPU3 pu2 vssa pu3 vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=25 ad=0.21 as=0.21 pd=1.42 ps=1.42
-XPU4 pu3 vssa vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=25 ad=0.21 as=0.21 pd=1.42 ps=1.42
+XPU1 pdx vssa pu1 vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.42 ps=1.42
+XPU2 pu1 vssa pu2 vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.42 ps=1.42
+XPU3 pu2 vssa pu3 vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.42 ps=1.42
+XPU4 pu3 vssa pu4 vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.42 ps=1.42
+XPU5 pu4 vssa vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.42 ps=1.42
 XEN pdx ena en1 vssa sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=3 ps=3
 XCD en1 vccd vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=3 ps=3
 
