@@ -15,46 +15,72 @@ Vin inn_src 0 1.65
 
 * Loop probes. Each node's loop is broken as a whole: one source drives the
 * output-source gates of both transconductors on the node, and the two
-* CMFB outputs return. The inductors close the loops for the operating
-* point only, the capacitors carry the drive at AC only.
+* CMFB outputs return into copies of the gates they drive in the closed
+* loop (per transconductor two pfets W=20 L=8, drains at the cascode
+* sources). The other node's loop stays closed, since the X and Y common
+* modes couple through the pairs' tails.
+*
+* Per CMFB output k: Lk closes the loop (1e-9 H) or holds it at DC only
+* (1e12 H); Ck carries the probe at AC when open (1 F) and nothing when
+* closed (1e-18 F); Lrk and Crk hang the return load on the output only
+* while the loop is open. The control block sets them for each node.
+Vsrc_load src_load 0 {vdd - 0.6}
+Vdrive drive 0 DC 0 AC 1
 Lx1 cmfb1 cmg1 1e12
 Lx4 cmfb4 cmg4 1e12
-Cx1 cmg1 drive_x 1
-Cx4 cmg4 drive_x 1
-Vdrive_x drive_x 0 DC 0 AC 1
 Ly2 cmfb2 cmg2 1e12
 Ly3 cmfb3 cmg3 1e12
-Cy2 cmg2 drive_y 1
-Cy3 cmg3 drive_y 1
-Vdrive_y drive_y 0 DC 0 AC 0
+Cx1 cmg1 drive 1
+Cx4 cmg4 drive 1
+Cy2 cmg2 drive 1
+Cy3 cmg3 drive 1
+Lrx1 cmfb1 rl1 1e12
+Lrx4 cmfb4 rl4 1e12
+Lry2 cmfb2 rl2 1e12
+Lry3 cmfb3 rl3 1e12
+Crx1 cmfb1 rl1 1
+Crx4 cmfb4 rl4 1
+Cry2 cmfb2 rl2 1
+Cry3 cmfb3 rl3 1
+XLX1A src_load rl1 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=8 nf=2 ad=5 as=5 pd=22 ps=22
+XLX1B src_load rl1 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=8 nf=2 ad=5 as=5 pd=22 ps=22
+XLX4A src_load rl4 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=8 nf=2 ad=5 as=5 pd=22 ps=22
+XLX4B src_load rl4 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=8 nf=2 ad=5 as=5 pd=22 ps=22
+XLY2A src_load rl2 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=8 nf=2 ad=5 as=5 pd=22 ps=22
+XLY2B src_load rl2 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=8 nf=2 ad=5 as=5 pd=22 ps=22
+XLY3A src_load rl3 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=8 nf=2 ad=5 as=5 pd=22 ps=22
+XLY3B src_load rl3 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=8 nf=2 ad=5 as=5 pd=22 ps=22
 
-* Return loads: the output-source gates that each CMFB output drives in
-* the closed loop (per transconductor two pfets W=20 L=8, drains at the
-* cascode sources).
-Vsrc_load src_load 0 {vdd - 0.6}
-XLX1A src_load cmfb1 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=8 ad=5.8 as=5.8 pd=40.6 ps=40.6
-XLX1B src_load cmfb1 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=8 ad=5.8 as=5.8 pd=40.6 ps=40.6
-XLX4A src_load cmfb4 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=8 ad=5.8 as=5.8 pd=40.6 ps=40.6
-XLX4B src_load cmfb4 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=8 ad=5.8 as=5.8 pd=40.6 ps=40.6
-XLY2A src_load cmfb2 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=8 ad=5.8 as=5.8 pd=40.6 ps=40.6
-XLY2B src_load cmfb2 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=8 ad=5.8 as=5.8 pd=40.6 ps=40.6
-XLY3A src_load cmfb3 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=8 ad=5.8 as=5.8 pd=40.6 ps=40.6
-XLY3B src_load cmfb3 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=8 ad=5.8 as=5.8 pd=40.6 ps=40.6
-
-.save v(cmfb1) v(cmfb2) v(cmfb3) v(cmfb4) v(drive_x) v(drive_y)
+.save v(cmfb1) v(cmfb2) v(cmfb3) v(cmfb4) v(drive)
 .ac dec 40 100 1g
 
 .control
-* node X
+* node X: X open, Y closed
+alter @ly2[inductance] = 1e-9
+alter @ly3[inductance] = 1e-9
+alter @cy2[capacitance] = 1e-18
+alter @cy3[capacitance] = 1e-18
+alter @cry2[capacitance] = 1e-18
+alter @cry3[capacitance] = 1e-18
 run
-let lx = -(v(cmfb1) + v(cmfb4)) / (2*v(drive_x))
+let lx = -(v(cmfb1) + v(cmfb4)) / (2*v(drive))
 set xplot = $curplot
 
-* node Y
-alter @vdrive_x[acmag] = 0
-alter @vdrive_y[acmag] = 1
+* node Y: Y open, X closed
+alter @ly2[inductance] = 1e12
+alter @ly3[inductance] = 1e12
+alter @cy2[capacitance] = 1
+alter @cy3[capacitance] = 1
+alter @cry2[capacitance] = 1
+alter @cry3[capacitance] = 1
+alter @lx1[inductance] = 1e-9
+alter @lx4[inductance] = 1e-9
+alter @cx1[capacitance] = 1e-18
+alter @cx4[capacitance] = 1e-18
+alter @crx1[capacitance] = 1e-18
+alter @crx4[capacitance] = 1e-18
 run
-let ly = -(v(cmfb2) + v(cmfb3)) / (2*v(drive_y))
+let ly = -(v(cmfb2) + v(cmfb3)) / (2*v(drive))
 let lx = {$xplot}.lx
 write cmfb.raw lx ly
 .endc
