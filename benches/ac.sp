@@ -32,7 +32,16 @@ if f0 <= 0
   quit 1
 end
 let f0_khz = f0/1000
+
+* natural frequency at -90 degrees, where |H| equals Q
+let mag = mag(vod)
+let phase = 180/pi*ph(vod)
+meas ac fn when phase=-90
+meas ac q find mag at=fn
+let fn_khz = fn/1000
 echo "f0_khz = $&f0_khz"
 echo "dc_gain_db = $&dc_gain_db"
+echo "fn_khz = $&fn_khz"
+echo "q = $&q"
 .endc
 .end
