@@ -7,10 +7,10 @@
 + cmfb1 cmfb2 cmfb3 cmfb4 cmg1 cmg2 cmg3 cmg4
 
 * transconductors
-XG1 inp inn xp xn cmg1 vbcp vbn vbc vdda vssa ortaf_gm
-XG2 xp xn outp outn cmg2 vbcp vbn vbc vdda vssa ortaf_gm
-XG3 outn outp outp outn cmg3 vbcp vbn vbc vdda vssa ortaf_gm
-XG4 outn outp xp xn cmg4 vbcp vbn vbc vdda vssa ortaf_gm
+XG1 inp inn xp xn cmg1 vbcp vbn vbc vbp vdda vssa ortaf_gm
+XG2 xp xn outp outn cmg2 vbcp vbn vbc vbp vdda vssa ortaf_gm
+XG3 outn outp outp outn cmg3 vbcp vbn vbc vbp vdda vssa ortaf_gm
+XG4 outn outp xp xn cmg4 vbcp vbn vbc vbp vdda vssa ortaf_gm
 
 * common-mode feedback, one per transconductor
 XF1 xp xn vcm cmfb1 vbn vdda vssa ortaf_cmfb

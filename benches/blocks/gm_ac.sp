@@ -19,7 +19,7 @@ Rinp inp_src inp 1k
 Rinn inn_src inn 1k
 
 * outputs held at the common mode; the CMFB sets the source gates as in the filter
-XDUT inp inn outp outn cmc vbcp vbn vbc vdda 0 ortaf_gm
+XDUT inp inn outp outn cmc vbcp vbn vbc vbp vdda 0 ortaf_gm
 XF outp outn cm cmc vbn vdda 0 ortaf_cmfb
 Vop outp_hold 0 DC 1.65 AC 0
 Von outn_hold 0 DC 1.65 AC 0

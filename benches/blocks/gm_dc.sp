@@ -19,7 +19,7 @@ Rinp inp_src inp 1k
 Rinn inn_src inn 1k
 
 * core alone: pair drains held at the cascode source level, copy line at a PMOS diode level
-XDUT inp inn dp dn icopy vbn vbc vdda 0 ortaf_gm_core
+XDUT inp inn dp dn icopy vbn vbc vbp vdda 0 ortaf_gm_core
 Vdp_hold dp 0 1.2
 Vdn_hold dn 0 1.2
 Vcopy icopy 0 2.0
