@@ -1,0 +1,31 @@
+# ORTAF design notes
+
+Each entry is a failure met while designing, with its cause and the fix that went in. Figures are from schematic runs of `signoff sim signoff/ortaf.toml BENCH --corner CORNER` on 2026-12-24.
+
+## Pull-up length outside the model range
+
+The power-down pull-up in ortaf_bias was drawn as four pfets of L = 25 um. The kit's g5v0d10v5 models are binned up to L = 20 um, so ngspice found no model and every bench stopped. The pull-up is now five devices of L = 20 um in series, which keeps it as weak as before.
+
+## Square-law cell short of current
+
+With MA at its square-law width of 1.5 um, the gm_dc bench at tt gave 74 % of the wanted added tail current at V1−V2 = 0.5 V and 44 % at 0.25 V, and G fell by 11 % at full scale. The square law ignores mobility degradation and the cell's weak-inversion start. MA was widened until the added current matched at 0.5 V (1.8 um, later 1.7 um with the keeper below).
+
+## Cell cascode with its body at the source
+
+The cell cascode first had its body tied to its source. Without body effect its source rose to 1.75 V, well above the 1.2 V of the pair's drains, so MA saw a different drain voltage from the pair. Its body is now at VSSA, like the output cascodes on the same vbc line.
+
+## Common-mode loop read with the other loop open
+
+The first cmfb bench broke X's loop while Y's probe held Y's source gates at AC ground, so both common-mode loops were open at once. The X and Y common modes couple through the pairs' tails (X up lowers Y through G2, Y down raises X through G4), and with both loops open this positive loop has gain above one. The X loop then started at −177° and the post script rejected it. The bench now keeps the other node's loop closed while it measures one node, and gives 74° on X and 64° on Y at tt.
+
+## Q of 0.77 with arrays counted alone
+
+The first arrays were counted from the ideal biquad with C1 = 2·C2 on the array values. The ac bench gave Q = 0.77 and a natural frequency of 449 kHz. The Y node carries the 2 pF ADC load through its gate and the gates of G3, G4 and two CMFBs, so its capacitance is well above the array's. The arrays were recounted from the measured Q and natural frequency (now 105 units on X and 33 on Y per side), which gives Q = 0.71 and f0 = 485 kHz at tt.
+
+## Late turn-on of the square-law cells at ss_cold
+
+THD at ss_cold was −35.5 dBc, with the 3rd to 9th harmonics all near −42 dBc. The output showed a 50 mV step each half period near 0.3 V differential. An off cell lets n1 fall to its source, and n1 carries about 1 pF of gates (cell tail, transfer and copy devices). When V1−V2 rises again, the cell's turn-on current is a few nA, so n1 takes microseconds to reach the cell tail's threshold and the cell then snaps on. A fixed 0.5 uA sink on the cell's source helped only to −44 dBc. A 0.5 uA keeper from vbp into n1 keeps every cell conducting, which gives −56 dBc at ss_cold and −61 dBc at tt, with MA narrowed to 1.7 um for the keeper's share of the tail.
+
+## Transconductor bench sign
+
+The gm_dc bench first took G as d(ip − in)/dVd and stopped on a negative value. inp drives the pair device on dn, so a positive V1−V2 raises in, and G is d(in − ip)/dVd.
