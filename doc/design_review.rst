@@ -18,7 +18,7 @@ Figures below are from schematic runs of ``signoff sim signoff/ortaf.toml BENCH 
      - Each node carries two CMFB loops. Breaking one CMFB output with the other loop closed reads L/(1+L), which never crosses 0 dB on a sound design, and hides a node whose summed loop has too little margin.
      - serious
      - The cmfb bench breaks each node's loop as a whole. One probe drives the source gates of both transconductors on the node, the two CMFB outputs return into copies of the gates they drive, and the bench prints pm_deg for X and for Y with each crossover. The other node's loop stays closed, because the X and Y common modes couple through the pairs' tails.
-     - cmfb bench, row cmfb_margin at every corner (74° on X at 977 kHz, 64° on Y at 1.67 MHz at tt).
+     - cmfb bench, row cmfb_margin at every corner (74.3° on X at 942 kHz and 61.0° on Y at 1.89 MHz at tt, 55.5° on Y at ff_cold the lowest over the corners).
    * - DR-2
      - A CMFB specified by DC gain has about 1 µA/V of common-mode transconductance on X, so the common mode recovers in about 11 µs and 0.5 µA of mismatch leaves 250 mV of error.
      - serious
@@ -33,7 +33,7 @@ Figures below are from schematic runs of ``signoff sim signoff/ortaf.toml BENCH 
      - A switched-on nfet_g5v0d10v5 gate at Vds = 0 gives negative thermal noise in the kit, so .noise reads low or nan.
      - minor
      - The noise bench holds the load gate's nfet off and its pfet on, which keeps the 2 pF on Y through a few kΩ.
-     - noise bench, stretch row noise (57 µV rms at tt before the last recount).
+     - noise bench, stretch row noise (58 µV rms at tt).
    * - DR-5
      - A check built on 1/G3 across Y doubles the damping and gives Q = 0.35.
      - minor
@@ -43,7 +43,7 @@ Figures below are from schematic runs of ``signoff sim signoff/ortaf.toml BENCH 
      - A latch-type level shifter with VCCD at 0 V keeps whatever state the VDDA ramp left, and ORTAF may stay active.
      - minor
      - Power-down is the shifter's default. A weak pull-up from VDDA (five pfets of 0.42/20 µm) holds it, and only ENA with VCCD present releases it.
-     - supply bench, ipd powered down with VCCD at its corner value and at 0 V, row ipd at every corner.
+     - supply bench, ipd powered down with VCCD at its corner value and at 0 V (0.45 µA at both tt and ff_hot), row ipd at ff_hot.
    * - DR-7
      - With G·Rout = 100 the DC gain is −0.087 dB, which uses up the gain budget, and small tails leave σ(ΔG/G) near 0.65 %.
      - minor

@@ -16,7 +16,7 @@ The cell cascode first had its body tied to its source. Without body effect its 
 
 ## Common-mode loop read with the other loop open
 
-The first cmfb bench broke X's loop while Y's probe held Y's source gates at AC ground, so both common-mode loops were open at once. The X and Y common modes couple through the pairs' tails (X up lowers Y through G2, Y down raises X through G4), and with both loops open this positive loop has gain above one. The X loop then started at −177° and the post script rejected it. The bench now keeps the other node's loop closed while it measures one node, and gives 74° on X and 64° on Y at tt.
+The first cmfb bench broke X's loop while Y's probe held Y's source gates at AC ground, so both common-mode loops were open at once. The X and Y common modes couple through the pairs' tails (X up lowers Y through G2, Y down raises X through G4), and with both loops open this positive loop has gain above one. The X loop then started at −177° and the post script rejected it. The bench now keeps the other node's loop closed while it measures one node, and then gave 74° on X and 64° on Y at tt.
 
 ## Q of 0.77 with arrays counted alone
 

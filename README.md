@@ -1,0 +1,104 @@
+# ORTAF
+
+ORTAF is a hard macro for the 3.3 V analog domain of a microcontroller, placed in front of its on-chip ADC. It is a second-order, fully differential gm-C Butterworth low-pass filter with a 500 kHz corner and unity DC gain, built in SKY130 with g5v0d10v5 transistors, cap_mim_m3_1 capacitors and res_high_po resistors. It runs from 3.0 to 3.6 V over −40 to 85 °C, powers down to leakage, and wakes within 10 µs.
+
+Each transconductor is a long-tail pair linearized by adaptive tail biasing. Two square-law cells add K/4·(V1−V2)² to the tail current IB, so the output current is sqrt(K·IB)·(V1−V2) over the whole 1 Vppd input range. A copy of the cells' current feeds the PMOS output sources, so the common-mode feedback only corrects mismatch.
+
+This is the first cut on transistors. Every block exists as a schematic and the whole filter meets its rows at every corner in simulation. The transconductor core is not drawn yet, so no figure below comes from an extracted layout.
+
+## Block diagram
+
+```
+                 G1                        G2
+ INP, INN ──►──[gm]──►──┬──── X ───►──[gm]──►──┬──── Y ──┬──► OUTP, OUTN
+                        │                      │         │
+                        ├── C1 to VSSA         ├── C2 to VSSA
+                        │                      │         │
+                        └───◄──[gm]──◄─────────┼─────────┤   G4, inputs crossed
+                                               └──◄[gm]◄─┘   G3, inputs crossed
+
+ G1 to G4   ortaf_gm: ortaf_gm_core, cascodes and output sources, each with its own ortaf_cmfb
+ C1, C2     ortaf_cint: MIM unit arrays, P and N interleaved, C1 = 2·C2
+ bias       ortaf_bias: mirrors from IREF, the ENA level shifter and the power-down switches
+```
+
+H(s) = (G1·G2/C1C2) / (s² + s·G3/C2 + G2·G4/C1C2). With equal transconductors and C1 = 2·C2, Q is 0.707 and the DC gain is 1.
+
+## Results at tt
+
+All figures are from the schematic (hand-written netlists, no extraction), at tt, 3.3 V and 27 °C, each made on 2026-12-24 by `signoff sim signoff/ortaf.toml BENCH --corner tt` with the bench named in the table.
+
+| figure | limit | value | source | bench |
+|---|---|---|---|---|
+| 50 kHz passed over 4 MHz (function) | ≥ 25 dB | 36.2 dB | schematic | tb |
+| f0, −3 dB | 330 to 760 kHz | 485.0 kHz | schematic | ac |
+| Q | (0.707 nominal) | 0.706 | schematic | ac |
+| DC gain | 0 ± 0.3 dB | 0.001 dB | schematic | ac |
+| THD, 50 kHz, 1 Vppd | ≤ −40 dBc (stretch −50 dBc) | −60.9 dBc | schematic | thd |
+| offset, sigma of 20 mismatch samples | ≤ 4 mV | 2.39 mV | schematic | offset (`--samples 20`) |
+| wake to 1 % | ≤ 10 µs | 3.86 µs | schematic | wake |
+| output common mode after wake | ≤ 50 mV from VCM | 1.96 mV | schematic | wake |
+| active supply current | ≤ 550 µA | 213 µA | schematic | supply |
+| power-down supply current | ≤ 2 µA (judged at ff_hot) | 0.45 µA | schematic | supply |
+| output noise, 1 kHz to 1 MHz | ≤ 150 µV rms (stretch) | 58 µV rms | schematic | noise |
+| CMFB phase margin, X and Y | ≥ 45° | 74.3° at 942 kHz, 61.0° at 1.89 MHz | schematic | cmfb |
+| step overshoot, 0.5 V differential | (4.3 % for an ideal Butterworth) | 3.9 % | schematic | step |
+
+The power-down current is the larger of two runs, with VCCD at its corner value and with VCCD at 0 V.
+
+## Corners
+
+The worst figure of each row over the five corners of the specification (tt, ss_cold, ss_hot, ff_cold, ff_hot), again from the schematic, each from its own `signoff sim signoff/ortaf.toml BENCH --corner CORNER` run on 2026-12-24. Mismatch is run at tt only.
+
+| figure | limit | worst value | corner |
+|---|---|---|---|
+| function | ≥ 25 dB | 30.3 dB | ff_cold |
+| f0, lowest | ≥ 330 kHz | 368.3 kHz | ss_hot |
+| f0, highest | ≤ 760 kHz | 697.6 kHz | ff_cold |
+| DC gain | 0 ± 0.3 dB | −0.011 dB | ss_cold |
+| THD | ≤ −40 dBc | −53.9 dBc | ff_hot |
+| wake to 1 % | ≤ 10 µs | 5.28 µs | ss_hot |
+| output common mode after wake | ≤ 50 mV | 2.84 mV | ss_cold |
+| power-down current | ≤ 2 µA | 0.45 µA | ff_hot |
+| CMFB phase margin | ≥ 45° | 55.5° on Y | ff_cold |
+
+## Pins
+
+| pin | direction | description |
+|---|---|---|
+| VDDA, VSSA | supply | 3.0 to 3.6 V analog supply and ground |
+| VCCD | supply | 1.8 V logic supply of the enable input |
+| INP, INN | input | differential input, common mode 1.65 V, full scale 1 Vppd |
+| OUTP, OUTN | output | differential output to the ADC, common mode set by VCM |
+| VCM | input | 1.65 V common-mode reference, gate load only |
+| IREF | input | 10 µA reference current into the pin, flat in temperature |
+| ENA | input | 1.8 V enable, high for active; low, or VCCD missing, keeps ORTAF powered down |
+
+The subcircuit is `ortaf` in spice/ortaf.spice, with its pins in the order `inp inn outp outn vcm iref ena vccd vdda vssa`. Include spice/ortaf_gm.spice and spice/ortaf.spice, and the leaf blocks (ortaf_gm_core, ortaf_cmfb, ortaf_bias, ortaf_cint) from spice/.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make tb CORNER=tt` | runs the whole filter on transistors with a 50 kHz tone, a step and an AC sweep, and prints what it measured |
+| `make check` | the test command: sets up a local Python environment, runs the tests, runs `signoff run` on each configuration in signoff/, and prints signoff/pending |
+
+Any bench runs alone with `signoff sim signoff/ortaf.toml BENCH --corner CORNER`. The block benches gm_dc (added tail current and G against V1−V2, the tool that sets the cells' ratios), gm_ac and cmfb_gm run the same way.
+
+The integrating arrays are generated. After you change a unit count, run `python3 scripts/gen_cint.py --c1-units 105 --c2-units 33 --columns 16 --out spice/ortaf_cint.spice` with the new counts.
+
+## Tools
+
+| tool | use |
+|---|---|
+| ngspice 45 | every bench |
+| `signoff` | the project's sign-off. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing is in signoff/pending |
+| Python 3 with venv | measurement code and tests; `make check` installs numpy, scipy, matplotlib and pytest from requirements.txt |
+| make, patch | the targets above, and the planted faults that `signoff run` applies to a copy |
+| sky130A | the process kit, found at $PDK_ROOT |
+
+.ci/run installs the system packages, checks that ngspice and signoff are on the PATH, and runs `make check`.
+
+## Status
+
+What is not met or not built yet is listed, with its reason, in signoff/pending, which `make check` prints. The review findings and their coverage are in doc/design_review.rst, and the failures met while designing are in doc/design_notes.md.
