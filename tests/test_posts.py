@@ -3,11 +3,7 @@
 import numpy as np
 import pytest
 
-FREQ = 50e3
-AMPLITUDE = 0.8
-SECOND_DBC = -46.0
-THIRD_DBC = -52.0
-KNOWN_DBC = 10 * np.log10(10 ** (SECOND_DBC / 10) + 10 ** (THIRD_DBC / 10))
+from signals import AMPLITUDE, FREQ, KNOWN_DBC, SECOND_DBC, THIRD_DBC, ngspice_grid
 
 T0 = 2e-6
 TAU = 1e-6
@@ -21,15 +17,6 @@ WAKE_ARGUMENTS = ["--vector", "vod", "--t0", "2e-6", "--band", "0.01", "--tail",
 CMFB_ARGUMENTS = ["--vectors", "lx,ly", "--names", "x,y"]
 FORMS = [True, False]
 FORM_IDS = ["binary", "ascii"]
-
-
-def ngspice_grid(start, stop, step, seed=1):
-    """Time points as a transient run writes them, steps drawn between 0.3 and 1 of step."""
-    rng = np.random.default_rng(seed)
-    steps = step * rng.uniform(0.3, 1.0, int(2 * (stop - start) / step) + 2)
-    time = start + np.concatenate(([0.0], np.cumsum(steps)))
-    time = time[time < stop - 0.1 * step]
-    return np.append(time, stop)
 
 
 def transient(vectors):
