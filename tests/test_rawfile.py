@@ -4,9 +4,8 @@ import numpy as np
 import pytest
 
 from meas.rawfile import RawFileError, locate, plot_with, read
+from signals import AMPLITUDE, FREQ
 
-FREQ = 50e3
-AMPLITUDE = 0.8
 TAU = 1e3 * 1e-9
 
 DECK = """raw file known answers
