@@ -101,4 +101,4 @@ The integrating arrays are generated. After you change a unit count, run `python
 
 ## Status
 
-What is not met or not built yet is listed, with its reason, in signoff/pending, which `make check` prints. The review findings and their coverage are in doc/design_review.rst, and the failures met while designing are in doc/design_notes.md.
+ORTAF is not signed off. `signoff run signoff/ortaf.toml` ends with SIGNOFF OPEN, as in the run of .ci/run on a clean clone on 2026-12-24: every row that transistors make is met on the schematic at each corner that the row is judged at, the planted fault is caught, and what stays open is not built yet. What is not met or not built yet is listed, with its reason, in signoff/pending, which `make check` prints. The review findings and their coverage are in doc/design_review.rst, and the failures met while designing are in doc/design_notes.md.
