@@ -7,10 +7,10 @@
 + cmfb1 cmfb2 cmfb3 cmfb4 cmg1 cmg2 cmg3 cmg4
 
 * transconductors
-XG1 inp inn xp xn cmg1 vbcp vbn vbc vbp vdda vssa ortaf_gm
-XG2 xp xn outp outn cmg2 vbcp vbn vbc vbp vdda vssa ortaf_gm
-XG3 outn outp outp outn cmg3 vbcp vbn vbc vbp vdda vssa ortaf_gm
-XG4 outn outp xp xn cmg4 vbcp vbn vbc vbp vdda vssa ortaf_gm
+XG1 inp inn xp xn cmg1 vbcp vbn vbc vbp pd pdb vdda vssa ortaf_gm
+XG2 xp xn outp outn cmg2 vbcp vbn vbc vbp pd pdb vdda vssa ortaf_gm
+XG3 outn outp outp outn cmg3 vbcp vbn vbc vbp pd pdb vdda vssa ortaf_gm
+XG4 outn outp xp xn cmg4 vbcp vbn vbc vbp pd pdb vdda vssa ortaf_gm
 
 * common-mode feedback, one per transconductor
 XF1 xp xn vcm cmfb1 vbn vdda vssa ortaf_cmfb
@@ -19,7 +19,7 @@ XF3 outp outn vcm cmfb3 vbn vdda vssa ortaf_cmfb
 XF4 xp xn vcm cmfb4 vbn vdda vssa ortaf_cmfb
 
 * bias and power-down
-XB iref ena vccd vbn vbc vbp vbcp xp xn outp outn cmfb1 cmfb2 cmfb3 cmfb4 vdda vssa ortaf_bias
+XB iref ena vccd vbn vbc vbp vbcp pd pdb xp xn outp outn cmfb1 cmfb2 cmfb3 cmfb4 vdda vssa ortaf_bias
 
 * integrating capacitors, Y is the output
 XC xp xn outp outn vssa ortaf_cint
@@ -32,6 +32,8 @@ Cw_yn outn vssa 150f
 Cw_vbn vbn vssa 100f
 Cw_vbc vbc vssa 100f
 Cw_vbcp vbcp vssa 100f
+Cw_pd pd vssa 100f
+Cw_pdb pdb vssa 100f
 Cw_cm1 cmg1 vssa 20f
 Cw_cm2 cmg2 vssa 20f
 Cw_cm3 cmg3 vssa 20f

@@ -3,9 +3,9 @@
 * Current flows out into outp when inp > inn. Each side's source carries 10 uA
 * from cmc plus half the cells' added tail current, so the sources follow the
 * pair's drain currents and the CMFB corrects only mismatch.
-.subckt ortaf_gm inp inn outp outn cmc vbcp vbn vbc vbp vdda vssa
+.subckt ortaf_gm inp inn outp outn cmc vbcp vbn vbc vbp pd pdb vdda vssa
 
-XCORE inp inn dp dn icopy vbn vbc vbp vdda vssa ortaf_gm_core
+XCORE inp inn dp dn icopy vbn vbc vbp pd pdb vdda vssa ortaf_gm_core
 
 * NMOS cascodes
 * W/L = 80 at 10-14 uA leaves the outputs free down to 1.3 V.
@@ -16,6 +16,8 @@ XNCN outn vbc dn vssa sky130_fd_pr__nfet_g5v0d10v5 w=160 l=2 nf=8 ad=20 as=20 pd
 XPD icopy icopy vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=8 nf=2 ad=5 as=5 pd=22 ps=22
 XPQP sp icopy vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 ad=5 as=5 pd=11 ps=11
 XPQN sn icopy vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 ad=5 as=5 pd=11 ps=11
+* park the copy line in power-down
+XPS icopy pdb vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.42 ps=1.42
 
 * output sources, 10 uA each
 * Long for 1/f noise and matching; 0.5 V overdrive at tt.

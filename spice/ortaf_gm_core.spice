@@ -3,7 +3,7 @@
 * The two square-law cells add K/2*(V1-V2)^2 to the pair's tail, which holds the
 * pair's overdrive and so G = sqrt(2*K*IB) over +-0.5 V. Cell 1 serves inp > inn,
 * cell 2 inn > inp. Each body sits at its source in an isolated p-well.
-.subckt ortaf_gm_core inp inn dp dn icopy vbn vbc vbp vdda vssa
+.subckt ortaf_gm_core inp inn dp dn icopy vbn vbc vbp pd pdb vdda vssa
 
 * tail
 * 20 uA from the vbn diode, same W, L and nf. Overdrive 0.14 V, so it works
@@ -38,6 +38,11 @@ XMT1 s1 n1 vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=28 l=4 nf=2 ad=7 as=7 pd=16 
 * transfer into the pair's tail, and copy for the output sources
 XMX1 t n1 vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=28 l=4 nf=2 ad=7 as=7 pd=16 ps=16
 XMY1 icopy n1 vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=28 l=4 nf=2 ad=7 as=7 pd=16 ps=16
+* park in power-down
+* With the inputs parked at VSSA nothing drives n1, and PMOS leakage would lift it
+* until the cell tail, transfer and copy devices conduct fully.
+XMS1 n1 pd vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.42 ps=1.42
+XMQ1 c1 pdb vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.42 ps=1.42
 
 * cell 2, V1 = inn and V2 = inp
 XMA2 a2 inn s2 s2 sky130_fd_pr__nfet_g5v0d10v5 w=1.7 l=10 ad=0.85 as=0.85 pd=2.7 ps=2.7
@@ -49,5 +54,7 @@ XMK2 n2 vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 ad=8 as=8 pd=17 ps=1
 XMT2 s2 n2 vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=28 l=4 nf=2 ad=7 as=7 pd=16 ps=16
 XMX2 t n2 vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=28 l=4 nf=2 ad=7 as=7 pd=16 ps=16
 XMY2 icopy n2 vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=28 l=4 nf=2 ad=7 as=7 pd=16 ps=16
+XMS2 n2 pd vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.42 ps=1.42
+XMQ2 c2 pdb vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.42 ps=1.42
 
 .ends ortaf_gm_core
