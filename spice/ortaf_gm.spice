@@ -1,11 +1,9 @@
 * ORTAF transconductor
 
-* Current flows out into outp when inp > inn. Each side's source carries 10 uA
-* from cmc plus half the cells' added tail current, so the sources follow the
-* pair's drain currents and the CMFB corrects only mismatch.
-.subckt ortaf_gm inp inn outp outn cmc vbcp vbn vbc vbp pd pdb vdda vssa
-
-XCORE inp inn dp dn icopy vbn vbc vbp pd pdb vdda vssa ortaf_gm_core
+* Output stage: cascodes, the copy mirror and the output sources. Each side's
+* source carries 10 uA from cmc plus half the cells' added tail current, so the
+* sources follow the pair's drain currents and the CMFB corrects only mismatch.
+.subckt ortaf_gm_out outp outn dp dn icopy cmc vbcp vbc pdb vdda vssa
 
 * NMOS cascodes
 * W/L = 80 at 10-14 uA leaves the outputs free down to 1.3 V.
@@ -28,4 +26,10 @@ XPSN sn cmc vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=8 nf=2 ad=5 as=5 pd=22
 XPCP outp vbcp sp vdda sky130_fd_pr__pfet_g5v0d10v5 w=80 l=2 nf=4 ad=10 as=10 pd=88 ps=88
 XPCN outn vbcp sn vdda sky130_fd_pr__pfet_g5v0d10v5 w=80 l=2 nf=4 ad=10 as=10 pd=88 ps=88
 
+.ends ortaf_gm_out
+
+* Current flows out into outp when inp > inn.
+.subckt ortaf_gm inp inn outp outn cmc vbcp vbn vbc vbp pd pdb vdda vssa
+XCORE inp inn dp dn icopy vbn vbc vbp pd pdb vdda vssa ortaf_gm_core
+XOUT outp outn dp dn icopy cmc vbcp vbc pdb vdda vssa ortaf_gm_out
 .ends ortaf_gm

@@ -21,7 +21,7 @@ XM12 dp inn t t sky130_fd_pr__nfet_g5v0d10v5 w=12.5 l=10 ad=6.25 as=6.25 pd=13.5
 * I_A = (V1-V2)^2/(1/sqrt(K_A) - sqrt(r/K_B))^2 with r = 1. MA shares the pair's
 * L, so the cell tracks K over process. Square-law W of MA is 1.5 um; the gm_dc
 * sweeps at tt and ss_cold put it at 1.7 um.
-XMA1 a1 inp s1 s1 sky130_fd_pr__nfet_g5v0d10v5 w=1.7 l=10 ad=0.85 as=0.85 pd=2.7 ps=2.7
+XMA1 a1 inp s1 s1 sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=10 ad=0.8 as=0.8 pd=2.6 ps=2.6
 XMB1 n1 inn s1 s1 sky130_fd_pr__nfet_g5v0d10v5 w=16.5 l=10 ad=8.25 as=8.25 pd=17.5 ps=17.5
 * cascode, body at VSSA like the output cascodes: MA's drain sits at the pair's 1.2 V
 XMC1 c1 vbc a1 vssa sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 nf=2 ad=10 as=10 pd=22 ps=22
@@ -32,7 +32,7 @@ XMP2 n1 c1 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=2 as=2 pd=5 ps=5
 * Without it n1 falls to s1 when the cell is off, and its 1 pF of gates must be
 * recharged by a few nA as the cell turns on, so the cell snapped on late
 * (flat odd harmonics, -35 dBc at ss_cold).
-XMK1 n1 vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 ad=8 as=8 pd=17 ps=17
+XMK1 n1 vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=64 l=4 nf=4 ad=8 as=8 pd=34 ps=34
 * cell tail, 0.15 V overdrive at 8 uA, so s1 keeps MB saturated
 XMT1 s1 n1 vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=28 l=4 nf=2 ad=7 as=7 pd=16 ps=16
 * transfer into the pair's tail, and copy for the output sources
@@ -45,12 +45,12 @@ XMS1 n1 pd vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 p
 XMQ1 c1 pdb vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.42 ps=1.42
 
 * cell 2, V1 = inn and V2 = inp
-XMA2 a2 inn s2 s2 sky130_fd_pr__nfet_g5v0d10v5 w=1.7 l=10 ad=0.85 as=0.85 pd=2.7 ps=2.7
+XMA2 a2 inn s2 s2 sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=10 ad=0.8 as=0.8 pd=2.6 ps=2.6
 XMB2 n2 inp s2 s2 sky130_fd_pr__nfet_g5v0d10v5 w=16.5 l=10 ad=8.25 as=8.25 pd=17.5 ps=17.5
 XMC2 c2 vbc a2 vssa sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 nf=2 ad=10 as=10 pd=22 ps=22
 XMP3 c2 c2 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=2 as=2 pd=5 ps=5
 XMP4 n2 c2 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=2 as=2 pd=5 ps=5
-XMK2 n2 vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 ad=8 as=8 pd=17 ps=17
+XMK2 n2 vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=64 l=4 nf=4 ad=8 as=8 pd=34 ps=34
 XMT2 s2 n2 vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=28 l=4 nf=2 ad=7 as=7 pd=16 ps=16
 XMX2 t n2 vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=28 l=4 nf=2 ad=7 as=7 pd=16 ps=16
 XMY2 icopy n2 vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=28 l=4 nf=2 ad=7 as=7 pd=16 ps=16
