@@ -11,8 +11,8 @@
 XM8 t vbn vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=160 l=8 nf=8 ad=10 as=10 pd=42 ps=42
 
 * pair
-* W/L = 1.25 gives 0.4 V overdrive at 10 uA a side and G = 50 uA/V; L = 10 um
-* for matching and 1/f noise.
+* W/L = 1.25 at 15 uA a side (IB and the cells' standing current) gives G of
+* 57 uA/V at tt; L = 10 um for matching and 1/f noise.
 XM9 dn inp t t sky130_fd_pr__nfet_g5v0d10v5 w=12.5 l=10 ad=6.25 as=6.25 pd=13.5 ps=13.5
 XM12 dp inn t t sky130_fd_pr__nfet_g5v0d10v5 w=12.5 l=10 ad=6.25 as=6.25 pd=13.5 ps=13.5
 
@@ -20,7 +20,8 @@ XM12 dp inn t t sky130_fd_pr__nfet_g5v0d10v5 w=12.5 l=10 ad=6.25 as=6.25 pd=13.5
 * MA is narrow and MB wide, so V1-V2 splits into unequal overdrives and
 * I_A = (V1-V2)^2/(1/sqrt(K_A) - sqrt(r/K_B))^2 with r = 1. MA shares the pair's
 * L, so the cell tracks K over process. Square-law W of MA is 1.5 um; the gm_dc
-* sweeps at tt and ss_cold put it at 1.7 um.
+* sweeps over the 29 corners of make corners put it at 1.6 um for the best worst
+* case of THD.
 XMA1 a1 inp s1 s1 sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=10 ad=0.8 as=0.8 pd=2.6 ps=2.6
 XMB1 n1 inn s1 s1 sky130_fd_pr__nfet_g5v0d10v5 w=16.5 l=10 ad=8.25 as=8.25 pd=17.5 ps=17.5
 * cascode, body at VSSA like the output cascodes: MA's drain sits at the pair's 1.2 V
@@ -28,10 +29,11 @@ XMC1 c1 vbc a1 vssa sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 nf=2 ad=10 as=10 pd=22
 * PMOS mirror, r = 1, returns I_A into n1
 XMP1 c1 c1 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=2 as=2 pd=5 ps=5
 XMP2 n1 c1 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=2 as=2 pd=5 ps=5
-* keeper, 0.5 uA from vbp
-* Without it n1 falls to s1 when the cell is off, and its 1 pF of gates must be
-* recharged by a few nA as the cell turns on, so the cell snapped on late
-* (flat odd harmonics, -35 dBc at ss_cold).
+* keeper, 4 uA from vbp, same L as the vbp diode
+* It holds n1 high enough above s1 that MB stays saturated near zero input.
+* At 0.5 uA, MB sat at 30 mV Vds at ss_hot and the added current fell to 0.43
+* of the wanted at 0.25 V, 0.70 at 0.5 V. Without any keeper n1 falls to s1 in
+* an off cell and the cell snaps on late (-35 dBc at ss_cold).
 XMK1 n1 vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=64 l=4 nf=4 ad=8 as=8 pd=34 ps=34
 * cell tail, 0.15 V overdrive at 8 uA, so s1 keeps MB saturated
 XMT1 s1 n1 vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=28 l=4 nf=2 ad=7 as=7 pd=16 ps=16
