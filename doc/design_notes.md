@@ -29,3 +29,15 @@ THD at ss_cold was −35.5 dBc, with the 3rd to 9th harmonics all near −42 dBc
 ## Transconductor bench sign
 
 The gm_dc bench first took G as d(ip − in)/dVd and stopped on a negative value. inp drives the pair device on dn, so a positive V1−V2 raises in, and G is d(in − ip)/dVd.
+
+## Power-down current set by leakage
+
+With ENA low from t = 0, the filter drew 492 uA at tt, from `signoff sim signoff/ortaf.toml supply --corner tt` on a copy of the supply bench that held ENA low for the first 100 us. The inputs of G2 to G4 are parked at VSSA, so nothing drove the square-law cells' tail gates n1 and n2. PMOS leakage lifted them until the cell tail, transfer and copy devices conducted fully. The supply bench had disabled an active filter and measured 30 us later, while n1 still held its active charge, so it read 0.45 uA. Each cell now has an NMOS park on n and a PMOS park on c, and each transconductor parks its copy line at VDDA, all driven by pd and pdb from the bias block. The supply bench starts powered down, and row ipd judges the three powered-down states. At tt the powered-down start now reads 0.25 nA, and at ff_hot 1.2 nA from the start and 3.5 nA after an active phase (schematic, same bench). With the park of n1 left out, ff_hot reads 563 uA.
+
+## Square-law cancellation drifting with temperature
+
+The gm_dc sweep, now with the core loaded by its own output stage and CMFB, gave an added tail current at V1−V2 = 0.5 V of 0.70 to 0.84 of the wanted K/4·(V1−V2)² at the hot corners of make corners and 1.04 to 1.09 at the cold ones, and 0.43 to 0.52 at 0.25 V when hot. The operating point at ss_hot showed the cause. Near zero input, MB's drain n1 sat only 30 mV above its source s1, because at 85 °C the cell tail's threshold is low and MB's gate-source voltage at 0.8 uA is small. MB ran in the linear region, so the cell turned on late and the square law was lost at small inputs. A 0.1 uA keeper made it worse (0.37 at 0.25 V at sf_lv_hot), and a narrower cell tail raised n1 too little (0.46 at 0.25 V).
+
+The keeper was raised from 0.5 uA to 4 uA, which keeps MB saturated at every corner. The keeper is drawn at the vbp diode's L of 4 um, since at L = 8 um its current moved against the diode's over the corners. With the keeper at 4 uA, MA was set to 1.6 um from THD at all 29 corners (worst −55.0 dBc at ss_lv_cold_rclow, against −54.4 dBc at 1.55 um and −52.5 dBc at 1.5 um at the five corners of the lock).
+
+The keepers' standing current also flows in the transfer devices, so the pair's tail at zero input rose from 22 to 30 uA and f0 at tt from 485 to 578 kHz. Cutting IB to hold G instead cost the pair its range (−44.5 dBc at ss_cold with IB at 12.5 uA), so IB stays at 20 uA and the arrays were recounted to 126 units per side on X and 45 on Y, which gives f0 of 484.7 kHz and Q of 0.707 at tt. Figures are from the schematic, `signoff sim` of gm_dc, thd and ac on a matrix configuration with the 29 corners.
