@@ -1,12 +1,13 @@
 # ORTAF make targets
 
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 VENV := .venv
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: check venv test signoff pending tb clean
+.PHONY: check venv test signoff pending tb core core-plot clean
 
 check: venv
 	@status=0; \
@@ -44,6 +45,14 @@ tb: venv
 	signoff sim signoff/ortaf.toml thd --corner $(CORNER)
 	signoff sim signoff/ortaf.toml step --corner $(CORNER)
 	signoff sim signoff/ortaf.toml ac --corner $(CORNER)
+
+# the drawn transconductor core, from the kit's device generators
+core:
+	$(PYTHON_EXE) scripts/draw_core.py --out build/core
+
+# the layout picture in doc/
+core-plot: core
+	$(PYTHON_EXE) scripts/plot_core.py --gds build/core/ortaf_gm_core.gds --png doc/ortaf_gm_core.png
 
 clean:
 	rm -rf build

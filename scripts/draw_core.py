@@ -1,0 +1,493 @@
+#!/usr/bin/env python3
+# Draw the ORTAF transconductor core
+
+import argparse
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+try:
+    import klayout.db as db
+except ImportError:
+    sys.exit("error: klayout.db is missing; run this script with $PYTHON_EXE")
+
+# device sizes in um, equal to spice/ortaf_gm_core.spice
+DEVICES = {
+    #       type  W     L    nf  drain    gate   source  body
+    # tail and pair
+    "M8":  ("n", 160,  8,   8,  "t",     "vbn", "vssa", "vssa"),
+    "M9":  ("n", 12.5, 10,  1,  "dn",    "inp", "t",    "t"),
+    "M12": ("n", 12.5, 10,  1,  "dp",    "inn", "t",    "t"),
+
+    # cell 1
+    "MA1": ("n", 1.7,  10,  1,  "a1",    "inp", "s1",   "s1"),
+    "MB1": ("n", 16.5, 10,  1,  "n1",    "inn", "s1",   "s1"),
+    "MC1": ("n", 40,   2,   2,  "c1",    "vbc", "a1",   "vssa"),
+    "MP1": ("p", 4,    8,   1,  "c1",    "c1",  "vdda", "vdda"),
+    "MP2": ("p", 4,    8,   1,  "n1",    "c1",  "vdda", "vdda"),
+    "MK1": ("p", 16,   8,   1,  "n1",    "vbp", "vdda", "vdda"),
+    "MT1": ("n", 28,   4,   2,  "s1",    "n1",  "vssa", "vssa"),
+    "MX1": ("n", 28,   4,   2,  "t",     "n1",  "vssa", "vssa"),
+    "MY1": ("n", 28,   4,   2,  "icopy", "n1",  "vssa", "vssa"),
+    "MS1": ("n", 0.42, 0.5, 1,  "n1",    "pd",  "vssa", "vssa"),
+    "MQ1": ("p", 0.42, 0.5, 1,  "c1",    "pdb", "vdda", "vdda"),
+
+    # cell 2
+    "MA2": ("n", 1.7,  10,  1,  "a2",    "inn", "s2",   "s2"),
+    "MB2": ("n", 16.5, 10,  1,  "n2",    "inp", "s2",   "s2"),
+    "MC2": ("n", 40,   2,   2,  "c2",    "vbc", "a2",   "vssa"),
+    "MP3": ("p", 4,    8,   1,  "c2",    "c2",  "vdda", "vdda"),
+    "MP4": ("p", 4,    8,   1,  "n2",    "c2",  "vdda", "vdda"),
+    "MK2": ("p", 16,   8,   1,  "n2",    "vbp", "vdda", "vdda"),
+    "MT2": ("n", 28,   4,   2,  "s2",    "n2",  "vssa", "vssa"),
+    "MX2": ("n", 28,   4,   2,  "t",     "n2",  "vssa", "vssa"),
+    "MY2": ("n", 28,   4,   2,  "icopy", "n2",  "vssa", "vssa"),
+    "MS2": ("n", 0.42, 0.5, 1,  "n2",    "pd",  "vssa", "vssa"),
+    "MQ2": ("p", 0.42, 0.5, 1,  "c2",    "pdb", "vdda", "vdda"),
+}
+
+PORTS = "inp inn dp dn icopy vbn vbc vbp pd pdb vdda vssa".split()
+
+# floorplan, top row first
+# NAME/k is one of k equal parallel pieces. A row of wells holds (body net, pieces)
+# per isolated p-well, with dummies added at both ends of each well. "up" lists the
+# drain, source and body nets that leave the row upwards; gates always do.
+ROWS = [
+    {"pieces": ["MK1", "MP2", "MP1", "MQ1", "MQ2", "MP3", "MP4", "MK2"],
+     "up": []},
+    {"pieces": ["MC1", "MS1", "M8", "MS2", "MC2"],
+     "up": ["c1", "c2"]},
+    {"wells": [("s1", ["MB1/2", "MA1", "MB1/2"]),
+               ("t", ["M9/2", "M12/2", "M12/2", "M9/2"]),
+               ("s2", ["MB2/2", "MA2", "MB2/2"])],
+     "up": ["a1", "a2"]},
+    {"pieces": ["MT1/2", "MX1/2", "MY1/2", "MT2/2", "MX2/2", "MY2/2",
+                "MY2/2", "MX2/2", "MT2/2", "MY1/2", "MX1/2", "MT1/2"],
+     "dummy": "vssa",
+     "up": ["s1", "s2", "t", "icopy"]},
+]
+
+# layers
+DIFF, MET1, MET2, MET3 = (65, 20), (68, 20), (69, 20), (70, 20)
+VIA1, VIA2 = (68, 44), (69, 44)
+MET3_LABEL = (70, 5)
+
+# rules and pitches, in nm
+GRID = 5
+VIA1_CUT, VIA1_PAD = 150, 320
+VIA2_CUT = 200
+STUB = 370
+TRACK, TRACK_PITCH = 500, 1000
+TRUNK_PITCH = 1000
+GAP_NFET = 800          # hvi spacing is 0.7 um, so neighbours never abut
+GAP_PFET = 0            # pfets abut, so their n-wells merge
+WELL_MARGIN = 2500      # device to deep n-well edge, leaves 1.5 um to the n-well ring
+WELL_GAP = 6500         # deep n-well spacing is 6.3 um
+CLEARANCE = 1500
+METAL2_SPACE = 140
+
+MAGICRC = "sky130A/libs.tech/magic/sky130A.magicrc"
+
+
+def fail(message):
+    sys.exit("error: " + message)
+
+
+def snap(value):
+    return int(round(value / GRID)) * GRID
+
+
+def square(x, y, size):
+    return db.Box(x - size // 2, y - size // 2, x + size // 2, y + size // 2)
+
+
+def split(slot):
+    name, _, count = slot.partition("/")
+    return name, int(count or 1)
+
+
+def variant_of(name, count):
+    kind, width, length, fingers = DEVICES[name][:4]
+    fingers_piece = fingers // count if fingers % count == 0 else 1
+    return kind, width / count, length, max(1, fingers_piece)
+
+
+def variant_name(variant):
+    kind, width, length, fingers = variant
+    text = "%sfet_w%g_l%g_nf%d" % (kind, width, length, fingers)
+    return text.replace(".", "p")
+
+
+def row_slots(row):
+    slots = list(row.get("pieces", []))
+    for _, well_slots in row.get("wells", []):
+        slots += well_slots
+    return slots
+
+
+def check_floorplan():
+    share = {name: 0.0 for name in DEVICES}
+    for row in ROWS:
+        for slot in row_slots(row):
+            name, count = split(slot)
+            if name not in DEVICES:
+                fail("floorplan names %s, which is not in the device table" % name)
+            share[name] += 1.0 / count
+    for name, total in share.items():
+        if abs(total - 1.0) > 1e-9:
+            fail("%s is placed %.2f times, not once" % (name, total))
+
+
+def run_magic(folder, script_name, script):
+    (folder / script_name).write_text(script + 'puts "draw_core: magic done"\nquit -noprompt\n')
+    rcfile = Path(os.environ["PDK_ROOT"]) / MAGICRC
+    command = ["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), script_name]
+    result = subprocess.run(command, cwd=folder, stdin=subprocess.DEVNULL,
+                            capture_output=True, text=True, timeout=600)
+    log = folder / (script_name + ".log")
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "draw_core: magic done" not in result.stdout:
+        fail("magic stopped in %s, see %s" % (script_name, log))
+
+
+def read_cell(layout, path, name):
+    if not path.is_file():
+        fail("magic wrote no %s" % path)
+    source = db.Layout()
+    source.read(str(path))
+    if source.dbu != layout.dbu:
+        fail("%s has a database unit of %g um" % (path, source.dbu))
+    top = source.top_cell()
+    children = [source.cell(index) for index in top.each_child_cell()]
+    cell = layout.create_cell(name)
+    cell.copy_tree(children[0] if len(children) == 1 else top)
+    return cell
+
+
+def boxes(cell, layer):
+    index = cell.layout().layer(*layer)
+    return [shape.bbox() for shape in cell.shapes(index).each()]
+
+
+class Device:
+    """A generated device and where its terminals can be reached."""
+
+    def __init__(self, cell, fingers):
+        self.cell = cell
+        self.bbox = cell.bbox()
+        diff = db.Region(cell.shapes(cell.layout().layer(*DIFF))).bbox()
+        metal1 = boxes(cell, MET1)
+        self.ring = min(metal1, key=lambda b: b.bottom)
+        self.strips = sorted((b for b in metal1 if b.bottom >= diff.bottom and b.top <= diff.top),
+                             key=lambda b: b.left)
+        self.tops = sorted((b for b in metal1 if b.bottom > diff.top), key=lambda b: b.left)
+        self.bottoms = sorted((b for b in metal1 if b.top < diff.bottom and b != self.ring),
+                              key=lambda b: b.left)
+        self.middle = diff.center().y
+        if not (len(self.strips) == fingers + 1 and len(self.tops) == fingers
+                and len(self.bottoms) == fingers):
+            fail("cannot find the terminals of %s" % cell.name)
+        self.fingers = fingers
+
+
+class Terminal:
+    def __init__(self, net, x, y, pad, up):
+        self.net, self.x, self.y, self.pad, self.up = net, x, y, pad, up
+
+
+def terminals(device, x, y, nets, mirrored, up_nets, dummy):
+    """Via pads of one placed piece: every strip, every gate bar and the body ring."""
+    drain, gate, source, body = nets
+    found = []
+    half = VIA1_PAD // 2
+
+    # reach every drain and source strip
+    for index, strip in enumerate(device.strips):
+        order = device.fingers - index if mirrored else index
+        net = source if order % 2 == 0 else drain
+        sx, sy = x + strip.center().x, y + device.middle
+        found.append(Terminal(net, sx, sy, square(sx, sy, VIA1_PAD), dummy is None and net in up_nets))
+
+    # take the gates from the top bars, or from the bottom ones for a dummy
+    bars = device.bottoms if dummy else device.tops
+    for bar in bars:
+        gx = x + bar.center().x
+        if dummy:
+            gy = y + bar.top - half
+        else:
+            gy = y + bar.bottom + half
+        found.append(Terminal(gate, gx, gy, square(gx, gy, VIA1_PAD), not dummy))
+
+    # tap the body ring below the source strip when the body sits at the source
+    if body == source:
+        bx = next(t.x for t in found if t.net == source)
+    else:
+        bar = device.tops[device.fingers // 2]
+        bx = x + bar.center().x
+    by = y + device.ring.top - half
+    found.append(Terminal(body, bx, by, square(bx, by, VIA1_PAD), dummy is None and body in up_nets))
+    return found
+
+
+def generate_devices(folder):
+    """Run the kit's generator once for every distinct piece."""
+    variants = {}
+    for row in ROWS:
+        for slot in row_slots(row):
+            variant = variant_of(*split(slot))
+            variants[variant_name(variant)] = variant
+
+    # pass the width of one finger, which is what the generator takes
+    script = ""
+    for name, (kind, width, length, fingers) in sorted(variants.items()):
+        script += ("load %s\nbox 0 0 0 0\n"
+                   "magic::gencell sky130::sky130_fd_pr__%sfet_g5v0d10v5 %s_0 w %g l %g nf %d m 1 "
+                   "guard 1 full_metal 1 viagb 100\ngds write %s.gds\n"
+                   % (name, kind, name, width / fingers, length, fingers, name))
+    run_magic(folder, "devices.tcl", script)
+    return variants
+
+
+def lay_out_row(row, devices):
+    """Place a row's pieces about x = 0 and y = 0, and list their terminals."""
+    wells = "wells" in row
+    groups = row["wells"] if wells else [(row.get("dummy"), row["pieces"])]
+    margin = WELL_MARGIN if wells else 0
+    spacing = WELL_GAP if wells else 0
+
+    # line up each group's pieces from left to right, with dummies at both ends
+    placed_groups = []
+    for dummy_net, slots in groups:
+        items = [(slot, None) for slot in slots]
+        if dummy_net:
+            items = [(slots[0], dummy_net)] + items + [(slots[-1], dummy_net)]
+        kinds = {DEVICES[split(slot)[0]][0] for slot, _ in items}
+        if len(kinds) != 1:
+            fail("a row or well mixes nfets and pfets")
+        gap = GAP_PFET if kinds == {"p"} else GAP_NFET
+        placed, x = [], 0
+        for slot, dummy in items:
+            device = devices[variant_name(variant_of(*split(slot)))]
+            x -= device.bbox.left
+            placed.append((slot, dummy, device, x))
+            x += device.bbox.right + gap
+        placed_groups.append((dummy_net, placed, x - gap))
+
+    # set the groups side by side, wells apart by the deep n-well spacing
+    total = sum(width + 2 * margin for _, _, width in placed_groups) + spacing * (len(groups) - 1)
+    low = min(device.bbox.bottom for _, placed, _ in placed_groups for _, _, device, _ in placed)
+    high = max(device.bbox.top for _, placed, _ in placed_groups for _, _, device, _ in placed)
+    pieces, areas = [], []
+    x = -snap(total / 2)
+    for dummy_net, placed, width in placed_groups:
+        x += margin
+        for slot, dummy, device, offset in placed:
+            pieces.append((slot, dummy, device, x + offset))
+        if wells:
+            areas.append((dummy_net, db.Box(x - margin, low - margin, x + width + margin, high + margin)))
+        x += width + margin + spacing
+
+    # list the terminals; pieces right of the axis take mirrored drain and source strips
+    up = set(row["up"])
+    found = []
+    for slot, dummy, device, x in pieces:
+        name, _ = split(slot)
+        nets = DEVICES[name][4:] if dummy is None else (dummy,) * 4
+        found += terminals(device, x, 0, nets, x > 0, up, dummy)
+
+    # allow for the n-well ring, which reaches 0.55 um outside the deep n-well
+    ring = 550 if wells else 0
+    return {"pieces": pieces, "wells": areas, "terminals": found,
+            "low": low - margin - ring, "high": high + margin + ring}
+
+
+def place_ties(entry, above):
+    """Pick a spot on each well's top ring for its VDDA tie, clear of other stubs."""
+    ties = []
+    for net, area in entry["wells"]:
+        y = area.top + 30
+        busy = [t.x for t in above + [t for t in entry["terminals"] if t.up] if t.net != "vdda"]
+        spot = None
+        x = area.left + 1500
+        while x <= area.right - 1500:
+            if all(abs(x - other) >= 1000 for other in busy):
+                spot = x
+                break
+            x += 500
+        if spot is None:
+            fail("no room for the tie of well %s" % net)
+        ties.append(Terminal("vdda", spot, y, square(spot, y, VIA1_PAD), True))
+    return ties
+
+
+def generate_wells(folder, rows):
+    script = ""
+    for entry in rows:
+        for (net, area), tie in zip(entry["wells"], entry["ties"]):
+            width, height = area.width() / 1000, area.height() / 1000
+            x = (tie.x - area.left) / 1000
+            script += ("load well_%s\nbox values 0um 0um %gum %gum\nsky130::mvdeep_nwell_draw\n"
+                       "box values %gum %gum %gum %gum\npaint mcon\ngds write well_%s.gds\n"
+                       % (net, width, height, x - 0.7, height - 0.1, x + 0.7, height + 0.16, net))
+    run_magic(folder, "wells.tcl", script)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Draw the ORTAF transconductor core.")
+    parser.add_argument("--out", default="build/core", help="output folder")
+    args = parser.parse_args()
+
+    # check the tools and the floorplan
+    if shutil.which("magic") is None:
+        fail("magic is not on PATH")
+    if "PDK_ROOT" not in os.environ or not (Path(os.environ["PDK_ROOT"]) / MAGICRC).is_file():
+        fail("PDK_ROOT does not hold %s" % MAGICRC)
+    check_floorplan()
+    out = Path(args.out)
+    folder = out / "magic"
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+
+    # generate the devices and read them back
+    print("draw_core: generating devices")
+    variants = generate_devices(folder)
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("ortaf_gm_core")
+    devices = {}
+    for name, variant in variants.items():
+        cell = read_cell(layout, folder / (name + ".gds"), "ortaf_gm_core_" + name)
+        devices[name] = Device(cell, variant[3])
+
+    # lay out the rows, then the wells with their ties
+    print("draw_core: placing rows")
+    rows = [lay_out_row(row, devices) for row in ROWS]
+    for index, entry in enumerate(rows):
+        above = [t for t in rows[index - 1]["terminals"] if not t.up] if index else []
+        entry["ties"] = place_ties(entry, above) if entry["wells"] else []
+        entry["terminals"] += entry["ties"]
+    if any(entry["wells"] for entry in rows):
+        print("draw_core: generating isolated p-wells")
+        generate_wells(folder, rows)
+
+    # gather the channels' terminals; channel k lies above row k, the last below the last row
+    channels = []
+    for index in range(len(rows) + 1):
+        below = [t for t in rows[index]["terminals"] if t.up] if index < len(rows) else []
+        above = [t for t in rows[index - 1]["terminals"] if not t.up] if index else []
+        channels.append({"below": below, "above": above})
+    for channel in channels:
+        nets = {}
+        for t in channel["below"]:
+            nets.setdefault(t.net, [0, 0])[0] += 1
+        for t in channel["above"]:
+            nets.setdefault(t.net, [0, 0])[1] += 1
+        # nets reached from below take the lower tracks
+        channel["nets"] = sorted(nets, key=lambda net: (nets[net][1] / sum(nets[net]), net))
+        channel["height"] = 2 * CLEARANCE + TRACK_PITCH * len(nets)
+
+    # stack channels and rows from the top down
+    y = 0
+    for index, channel in enumerate(channels):
+        channel["bottom"] = y - channel["height"]
+        channel["tracks"] = {net: channel["bottom"] + CLEARANCE + TRACK_PITCH * k + TRACK_PITCH // 2
+                             for k, net in enumerate(channel["nets"])}
+        y = channel["bottom"]
+        if index < len(rows):
+            rows[index]["y"] = y - rows[index]["high"]
+            y = rows[index]["y"] + rows[index]["low"]
+    for entry in rows:
+        for t in entry["terminals"]:
+            t.y += entry["y"]
+            t.pad = t.pad.moved(0, entry["y"])
+
+    # join a net's tracks in several channels by a trunk at the side
+    spans = {}
+    for channel in channels:
+        for net, track in channel["tracks"].items():
+            spans.setdefault(net, []).append(track)
+    sides = [abs(x + device.bbox.left) for entry in rows for _, _, device, x in entry["pieces"]]
+    sides += [abs(x + device.bbox.right) for entry in rows for _, _, device, x in entry["pieces"]]
+    sides += [max(abs(area.left), abs(area.right)) + 550 for entry in rows for _, area in entry["wells"]]
+    edge = max(sides)
+    trunks, count = {}, {-1: 0, 1: 0}
+    all_terminals = [t for entry in rows for t in entry["terminals"]]
+    for net in sorted(spans):
+        if len(spans[net]) < 2:
+            continue
+        xs = [t.x for t in all_terminals if t.net == net]
+        side = -1 if sum(xs) < 0 else 1
+        trunks[net] = side * (edge + 2000 + TRUNK_PITCH * count[side])
+        count[side] += 1
+
+    # place the devices and the wells
+    print("draw_core: wiring")
+    layer = {key: layout.layer(*key) for key in (MET1, MET2, MET3, VIA1, VIA2, MET3_LABEL)}
+    metal2 = {}
+    for entry in rows:
+        for _, _, device, x in entry["pieces"]:
+            top.insert(db.CellInstArray(device.cell.cell_index(), db.Trans(x, entry["y"])))
+        for net, area in entry["wells"]:
+            well = read_cell(layout, folder / ("well_%s.gds" % net), "ortaf_gm_core_well_" + net)
+            top.insert(db.CellInstArray(well.cell_index(), db.Trans(area.left, area.bottom + entry["y"])))
+
+    # run a stub from each terminal to its track
+    extent = {}
+    for index, channel in enumerate(channels):
+        for t in channel["below"] + channel["above"]:
+            track = channel["tracks"][t.net]
+            top.shapes(layer[MET1]).insert(t.pad)
+            top.shapes(layer[VIA1]).insert(square(t.x, t.y, VIA1_CUT))
+            stub = db.Box(t.x - STUB // 2, min(t.y, track) - STUB // 2,
+                          t.x + STUB // 2, max(t.y, track) + STUB // 2)
+            metal2.setdefault(t.net, db.Region()).insert(stub)
+            top.shapes(layer[VIA2]).insert(square(t.x, track, VIA2_CUT))
+            extent.setdefault((index, t.net), []).append(t.x)
+
+    # draw the tracks and the trunks
+    labels = {}
+    for (index, net), xs in extent.items():
+        track = channels[index]["tracks"][net]
+        if net in trunks:
+            xs = xs + [trunks[net]]
+            top.shapes(layer[VIA2]).insert(square(trunks[net], track, VIA2_CUT))
+        top.shapes(layer[MET3]).insert(db.Box(min(xs) - 300, track - TRACK // 2,
+                                              max(xs) + 300, track + TRACK // 2))
+        labels.setdefault(net, (sum(xs) // len(xs), track))
+    for net, x in trunks.items():
+        ys = spans[net]
+        metal2.setdefault(net, db.Region()).insert(
+            db.Box(x - STUB // 2, min(ys) - STUB // 2, x + STUB // 2, max(ys) + STUB // 2))
+
+    # keep stubs of different nets apart
+    for net, region in metal2.items():
+        region.merge()
+        top.shapes(layer[MET2]).insert(region)
+    names = sorted(metal2)
+    for i, first in enumerate(names):
+        grown = metal2[first].sized(METAL2_SPACE)
+        for second in names[i + 1:]:
+            clash = grown & metal2[second]
+            if not clash.is_empty():
+                where = clash.bbox().to_dtype(layout.dbu)
+                fail("metal2 of %s and %s come too close at %s" % (first, second, where))
+
+    # label the ports on metal3
+    for net in PORTS:
+        if net not in labels:
+            fail("port %s has no wire" % net)
+        x, y = labels[net]
+        top.shapes(layer[MET3_LABEL]).insert(db.Text(net, db.Trans(x, y)))
+
+    out.mkdir(parents=True, exist_ok=True)
+    path = out / "ortaf_gm_core.gds"
+    layout.write(str(path))
+    size = top.dbbox()
+    print("draw_core: wrote %s, %.1f x %.1f um" % (path, size.width(), size.height()))
+
+
+if __name__ == "__main__":
+    main()

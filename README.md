@@ -4,7 +4,7 @@ ORTAF is a hard macro for the 3.3 V analog domain of a microcontroller, placed i
 
 Each transconductor is a long-tail pair linearized by adaptive tail biasing. Two square-law cells add K/4·(V1−V2)² to the tail current IB, so the output current is sqrt(K·IB)·(V1−V2) over the whole 1 Vppd input range. A copy of the cells' current feeds the PMOS output sources, so the common-mode feedback only corrects mismatch.
 
-This is the first cut on transistors. Every block exists as a schematic and the whole filter meets its rows at every corner in simulation. The transconductor core is not drawn yet, so no figure below comes from an extracted layout.
+Every block exists as a schematic, and the transconductor core is also drawn. Every filter bench in signoff/ortaf.toml simulates the core extracted from its layout in all four transconductors, with the other blocks as schematics. The tables under Results at tt and Corners were made on the schematic before the core was drawn. The figures with the extracted core are under Drawn core.
 
 ## Block diagram
 
@@ -62,6 +62,36 @@ The worst figure of each row over the five corners of the specification (tt, ss_
 | power-down current | ≤ 2 µA | 0.45 µA | ff_hot |
 | CMFB phase margin | ≥ 45° | 55.5° on Y | ff_cold |
 
+## Drawn core
+
+The transconductor core (ortaf_gm_core) is drawn by scripts/draw_core.py. The devices come from the kit's Magic generators, and the script places, wires and labels them with klayout.db. `make core` writes build/core/ortaf_gm_core.gds, which is never committed. signoff/ortaf_gm_core.toml checks the core alone: DRC in the kit's KLayout deck and Magic's full rules, LVS with netgen, extraction of capacitance, and the f0 row with the extracted core in all four transconductors and the other blocks as schematics.
+
+![ortaf_gm_core layout](doc/ortaf_gm_core.png)
+
+The layout has four rows. From the top:
+
+| row | devices | arrangement |
+|---|---|---|
+| PMOS | MK1, MP2, MP1, MQ1, then cell 2 mirrored | abutted, one merged n-well tied to VDDA |
+| NMOS | MC1, MS1, M8, MS2, MC2 | M8 in 8 fingers in the middle |
+| matched group | MB1, MA1, MB1 in s1; M9, M12, M12, M9 in t; MB2, MA2, MB2 in s2 | three isolated p-wells over deep n-well, each with a dummy at both ends, the cells mirrored about the pair |
+| tail, transfer and copy | MT1 to MY2 in halves, common-centroid | 12 halves with a dummy at both ends |
+
+Every piece has its own guard ring, tied to its body. The pair and the cells keep their bodies at their sources (t, s1, s2). The wiring runs on metal2 stubs and metal3 tracks in the channels between the rows, with metal2 trunks at the sides. Every port is labelled on metal3. The device sizes are one table at the top of scripts/draw_core.py, equal to spice/ortaf_gm_core.spice, and the placement follows from the generated devices, so a change of W in both files needs nothing else. Some devices are drawn as two parallel halves (M9, M12, MB1, MB2, MT1 to MY2), which LVS merges.
+
+| figure | value | source | command |
+|---|---|---|---|
+| area | 28,523 µm² (244.6 × 116.6 µm) | layout | `signoff run signoff/ortaf_gm_core.toml` |
+| wiring capacitance, all nets | 1554 fF, of which 583 fF between VDDA and VSSA | extracted | same |
+| f0 at tt | 483.9 kHz | extracted core | same |
+| f0 at ss_cold | 528.6 kHz | extracted core | same |
+| f0 at ss_hot | 366.5 kHz | extracted core | same |
+| f0 at ff_cold | 699.3 kHz | extracted core | same |
+| f0 at ff_hot | 489.5 kHz | extracted core | same |
+| THD at tt, 50 kHz, 1 Vppd | −61.0 dBc | extracted core | `signoff sim signoff/ortaf.toml ac thd --corner tt` |
+
+That run ends with SIGNOFF PASS: zero DRC errors, an LVS match of 25 devices and 12 ports, and the layout fault (tests/faults/mx2_gate_on_n1.patch) caught by LVS. With the extracted core the thd bench at tt takes about twice as long as on the schematic (82 s against 40 s).
+
 ## Pins
 
 | pin | direction | description |
@@ -80,6 +110,8 @@ The subcircuit is `ortaf` in spice/ortaf.spice, with its pins in the order `inp 
 
 | command | what it does |
 |---|---|
+| `make core` | draws the transconductor core into build/core/ortaf_gm_core.gds |
+| `make core-plot` | redraws the layout picture doc/ortaf_gm_core.png |
 | `make tb CORNER=tt` | runs the whole filter on transistors with a 50 kHz tone, a step and an AC sweep, and prints what it measured |
 | `make check` | the test command: sets up a local Python environment, runs the tests, runs `signoff run` on each configuration in signoff/, and prints signoff/pending |
 
@@ -95,9 +127,10 @@ The integrating arrays are generated. After you change a unit count, run `python
 | `signoff` | the project's sign-off. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing is in signoff/pending |
 | Python 3 with venv | measurement code and tests; `make check` installs numpy, scipy, matplotlib and pytest from requirements.txt |
 | make, patch | the targets above, and the planted faults that `signoff run` applies to a copy |
+| Magic, KLayout (klayout.db from $PYTHON_EXE) | the core's devices, its drawing and its picture; signoff also runs Magic, netgen and KLayout for DRC, LVS and extraction |
 | sky130A | the process kit, found at $PDK_ROOT |
 
-.ci/run installs the system packages, checks that ngspice and signoff are on the PATH, and runs `make check`.
+.ci/run installs the system packages, checks that ngspice, signoff, Magic, netgen and KLayout are on the PATH, runs `make core`, and then `make check`.
 
 ## Status
 

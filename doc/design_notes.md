@@ -29,3 +29,11 @@ THD at ss_cold was −35.5 dBc, with the 3rd to 9th harmonics all near −42 dBc
 ## Transconductor bench sign
 
 The gm_dc bench first took G as d(ip − in)/dVd and stopped on a negative value. inp drives the pair device on dn, so a positive V1−V2 raises in, and G is d(in − ip)/dVd.
+
+## Finger width of the kit's device generator
+
+The first drawing of the core was 257 µm tall. The kit's Magic generator takes w as the width of one finger, so the tail M8 (160 µm in 8 fingers) and the cell cascodes MC1 and MC2 (40 µm in 2) came out with 160 µm and 40 µm fingers, eight and two times too wide. The drawing script now passes W/nf to the generator, and LVS compares the total width with the schematic.
+
+## Deep n-wells too close
+
+The three isolated p-wells were first placed 5.4 µm apart, measured between their deep n-wells. KLayout's deck (dnwell.2) and Magic's full rules (dnwell.3) both require 6.3 µm, and `signoff run signoff/ortaf_gm_core.toml --only drc` failed on both gaps. The wells are now 6.5 µm apart.
