@@ -81,8 +81,10 @@ Every piece has its own guard ring, tied to its body. The pair and the cells kee
 
 | figure | value | source | command |
 |---|---|---|---|
-| area | 28,523 µm² (244.6 × 116.6 µm) | layout | `signoff run signoff/ortaf_gm_core.toml` |
-| wiring capacitance, all nets | 1554 fF, of which 583 fF between VDDA and VSSA | extracted | same |
+| area | 28,651 µm² (245.7 × 116.6 µm) | layout | `signoff run signoff/ortaf_gm_core.toml` |
+| extracted capacitance, all nets | 1555 fF, of which 583 fF between VDDA and VSSA | extracted | same |
+| extracted capacitance on inp, inn | 65 fF, 59 fF | extracted | same |
+| extracted capacitance on t | 254 fF, of which 141 fF is the p-well to VDDA | extracted | same |
 | f0 at tt | 483.9 kHz | extracted core | same |
 | f0 at ss_cold | 528.6 kHz | extracted core | same |
 | f0 at ss_hot | 366.5 kHz | extracted core | same |
