@@ -26,7 +26,7 @@ H(s) = (G1·G2/C1C2) / (s² + s·G3/C2 + G2·G4/C1C2). With equal transconductor
 
 ## Results at tt
 
-All figures are from the schematic (hand-written netlists, no extraction), at tt, 3.3 V and 27 °C, each made on 2026-12-24 by `signoff sim signoff/ortaf.toml BENCH --corner tt` with the bench named in the table.
+All figures are from the schematic (hand-written netlists, no extraction), at tt, 3.3 V and 27 °C, each made on 2026-12-24 by `signoff sim signoff/ortaf.toml BENCH --corner tt` with the bench named in the table, before the core was drawn. To repeat them on the schematic now, add `--schematic`.
 
 | figure | limit | value | source | bench |
 |---|---|---|---|---|
@@ -39,12 +39,12 @@ All figures are from the schematic (hand-written netlists, no extraction), at tt
 | wake to 1 % | ≤ 10 µs | 3.86 µs | schematic | wake |
 | output common mode after wake | ≤ 50 mV from VCM | 1.96 mV | schematic | wake |
 | active supply current | ≤ 550 µA | 213 µA | schematic | supply |
-| power-down supply current | ≤ 2 µA (judged at ff_hot) | 0.45 µA | schematic | supply |
+| power-down supply current | ≤ 2 µA (judged at ff_hot) | 0.0028 µA | schematic | supply |
 | output noise, 1 kHz to 1 MHz | ≤ 150 µV rms (stretch) | 58 µV rms | schematic | noise |
 | CMFB phase margin, X and Y | ≥ 45° | 74.3° at 942 kHz, 61.0° at 1.89 MHz | schematic | cmfb |
 | step overshoot, 0.5 V differential | (4.3 % for an ideal Butterworth) | 3.9 % | schematic | step |
 
-The power-down current is the larger of two runs, with VCCD at its corner value and with VCCD at 0 V.
+The power-down current is the largest of three runs: powered down from the start, and powered down after active with VCCD at its corner value and at 0 V. Its figures here were made on 2026-12-25, after the square-law cells' gates were parked, by the same command with `--schematic`.
 
 ## Corners
 
@@ -59,7 +59,7 @@ The worst figure of each row over the five corners of the specification (tt, ss_
 | THD | ≤ −40 dBc | −53.9 dBc | ff_hot |
 | wake to 1 % | ≤ 10 µs | 5.28 µs | ss_hot |
 | output common mode after wake | ≤ 50 mV | 2.84 mV | ss_cold |
-| power-down current | ≤ 2 µA | 0.45 µA | ff_hot |
+| power-down current | ≤ 2 µA | 0.0035 µA | ff_hot |
 | CMFB phase margin | ≥ 45° | 55.5° on Y | ff_cold |
 
 ## Drawn core
@@ -94,6 +94,25 @@ Every piece has its own guard ring, tied to its body. The pair and the cells kee
 
 That run ends with SIGNOFF PASS: zero DRC errors, an LVS match of 25 devices and 12 ports, and the layout fault (tests/faults/mx2_gate_on_n1.patch) caught by LVS. With the extracted core the thd bench at tt takes about twice as long as on the schematic (82 s against 40 s).
 
+The whole filter meets every row that transistors make with the extracted core in all four transconductors. These are the worst figures over the five corners, from the run of every row on a clean copy that `signoff run signoff/ortaf.toml --only faults` made on 2026-12-25. signoff labels these rows "met on the schematic" because the other blocks are schematics.
+
+| figure | limit | worst value | corner |
+|---|---|---|---|
+| function | ≥ 25 dB | 30.4 dB | ff_cold |
+| f0, lowest | ≥ 330 kHz | 366.5 kHz | ss_hot |
+| f0, highest | ≤ 760 kHz | 699.3 kHz | ff_cold |
+| DC gain | 0 ± 0.3 dB | −0.011 dB | ss_cold |
+| offset, sigma of 20 mismatch samples | ≤ 4 mV | 2.16 mV | tt |
+| THD | ≤ −40 dBc (stretch −50 dBc) | −53.6 dBc | ff_hot |
+| wake to 1 % | ≤ 10 µs | 5.35 µs | ss_hot |
+| output common mode after wake | ≤ 50 mV | 3.30 mV | ff_cold |
+| active supply current | ≤ 550 µA | 212.8 µA | tt |
+| power-down current | ≤ 2 µA | 0.0019 µA | ff_hot |
+| output noise, 1 kHz to 1 MHz | ≤ 150 µV rms (stretch) | 67.9 µV rms | ff_hot |
+| CMFB phase margin | ≥ 45° | 55.6° on Y | ff_cold |
+
+That run took 18 minutes on one core, for every bench at every corner and 20 mismatch samples.
+
 ## Pins
 
 | pin | direction | description |
@@ -117,7 +136,7 @@ The subcircuit is `ortaf` in spice/ortaf.spice, with its pins in the order `inp 
 | `make tb CORNER=tt` | runs the whole filter on transistors with a 50 kHz tone, a step and an AC sweep, and prints what it measured |
 | `make check` | the test command: sets up a local Python environment, runs the tests, runs `signoff run` on each configuration in signoff/, and prints signoff/pending |
 
-Any bench runs alone with `signoff sim signoff/ortaf.toml BENCH --corner CORNER`. The block benches gm_dc (added tail current and G against V1−V2, the tool that sets the cells' ratios), gm_ac and cmfb_gm run the same way.
+Any bench runs alone with `signoff sim signoff/ortaf.toml BENCH --corner CORNER`, with the extracted core, or on the schematic alone with `--schematic`. The block benches gm_dc (added tail current and G against V1−V2, the tool that sets the cells' ratios), gm_ac and cmfb_gm run the same way.
 
 The integrating arrays are generated. After you change a unit count, run `python3 scripts/gen_cint.py --c1-units 105 --c2-units 33 --columns 16 --out spice/ortaf_cint.spice` with the new counts.
 
