@@ -37,3 +37,7 @@ The first drawing of the core was 257 µm tall. The kit's Magic generator takes 
 ## Deep n-wells too close
 
 The three isolated p-wells were first placed 5.4 µm apart, measured between their deep n-wells. KLayout's deck (dnwell.2) and Magic's full rules (dnwell.3) both require 6.3 µm, and `signoff run signoff/ortaf_gm_core.toml --only drc` failed on both gaps. The wells are now 6.5 µm apart.
+
+## Power-down current taken for a missing prefix
+
+Once the cells' gates were parked, the supply bench gave 1 to 4 nA in power-down at tt and ff_hot, on the schematic and on the extracted core alike. signoff read 0.0019 µA against the 2 µA limit as a figure printed without its prefix, so row ipd failed on a sound design and the park fault could not be caught. The supply bench now lists ipd_ua as printed, which `signoff run signoff/ortaf.toml --only faults` then confirmed: row ipd met at 0.0019 µA on the clean copy, and 237 µA with the park of n1 left out.
