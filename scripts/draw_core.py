@@ -81,7 +81,7 @@ VIA2_CUT = 200
 STUB = 370
 TRACK, TRACK_PITCH = 500, 1000
 TRUNK_PITCH = 1000
-GAP_NFET = 800          # hvi spacing is 0.7 um, so neighbours never abut
+GAP_NFET = 800          # abutted rings would leave 0.12 um between p+ implants; hvi spacing is 0.7 um
 GAP_PFET = 0            # pfets abut, so their n-wells merge
 WELL_MARGIN = 2500      # device to deep n-well edge, leaves 1.5 um to the n-well ring
 WELL_GAP = 6500         # deep n-well spacing is 6.3 um
@@ -221,6 +221,8 @@ def terminals(device, x, y, nets, mirrored, up_nets, dummy):
         found.append(Terminal(gate, gx, gy, square(gx, gy, VIA1_PAD), not dummy))
 
     # tap the body ring below the source strip when the body sits at the source
+    # Every stub runs straight down or up, so a body stub at the gate's x would run into
+    # the drain stub of a 0.5 um device.
     if body == source:
         bx = next(t.x for t in found if t.net == source)
     else:
