@@ -4,7 +4,7 @@ ORTAF is a hard macro for the 3.3 V analog domain of a microcontroller, placed i
 
 Each transconductor is a long-tail pair linearized by adaptive tail biasing. Two square-law cells add K/4·(V1−V2)² to the tail current IB, so the output current is sqrt(K·IB)·(V1−V2) over the whole 1 Vppd input range. A copy of the cells' current feeds the PMOS output sources, so the common-mode feedback only corrects mismatch.
 
-This is the first cut on transistors. Every block exists as a schematic and the whole filter meets its rows at every corner in simulation. The transconductor core is not drawn yet, so no figure below comes from an extracted layout.
+Every block exists as a schematic, and the transconductor core is also drawn. Every filter bench in signoff/ortaf.toml simulates the core extracted from its layout in all four transconductors, with the other blocks as schematics. The tables under Results at tt and Corners were made on the schematic before the core was drawn. The figures with the extracted core are under Drawn core.
 
 ## Block diagram
 
@@ -26,7 +26,7 @@ H(s) = (G1·G2/C1C2) / (s² + s·G3/C2 + G2·G4/C1C2). With equal transconductor
 
 ## Results at tt
 
-All figures are from the schematic (hand-written netlists, no extraction), at tt, 3.3 V and 27 °C, each made on 2026-12-24 by `signoff sim signoff/ortaf.toml BENCH --corner tt` with the bench named in the table.
+All figures are from the schematic (hand-written netlists, no extraction), at tt, 3.3 V and 27 °C, each made on 2026-12-24 by `signoff sim signoff/ortaf.toml BENCH --corner tt` with the bench named in the table, before the core was drawn. To repeat them on the schematic now, add `--schematic`.
 
 | figure | limit | value | source | bench |
 |---|---|---|---|---|
@@ -39,12 +39,12 @@ All figures are from the schematic (hand-written netlists, no extraction), at tt
 | wake to 1 % | ≤ 10 µs | 3.86 µs | schematic | wake |
 | output common mode after wake | ≤ 50 mV from VCM | 1.96 mV | schematic | wake |
 | active supply current | ≤ 550 µA | 213 µA | schematic | supply |
-| power-down supply current | ≤ 2 µA (judged at ff_hot) | 0.45 µA | schematic | supply |
+| power-down supply current | ≤ 2 µA (judged at ff_hot) | 0.0028 µA | schematic | supply |
 | output noise, 1 kHz to 1 MHz | ≤ 150 µV rms (stretch) | 58 µV rms | schematic | noise |
 | CMFB phase margin, X and Y | ≥ 45° | 74.3° at 942 kHz, 61.0° at 1.89 MHz | schematic | cmfb |
 | step overshoot, 0.5 V differential | (4.3 % for an ideal Butterworth) | 3.9 % | schematic | step |
 
-The power-down current is the larger of two runs, with VCCD at its corner value and with VCCD at 0 V.
+The power-down current is the largest of three runs: powered down from the start, and powered down after active with VCCD at its corner value and at 0 V. Its figures here were made on 2026-12-25, after the square-law cells' gates were parked, by the same command with `--schematic`.
 
 ## Corners
 
@@ -59,8 +59,59 @@ The worst figure of each row over the five corners of the specification (tt, ss_
 | THD | ≤ −40 dBc | −53.9 dBc | ff_hot |
 | wake to 1 % | ≤ 10 µs | 5.28 µs | ss_hot |
 | output common mode after wake | ≤ 50 mV | 2.84 mV | ss_cold |
-| power-down current | ≤ 2 µA | 0.45 µA | ff_hot |
+| power-down current | ≤ 2 µA | 0.0035 µA | ff_hot |
 | CMFB phase margin | ≥ 45° | 55.5° on Y | ff_cold |
+
+## Drawn core
+
+The transconductor core (ortaf_gm_core) is drawn by scripts/draw_core.py. The devices come from the kit's Magic generators, and the script places, wires and labels them with klayout.db. `make core` writes build/core/ortaf_gm_core.gds, which is never committed. signoff/ortaf_gm_core.toml checks the core alone: DRC in the kit's KLayout deck and Magic's full rules, LVS with netgen, extraction of capacitance, and the f0 row with the extracted core in all four transconductors and the other blocks as schematics.
+
+![ortaf_gm_core layout](doc/ortaf_gm_core.png)
+
+The layout has four rows. From the top:
+
+| row | devices | arrangement |
+|---|---|---|
+| PMOS | MK1, MP2, MP1, MQ1, then cell 2 mirrored | abutted, one merged n-well tied to VDDA |
+| NMOS | MC1, MS1, M8, MS2, MC2 | M8 in 8 fingers in the middle |
+| matched group | MB1, MA1, MB1 in s1; M9, M12, M12, M9 in t; MB2, MA2, MB2 in s2 | three isolated p-wells over deep n-well, each with a dummy at both ends, the cells mirrored about the pair |
+| tail, transfer and copy | MT1 to MY2 in halves, common-centroid | 12 halves with a dummy at both ends |
+
+Every piece has its own guard ring, tied to its body. The pair and the cells keep their bodies at their sources (t, s1, s2). The wiring runs on metal2 stubs and metal3 tracks in the channels between the rows, with metal2 trunks at the sides. Every port is labelled on metal3. The device sizes are one table at the top of scripts/draw_core.py, equal to spice/ortaf_gm_core.spice, and the placement follows from the generated devices, so a change of W in both files needs nothing else. Some devices are drawn as two parallel halves (M9, M12, MB1, MB2, MT1 to MY2), which LVS merges.
+
+| figure | value | source | command |
+|---|---|---|---|
+| area | 28,651 µm² (245.7 × 116.6 µm) | layout | `signoff run signoff/ortaf_gm_core.toml` |
+| extracted capacitance, all nets | 1555 fF, of which 583 fF between VDDA and VSSA | extracted | same |
+| extracted capacitance on inp, inn | 65 fF, 59 fF | extracted | same |
+| extracted capacitance on t | 254 fF, of which 141 fF is the p-well to VDDA | extracted | same |
+| f0 at tt | 483.9 kHz | extracted core | same |
+| f0 at ss_cold | 528.6 kHz | extracted core | same |
+| f0 at ss_hot | 366.5 kHz | extracted core | same |
+| f0 at ff_cold | 699.3 kHz | extracted core | same |
+| f0 at ff_hot | 489.5 kHz | extracted core | same |
+| THD at tt, 50 kHz, 1 Vppd | −61.0 dBc | extracted core | `signoff sim signoff/ortaf.toml ac thd --corner tt` |
+
+That run ends with SIGNOFF PASS: zero DRC errors, an LVS match of 25 devices and 12 ports, and the layout fault (tests/faults/mx2_gate_on_n1.patch) caught by LVS. With the extracted core the thd bench at tt takes about twice as long as on the schematic (82 s against 40 s).
+
+The whole filter meets every row that transistors make with the extracted core in all four transconductors. These are the worst figures over the five corners, from the run of every row on a clean copy that `signoff run signoff/ortaf.toml --only faults` made on 2026-12-25. signoff labels these rows "met on the schematic" because the other blocks are schematics.
+
+| figure | limit | worst value | corner |
+|---|---|---|---|
+| function | ≥ 25 dB | 30.4 dB | ff_cold |
+| f0, lowest | ≥ 330 kHz | 366.5 kHz | ss_hot |
+| f0, highest | ≤ 760 kHz | 699.3 kHz | ff_cold |
+| DC gain | 0 ± 0.3 dB | −0.011 dB | ss_cold |
+| offset, sigma of 20 mismatch samples | ≤ 4 mV | 2.16 mV | tt |
+| THD | ≤ −40 dBc (stretch −50 dBc) | −53.6 dBc | ff_hot |
+| wake to 1 % | ≤ 10 µs | 5.35 µs | ss_hot |
+| output common mode after wake | ≤ 50 mV | 3.30 mV | ff_cold |
+| active supply current | ≤ 550 µA | 212.8 µA | tt |
+| power-down current | ≤ 2 µA | 0.0019 µA | ff_hot |
+| output noise, 1 kHz to 1 MHz | ≤ 150 µV rms (stretch) | 67.9 µV rms | ff_hot |
+| CMFB phase margin | ≥ 45° | 55.6° on Y | ff_cold |
+
+That run took 18 minutes on one core, for every bench at every corner and 20 mismatch samples.
 
 ## Pins
 
@@ -80,10 +131,12 @@ The subcircuit is `ortaf` in spice/ortaf.spice, with its pins in the order `inp 
 
 | command | what it does |
 |---|---|
+| `make core` | draws the transconductor core into build/core/ortaf_gm_core.gds |
+| `make core-plot` | redraws the layout picture doc/ortaf_gm_core.png |
 | `make tb CORNER=tt` | runs the whole filter on transistors with a 50 kHz tone, a step and an AC sweep, and prints what it measured |
 | `make check` | the test command: sets up a local Python environment, runs the tests, runs `signoff run` on each configuration in signoff/, and prints signoff/pending |
 
-Any bench runs alone with `signoff sim signoff/ortaf.toml BENCH --corner CORNER`. The block benches gm_dc (added tail current and G against V1−V2, the tool that sets the cells' ratios), gm_ac and cmfb_gm run the same way.
+Any bench runs alone with `signoff sim signoff/ortaf.toml BENCH --corner CORNER`, with the extracted core, or on the schematic alone with `--schematic`. The block benches gm_dc (added tail current and G against V1−V2, the tool that sets the cells' ratios), gm_ac and cmfb_gm run the same way.
 
 The integrating arrays are generated. After you change a unit count, run `python3 scripts/gen_cint.py --c1-units 105 --c2-units 33 --columns 16 --out spice/ortaf_cint.spice` with the new counts.
 
@@ -95,9 +148,10 @@ The integrating arrays are generated. After you change a unit count, run `python
 | `signoff` | the project's sign-off. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing is in signoff/pending |
 | Python 3 with venv | measurement code and tests; `make check` installs numpy, scipy, matplotlib and pytest from requirements.txt |
 | make, patch | the targets above, and the planted faults that `signoff run` applies to a copy |
+| Magic, KLayout (klayout.db from $PYTHON_EXE) | the core's devices, its drawing and its picture; signoff also runs Magic, netgen and KLayout for DRC, LVS and extraction |
 | sky130A | the process kit, found at $PDK_ROOT |
 
-.ci/run installs the system packages, checks that ngspice and signoff are on the PATH, and runs `make check`.
+.ci/run installs the system packages, checks that ngspice, signoff, Magic, netgen and KLayout are on the PATH, runs `make core`, and then `make check`.
 
 ## Status
 

@@ -41,3 +41,15 @@ The gm_dc sweep, now with the core loaded by its own output stage and CMFB, gave
 The keeper was raised from 0.5 uA to 4 uA, which keeps MB saturated at every corner. The keeper is drawn at the vbp diode's L of 4 um, since at L = 8 um its current moved against the diode's over the corners. With the keeper at 4 uA, MA was set to 1.6 um from THD at all 29 corners (worst −55.0 dBc at ss_lv_cold_rclow, against −54.4 dBc at 1.55 um and −52.5 dBc at 1.5 um at the five corners of the lock).
 
 The keepers' standing current also flows in the transfer devices, so the pair's tail at zero input rose from 22 to 30 uA and f0 at tt from 485 to 578 kHz. Cutting IB to hold G instead cost the pair its range (−44.5 dBc at ss_cold with IB at 12.5 uA), so IB stays at 20 uA and the arrays were recounted to 126 units per side on X and 45 on Y, which gives f0 of 484.7 kHz and Q of 0.707 at tt. Figures are from the schematic, `signoff sim` of gm_dc, thd and ac on a matrix configuration with the 29 corners.
+
+## Finger width of the kit's device generator
+
+The first drawing of the core was 257 µm tall. The kit's Magic generator takes w as the width of one finger, so the tail M8 (160 µm in 8 fingers) and the cell cascodes MC1 and MC2 (40 µm in 2) came out with 160 µm and 40 µm fingers, eight and two times too wide. The drawing script now passes W/nf to the generator, and LVS compares the total width with the schematic.
+
+## Deep n-wells too close
+
+The three isolated p-wells were first placed 5.4 µm apart, measured between their deep n-wells. KLayout's deck (dnwell.2) and Magic's full rules (dnwell.3) both require 6.3 µm, and `signoff run signoff/ortaf_gm_core.toml --only drc` failed on both gaps. The wells are now 6.5 µm apart.
+
+## Power-down current taken for a missing prefix
+
+Once the cells' gates were parked, the supply bench gave 1 to 4 nA in power-down at tt and ff_hot, on the schematic and on the extracted core alike. signoff read 0.0019 µA against the 2 µA limit as a figure printed without its prefix, so row ipd failed on a sound design and the park fault could not be caught. The supply bench now lists ipd_ua as printed, which `signoff run signoff/ortaf.toml --only faults` then confirmed: row ipd met at 0.0019 µA on the clean copy, and 237 µA with the park of n1 left out.
