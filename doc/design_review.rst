@@ -1,7 +1,7 @@
 ORTAF design review
 ===================
 
-This table holds the findings of the plan's review (DR-1 to DR-8) and of the second review of the plan (R2-1), with the case that fails, its severity, the fix in the design, and the bench, row or test that covers it. A part that is not built yet is named as pending, and its row in ``signoff/pending`` says why.
+This table holds the findings of the plan's review (DR-1 to DR-8), of the second review of the plan (R2-1), of the review of the first cut on transistors (R3-1 to R3-3) and of the review of the changed plan (R3-4, R3-5), with the case that fails, its severity, the fix in the design, and the bench, row or test that covers it. A part that is not built yet is named as pending, and its row in ``signoff/pending`` says why.
 
 Figures below are from schematic runs of ``signoff sim signoff/ortaf.toml BENCH --corner tt`` on 2026-12-24, unless a row says otherwise.
 
@@ -57,5 +57,30 @@ Figures below are from schematic runs of ``signoff sim signoff/ortaf.toml BENCH 
    * - R2-1
      - No configuration checks the drawn core's DRC and LVS or holds f0 and THD to the extracted core. An LVS error, or parasitics that move f0 at ff_cold from 710 to 770 kHz, would pass while the benches simulate the hand-written core.
      - serious
-     - Not built yet, because the core is not drawn. Once it is, ortaf_gm_core gets a configuration of kind analog (DRC, LVS, extraction), and the ac, thd and model benches take the netlist extracted in that CI run and fail if it is missing.
-     - Pending: drawn_core, in ``signoff/pending``.
+     - ortaf_gm_core is drawn by ``scripts/draw_core.py`` (``make core``, run by CI before the checks). ``signoff/ortaf_gm_core.toml`` (kind analog) checks its DRC, LVS and extraction, and every filter bench of ``signoff/ortaf.toml`` simulates the extracted core in all four transconductors, so a missing GDS fails both configurations.
+     - ``signoff run signoff/ortaf_gm_core.toml``: drc, lvs, pex, and row f0 at the five corners on the extracted core (359.4 to 699.8 kHz). Every row of ``signoff/ortaf.toml`` on the extracted core. Planted layout fault ``mx2_gate_on_n1``, caught by lvs.
+   * - R3-1
+     - With ENA low from t = 0, ORTAF drew 492 µA at tt and 562 µA at ff_hot against 2 µA. The inputs of G2 to G4 are parked at VSSA, nothing drove the cells' tail gates n1 and n2, and PMOS leakage lifted them until the cell tail, transfer and copy devices conducted fully. The supply bench powered down an active filter and read 0.45 µA from the charge its gates still held.
+     - serious
+     - Each cell parks n to VSSA and c to VDDA, and each transconductor parks its copy line at VDDA, from pd and pdb of the bias block. The supply bench starts powered down for 100 µs, and row ipd judges all three powered-down states.
+     - supply bench, row ipd at ff_hot (1.2 nA from the powered-down start and 3.5 nA after an active phase, schematic). Planted fault ``park_n1_missing`` (core schematic and drawing script, rebuilt by ``make core``), caught on row ipd.
+   * - R3-2
+     - The added tail current at V1−V2 = 0.5 V was 0.81 to 0.84 of K/4·(V1−V2)² at the hot corners and 1.09 at ff_cold, and the core's linearity error rose from 0.5 % at tt to 2.4 % when hot. Over the 29 corners of make corners the ratio fell to 0.70 (sf_lv_hot), and to 0.43 at 0.25 V, because MB ran in its linear region near zero input when hot.
+     - serious
+     - gm_dc loads the core with its own output stage and CMFB. The keeper was raised to 4 µA, which keeps MB saturated, MA was set to 1.6 µm from THD at all 29 corners, and the arrays were recounted for the higher G. The ratio at each corner is kept in the design notes.
+     - gm_dc and thd in ``make corners`` (table in ``doc/corners.md``), rows thd and thd_stretch at every corner.
+   * - R3-3
+     - A nominal run has no mismatch, so the thd bench shows no even harmonics. Over 20 mismatch samples at tt the first cut's THD spread from −63.9 to −49.9 dBc around a nominal −60.9 dBc.
+     - minor
+     - ``make mc SEEDS=20`` runs every filter bench with 20 fixed-seed samples at tt, and ac also at ss_hot and ff_cold, and records the worst THD, the spread of f0, DC gain and Q, and the offset.
+     - ``make mc`` (table in ``doc/mc.md``).
+   * - R3-4
+     - The park devices of n1 and n2 sit inside the drawn core. A fault that deletes one from the schematic alone leaves it in the layout, so LVS stops the run, which is no catch, or ipd stays low.
+     - serious
+     - The park fault patches the core's schematic and its drawing script together and rebuilds the core with ``make core``, and is aimed at the park of n1.
+     - Planted fault ``park_n1_missing`` on row ipd of ``signoff/ortaf.toml``.
+   * - R3-5
+     - A row on the excess phase of one transconductor at 485 kHz (at most 2°) passes for any layout, because the drawn core adds under 0.02°, and it is read away from each corner's own f0.
+     - serious
+     - The analog configuration of the core holds the specification's own f0 row, simulated with the extracted core in all four transconductors.
+     - Row f0 of ``signoff/ortaf_gm_core.toml`` at every corner.
