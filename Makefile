@@ -6,7 +6,7 @@ CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: check venv test signoff pending tb clean
+.PHONY: check venv test signoff pending tb corners mc clean
 
 check: venv
 	@status=0; \
@@ -44,6 +44,43 @@ tb: venv
 	signoff sim signoff/ortaf.toml thd --corner $(CORNER)
 	signoff sim signoff/ortaf.toml step --corner $(CORNER)
 	signoff sim signoff/ortaf.toml ac --corner $(CORNER)
+
+# corner matrix and mismatch run, outside CI
+JOBS ?= $(shell nproc)
+SEEDS ?= 20
+comma := ,
+MATRIX := matrix/ortaf_matrix.toml
+MISMATCH := matrix/ortaf_mc.toml
+FILTER_BENCHES := tb,ac,thd,wake,supply,noise,cmfb,step
+TABLE := python3 scripts/matrix_table.py
+
+corners: venv
+	@corners=$$($(TABLE) list-corners --config $(MATRIX)) || exit 1; \
+	rm -rf build/corners; \
+	start=$$(date +%s); status=0; \
+	echo "== signoff sim $(MATRIX) at $$corners"; \
+	signoff sim $(MATRIX) $(subst $(comma), ,$(FILTER_BENCHES)) gm_dc --corner $$corners \
+	  --samples 0 -j $(JOBS) --out build/corners || status=1; \
+	echo "== signoff sim took $$(( $$(date +%s) - start )) s"; \
+	$(TABLE) corners --config $(MATRIX) --run $(FILTER_BENCHES),gm_dc $$corners build/corners/spec/values.csv \
+	  --command "make corners" --out doc/corners.md || status=1; \
+	exit $$status
+
+mc: venv
+	@rm -rf build/mc; \
+	start=$$(date +%s); status=0; \
+	echo "== signoff sim $(MISMATCH) at tt, $(SEEDS) samples"; \
+	signoff sim $(MISMATCH) $(subst $(comma), ,$(FILTER_BENCHES)) offset --corner tt \
+	  --samples $(SEEDS) -j $(JOBS) --out build/mc/tt || status=1; \
+	echo "== signoff sim $(MISMATCH) ac at ss_hot and ff_cold, $(SEEDS) samples"; \
+	signoff sim $(MISMATCH) ac --corner ss_hot,ff_cold \
+	  --samples $(SEEDS) -j $(JOBS) --out build/mc/ac || status=1; \
+	echo "== signoff sim took $$(( $$(date +%s) - start )) s"; \
+	$(TABLE) mc --config $(MISMATCH) --samples $(SEEDS) \
+	  --run $(FILTER_BENCHES),offset tt build/mc/tt/spec/values.csv \
+	  --run ac ss_hot,ff_cold build/mc/ac/spec/values.csv \
+	  --command "make mc SEEDS=$(SEEDS)" --out doc/mismatch.md || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

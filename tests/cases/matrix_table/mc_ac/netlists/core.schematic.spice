@@ -1,0 +1,3 @@
+* core, schematic
+.subckt core a b
+.ends core
