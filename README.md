@@ -82,6 +82,8 @@ The subcircuit is `ortaf` in spice/ortaf.spice, with its pins in the order `inp 
 |---|---|
 | `make tb CORNER=tt` | runs the whole filter on transistors with a 50 kHz tone, a step and an AC sweep, and prints what it measured |
 | `make check` | the test command: sets up a local Python environment, runs the tests, runs `signoff run` on each configuration in signoff/, and prints signoff/pending |
+| `make corners` | runs every filter bench and the core's DC sweep gm_dc over the 29 corners of matrix/ortaf_matrix.toml, and writes doc/corners.md. It stays out of CI. Set `JOBS` to the cores you may use (default `nproc`) |
+| `make mc SEEDS=20` | runs every filter bench with SEEDS fixed-seed mismatch samples at tt, and the AC sweep also at ss_hot and ff_cold, from matrix/ortaf_mc.toml, and writes doc/mismatch.md |
 
 Any bench runs alone with `signoff sim signoff/ortaf.toml BENCH --corner CORNER`. The block benches gm_dc (added tail current and G against V1−V2, the tool that sets the cells' ratios), gm_ac and cmfb_gm run the same way.
 
