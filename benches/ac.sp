@@ -41,11 +41,11 @@ let f0_khz = f0/1000
 let mag = mag(vod)
 let phase = 180/pi*ph(vod)
 meas ac fn when phase=-90
-meas ac q find mag at=fn
+meas ac qpeak find mag at=fn
 let fn_khz = fn/1000
 echo "f0_khz = $&f0_khz"
 echo "dc_gain_db = $&dc_gain_db"
 echo "fn_khz = $&fn_khz"
-echo "q = $&q"
+echo "q = $&qpeak"
 .endc
 .end

@@ -40,9 +40,11 @@ XP2 vbc vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=160 l=4 nf=4 ad=80 as=80 pd
 XC2 vbc vbc lev vssa sky130_fd_pr__nfet_g5v0d10v5 w=80 l=2 nf=2 ad=40 as=40 pd=82 ps=82
 XC1 lev lev vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=11 l=8 ad=5.5 as=5.5 pd=12 ps=12
 
-* vbcp, cascode replica under a 0.6 V drop, 15 uA
-XR1 vdda rm vssa sky130_fd_pr__res_high_po w=0.69 l=42
-XR2 rm sp vssa sky130_fd_pr__res_high_po w=0.69 l=42
+* vbcp, cascode replica under a 0.7 V drop, 15 uA
+* The drop keeps the output sources saturated with low resistors at ss and
+* 3.6 V (0.09 V to spare), and the cascodes with high resistors at 3.0 V.
+XR1 vdda rm vssa sky130_fd_pr__res_high_po w=0.69 l=50
+XR2 rm sp vssa sky130_fd_pr__res_high_po w=0.69 l=50
 XC3 vbcp vbcp sp vdda sky130_fd_pr__pfet_g5v0d10v5 w=240 l=2 nf=6 ad=120 as=120 pd=246 ps=246
 XN3 vbcp vbn vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=120 l=8 nf=6 ad=60 as=60 pd=126 ps=126
 

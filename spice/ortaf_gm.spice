@@ -22,9 +22,11 @@ XPS icopy pdb vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.2
 XPSP sp cmc vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=8 nf=2 ad=5 as=5 pd=22 ps=22
 XPSN sn cmc vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=8 nf=2 ad=5 as=5 pd=22 ps=22
 
-* PMOS cascodes, sources 0.6 V below VDDA
-XPCP outp vbcp sp vdda sky130_fd_pr__pfet_g5v0d10v5 w=80 l=2 nf=4 ad=10 as=10 pd=88 ps=88
-XPCN outn vbcp sn vdda sky130_fd_pr__pfet_g5v0d10v5 w=80 l=2 nf=4 ad=10 as=10 pd=88 ps=88
+* PMOS cascodes, sources 0.7 V below VDDA
+* L = 4 um, because at L = 2 um and 1.3 V across (3.6 V supply) impact
+* ionization gave each output about 0.6 uS, and DC gain fell to -0.2 dB at ss.
+XPCP outp vbcp sp vdda sky130_fd_pr__pfet_g5v0d10v5 w=160 l=4 nf=8 ad=10 as=10 pd=176 ps=176
+XPCN outn vbcp sn vdda sky130_fd_pr__pfet_g5v0d10v5 w=160 l=4 nf=8 ad=10 as=10 pd=176 ps=176
 
 .ends ortaf_gm_out
 

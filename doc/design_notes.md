@@ -53,3 +53,7 @@ The three isolated p-wells were first placed 5.4 µm apart, measured between the
 ## Power-down current taken for a missing prefix
 
 Once the cells' gates were parked, the supply bench gave 1 to 4 nA in power-down at tt and ff_hot, on the schematic and on the extracted core alike. signoff read 0.0019 µA against the 2 µA limit as a figure printed without its prefix, so row ipd failed on a sound design and the park fault could not be caught. The supply bench now lists ipd_ua as printed, which `signoff run signoff/ortaf.toml --only faults` then confirmed: row ipd met at 0.0019 µA on the clean copy, and 237 µA with the park of n1 left out.
+
+## DC gain lost to impact ionization at 3.6 V
+
+The corner matrix gave a DC gain of −0.17 to −0.20 dB at ss with a 3.6 V supply and about −0.01 dB at 3.0 V. The gm_ac bench put each transconductor's output resistance at 3.6 MΩ at ss_3v6_hot_rclow, against 584 MΩ at tt. Two causes were found. The output sources had only 10 mV beyond their saturation voltage with the low resistor corner, and the PMOS cascodes, at L = 2 µm with 1.3 V across them, drew 147 nA of substrate current that changed by 0.6 µS per volt of output. The vbcp resistors went from L = 42 to 50 µm, which raises the drop to about 0.7 V, and the PMOS cascodes from 80/2 to 160/4 µm. The output resistance is now 784 MΩ at that corner, and the DC gain −0.002 dB (schematic, `signoff sim matrix/ortaf_matrix.toml ac gm_ac --corner ss_3v6_hot_rclow`).
