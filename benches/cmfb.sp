@@ -52,7 +52,11 @@ XLY3A src_load rl3 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=8 nf=2 ad=5 as=
 XLY3B src_load rl3 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=8 nf=2 ad=5 as=5 pd=22 ps=22
 
 .save v(cmfb1) v(cmfb2) v(cmfb3) v(cmfb4) v(drive)
-.ac dec 40 100 1g
+* The sweep starts at 10 mHz, below every pole of the loops. With its own loop
+* broken, X's common mode has a real right-half-plane pole near 30 Hz, from the
+* positive path through Y, so the X loop starts at -|L|; the post script takes
+* its phase from -180 degrees.
+.ac dec 40 10m 1g
 
 .control
 * node X: X open, Y closed

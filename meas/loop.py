@@ -46,8 +46,7 @@ def phase_margin(freq, loop):
     if magnitude[0] <= 0:
         raise LoopError(f"|L| starts at {np.abs(loop[0]):.4g}, not above 1")
     if abs(phase[0]) > 150:
-        raise LoopError(
-            f"L starts at {phase[0]:.1f} degrees, near -|L|, so its feedback sign looks inverted")
+        phase = _from_right_half_plane_pole(freq, magnitude, phase)
 
     # unity crossings, interpolated in log frequency
     above = magnitude >= 0
@@ -65,3 +64,30 @@ def phase_margin(freq, loop):
 
     crossover, margin = min(crossings, key=lambda crossing: crossing[1])
     return Margin(crossover, margin, crossings)
+
+
+def _from_right_half_plane_pole(freq, magnitude, phase):
+    """Phase of an L that starts near -|L|, taken from -180 degrees.
+
+    Such an L has either an inverted feedback sign, and then leads by about
+    90 degrees where |L| falls between 10 and 1, or a real right-half-plane
+    pole in the open loop (a node whose DC feedback is positive once its own
+    loop is broken), and then lags by about 90 degrees there. Only the second
+    is measured. Its closed loop is stable with one counter-clockwise
+    encirclement of -1, which this shape makes while the margin is positive.
+    """
+    phase = phase - 360 * np.round((phase[0] + 180) / 360)
+    band = (magnitude > 0) & (magnitude < np.log(10))
+    first_below = np.nonzero(magnitude <= 0)[0]
+    if first_below.size:
+        band[first_below[0]:] = False
+    if not band.any():
+        raise LoopError(
+            f"L starts at {phase[0]:.1f} degrees, near -|L|, and has no points with |L| from 1 to 10 "
+            "to tell an inverted sign from a right-half-plane pole")
+    wrapped = (phase[band] + 180) % 360 - 180
+    if not np.all((wrapped < -30) & (wrapped > -150)):
+        raise LoopError(
+            f"L starts at {phase[0]:.1f} degrees, near -|L|, and leads where |L| falls to 1 "
+            f"({wrapped.max():.1f} degrees), so its feedback sign looks inverted")
+    return phase

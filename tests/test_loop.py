@@ -103,12 +103,33 @@ def test_worst_of_three_crossings(margins):
     assert result.crossover_hz == pytest.approx(crossings_hz[worst], rel=1e-3)
 
 
+def test_right_half_plane_pole():
+    # an open loop with a real pole at +POLE_LOW starts at -|L| and lags by 90 degrees above it
+    freq = sweep()
+    loop = -DC_GAIN / ((1 - 1j * freq / POLE_LOW) * (1 + 1j * freq / POLE_HIGH))
+    crossover, _ = two_pole_answer()
+    margin = np.degrees(np.arctan(crossover / POLE_LOW) - np.arctan(crossover / POLE_HIGH))
+    result = phase_margin(freq, loop)
+    assert result.crossover_hz == pytest.approx(crossover, rel=1e-3)
+    assert result.margin_deg == pytest.approx(margin, abs=0.05)
+    assert result.margin_deg < two_pole_answer()[1] - 0.5
+
+
 # Loops that can't give a margin
 
 def test_inverted_feedback_sign():
     freq = sweep()
     with pytest.raises(LoopError, match="inverted"):
         phase_margin(freq, -two_pole(freq))
+
+
+def test_inverted_feedback_sign_from_below():
+    # the same inverted loop, with the first point just past -180 degrees
+    freq = sweep()
+    loop = -two_pole(freq)
+    loop[0] = np.conj(loop[0])
+    with pytest.raises(LoopError, match="inverted"):
+        phase_margin(freq, loop)
 
 
 def test_never_crosses_unity():

@@ -5,7 +5,7 @@
 
 This table is generated. It was made by `make corners` from the runs of 2026-12-25.
 
-The runs simulated every block from its schematic, and no extracted layout.
+The runs simulated ortaf_gm_core from its extracted layout and the other blocks from their schematics, which signoff's values.csv records as schematic.
 
 In each cell, ✓ marks a figure that meets the row's limit and ✗ one that misses it. sch marks a figure from the schematic, sch+ext one with the extracted core and the other blocks from their schematics, and ext one with every block extracted. A row printed more than once in one run (ipd, the CMFB margin of X and Y) shows its worst value. A row with no limit is recorded and gates nothing. A stretch row gates nothing either.
 
@@ -47,27 +47,27 @@ In each cell, ✓ marks a figure that meets the row's limit and ✗ one that mis
 
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot | tt_3v0_cold | tt_3v0_hot | tt_3v6_cold | tt_3v6_hot | ss_3v6_cold | ss_3v6_hot | ff_3v0_cold | ff_3v0_hot | sf_3v0_cold | sf_3v0_hot | sf_3v6_cold | sf_3v6_hot | fs_3v0_cold | fs_3v0_hot | fs_3v6_cold | fs_3v6_hot | ss_cold_rclow | ss_hot_rclow | ss_3v6_cold_rclow | ss_3v6_hot_rclow | ff_cold_rchigh | ff_hot_rchigh | ff_3v0_cold_rchigh | ff_3v0_hot_rchigh | Worst | Worst at | Status |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| function_tt: 50 kHz passed over 4 MHz rejected, two equal tones through the whole filter in one transient | ≥ 25 | dB | 36.176 ✓ sch | 34.655 ✓ sch | 40.751 ✓ sch | 30.276 ✓ sch | 36.238 ✓ sch | 32.618 ✓ sch | 38.62 ✓ sch | 32.418 ✓ sch | 38.475 ✓ sch | 34.374 ✓ sch | 40.489 ✓ sch | 30.477 ✓ sch | 36.381 ✓ sch | 32.632 ✓ sch | 38.382 ✓ sch | 32.435 ✓ sch | 38.237 ✓ sch | 32.602 ✓ sch | 38.846 ✓ sch | 32.404 ✓ sch | 38.702 ✓ sch | 30.547 ✓ sch | 36.697 ✓ sch | 30.256 ✓ sch | 36.413 ✓ sch | 34.35 ✓ sch | 40.257 ✓ sch | 34.547 ✓ sch | 40.399 ✓ sch | 30.256 | ss_3v6_cold_rclow | met at all 29 |
-| function: 50 kHz passed over 4 MHz rejected, two equal tones through the whole filter in one transient | ≥ 25 | dB | 36.176 ✓ sch | 34.655 ✓ sch | 40.751 ✓ sch | 30.276 ✓ sch | 36.238 ✓ sch | 32.618 ✓ sch | 38.62 ✓ sch | 32.418 ✓ sch | 38.475 ✓ sch | 34.374 ✓ sch | 40.489 ✓ sch | 30.477 ✓ sch | 36.381 ✓ sch | 32.632 ✓ sch | 38.382 ✓ sch | 32.435 ✓ sch | 38.237 ✓ sch | 32.602 ✓ sch | 38.846 ✓ sch | 32.404 ✓ sch | 38.702 ✓ sch | 30.547 ✓ sch | 36.697 ✓ sch | 30.256 ✓ sch | 36.413 ✓ sch | 34.35 ✓ sch | 40.257 ✓ sch | 34.547 ✓ sch | 40.399 ✓ sch | 30.256 | ss_3v6_cold_rclow | met at all 29 |
-| f0: -3 dB corner of the differential output, with the extracted core | ≥ 330, ≤ 760 | kHz | 484.96 ✓ sch | 530.8 ✓ sch | 368.31 ✓ sch | 697.57 ✓ sch | 489.71 ✓ sch | 603.96 ✓ sch | 421.72 ✓ sch | 610.55 ✓ sch | 425.08 ✓ sch | 533.91 ✓ sch | 368.92 ✓ sch | 689.85 ✓ sch | 485.73 ✓ sch | 599.15 ✓ sch | 429.64 ✓ sch | 605.65 ✓ sch | 433.09 ✓ sch | 605.54 ✓ sch | 414.58 ✓ sch | 612.25 ✓ sch | 418.08 ✓ sch | 687.15 ✓ sch | 472.73 ✓ sch | 691.12 ✓ sch | 473.27 ✓ sch | 539.12 ✓ sch | 380.94 ✓ sch | 533.4 ✓ sch | 377.95 ✓ sch | 368.31 | ss_hot | met at all 29 |
-| dc_gain | ≥ -0.3, ≤ 0.3 | dB | 0.0008013 ✓ sch | -0.011387 ✓ sch | -0.0080761 ✓ sch | -0.00028475 ✓ sch | -3.5533e-05 ✓ sch | -0.00025554 ✓ sch | 0.00015819 ✓ sch | -0.00021913 ✓ sch | 5.1227e-05 ✓ sch | -0.094584 ✓ sch | -0.12239 ✓ sch | -0.00041619 ✓ sch | -0.00028845 ✓ sch | 0.00045075 ✓ sch | 0.00024558 ✓ sch | 0.00042297 ✓ sch | 0.0001521 ✓ sch | -0.00010608 ✓ sch | -0.00032211 ✓ sch | -7.4132e-05 ✓ sch | -0.00037746 ✓ sch | -0.030276 ✓ sch | -0.032623 ✓ sch | -0.12201 ✓ sch | -0.1683 ✓ sch | -5.937e-05 ✓ sch | -0.00055249 ✓ sch | -0.00010124 ✓ sch | -0.00039087 ✓ sch | -0.1683 | ss_3v6_hot_rclow | met at all 29 |
-| thd: 50 kHz, 1 Vppd input, with the extracted core | ≤ -40 | dBc | -60.941 ✓ sch | -55.602 ✓ sch | -54.602 ✓ sch | -58.27 ✓ sch | -53.948 ✓ sch | -64.946 ✓ sch | -54.253 ✓ sch | -65.948 ✓ sch | -54.8 ✓ sch | -53.995 ✓ sch | -53.683 ✓ sch | -58.482 ✓ sch | -53.437 ✓ sch | -60.26 ✓ sch | -47.635 ✓ sch | -59.566 ✓ sch | -48.093 ✓ sch | -61.444 ✓ sch | -62.414 ✓ sch | -62.672 ✓ sch | -62.95 ✓ sch | -56.617 ✓ sch | -56.087 ✓ sch | -53.41 ✓ sch | -54.336 ✓ sch | -56.142 ✓ sch | -51.646 ✓ sch | -56.367 ✓ sch | -51.123 ✓ sch | -47.635 | sf_3v0_hot | met at all 29 |
-| wake: power-down released to within 1% of the final output, 100 mV DC input | ≤ 10 | us | 4.5872 ✓ sch | 4.5587 ✓ sch | 5.2846 ✓ sch | 3.9122 ✓ sch | 4.5073 ✓ sch | 4.2542 ✓ sch | 4.9086 ✓ sch | 4.2004 ✓ sch | 4.8514 ✓ sch | 4.4616 ✓ sch | 5.191 ✓ sch | 3.9636 ✓ sch | 4.5645 ✓ sch | 4.3895 ✓ sch | 4.9308 ✓ sch | 4.3324 ✓ sch | 4.8725 ✓ sch | 4.7564 ✓ sch | 4.8793 ✓ sch | 4.6701 ✓ sch | 4.8236 ✓ sch | 4.542 ✓ sch | 4.7397 ✓ sch | 4.0043 ✓ sch | 4.6427 ✓ sch | 4.3611 ✓ sch | 5.0453 ✓ sch | 4.4164 ✓ sch | 5.1015 ✓ sch | 5.2846 | ss_hot | met at all 29 |
-| ipd | ≤ 2 | uA | 0.0027978 ✓ sch | 0.0027565 ✓ sch | 0.0025401 ✓ sch | 0.0025758 ✓ sch | 0.0034583 ✓ sch | 0.0025693 ✓ sch | 0.0028111 ✓ sch | 0.0026238 ✓ sch | 0.0028975 ✓ sch | 0.0028529 ✓ sch | 0.0026306 ✓ sch | 0.0025236 ✓ sch | 0.0033155 ✓ sch | 0.0025949 ✓ sch | 0.0034333 ✓ sch | 0.0026555 ✓ sch | 0.0036871 ✓ sch | 0.0025258 ✓ sch | 0.002933 ✓ sch | 0.0025832 ✓ sch | 0.0029817 ✓ sch | 0.0027898 ✓ sch | 0.0025392 ✓ sch | 0.002894 ✓ sch | 0.0026302 ✓ sch | 0.0025493 ✓ sch | 0.0034575 ✓ sch | 0.0024923 ✓ sch | 0.0033148 ✓ sch | 0.0036871 | sf_3v6_hot | met at all 29 |
-| idd | ≤ 550 | uA | 212.84 ✓ sch | 206.37 ✓ sch | 216.62 ✓ sch | 214.21 ✓ sch | 231.31 ✓ sch | 207.95 ✓ sch | 221.73 ✓ sch | 212.47 ✓ sch | 225.34 ✓ sch | 210.81 ✓ sch | 220.24 ✓ sch | 209.62 ✓ sch | 227.63 ✓ sch | 210.08 ✓ sch | 233.27 ✓ sch | 214.59 ✓ sch | 236.91 ✓ sch | 206.25 ✓ sch | 213.35 ✓ sch | 210.8 ✓ sch | 216.95 ✓ sch | 206.38 ✓ sch | 216.48 ✓ sch | 210.81 ✓ sch | 220.17 ✓ sch | 214.19 ✓ sch | 231.45 ✓ sch | 209.6 ✓ sch | 227.78 ✓ sch | 236.91 | sf_3v6_hot | met at all 29 |
-| thd_stretch | ≤ -50 | dBc | -60.941 ✓ sch | -55.602 ✓ sch | -54.602 ✓ sch | -58.27 ✓ sch | -53.948 ✓ sch | -64.946 ✓ sch | -54.253 ✓ sch | -65.948 ✓ sch | -54.8 ✓ sch | -53.995 ✓ sch | -53.683 ✓ sch | -58.482 ✓ sch | -53.437 ✓ sch | -60.26 ✓ sch | -47.635 ✗ sch | -59.566 ✓ sch | -48.093 ✗ sch | -61.444 ✓ sch | -62.414 ✓ sch | -62.672 ✓ sch | -62.95 ✓ sch | -56.617 ✓ sch | -56.087 ✓ sch | -53.41 ✓ sch | -54.336 ✓ sch | -56.142 ✓ sch | -51.646 ✓ sch | -56.367 ✓ sch | -51.123 ✓ sch | -47.635 | sf_3v0_hot | missed at 2 of 29 (stretch) |
-| noise: integrated differential output noise, 1 kHz to 1 MHz, from .noise | ≤ 150 | uV | 58.259 ✓ sch | 48.054 ✓ sch | 63.861 ✓ sch | 49.557 ✓ sch | 67.896 ✓ sch | 49.046 ✓ sch | 65.986 ✓ sch | 48.908 ✓ sch | 65.921 ✓ sch | 47.421 ✓ sch | 62.977 ✓ sch | 49.703 ✓ sch | 67.985 ✓ sch | 48.44 ✓ sch | 65.457 ✓ sch | 48.238 ✓ sch | 65.381 ✓ sch | 49.483 ✓ sch | 66.397 ✓ sch | 49.358 ✓ sch | 66.339 ✓ sch | 49.865 ✓ sch | 67.998 ✓ sch | 49.121 ✓ sch | 66.827 ✓ sch | 47.674 ✓ sch | 63.689 ✓ sch | 47.775 ✓ sch | 63.742 ✓ sch | 67.998 | ss_hot_rclow | met at all 29 (stretch) |
-| cmfb_margin: phase margin of every common-mode loop, with the filter at its operating point | ≥ 45 | deg | 60.966 ✓ sch | 60.494 ✓ sch | 64.859 ✓ sch | 55.5 ✓ sch | 60.393 ✓ sch | 58.056 ✓ sch | 62.618 ✓ sch | 57.71 ✓ sch | 62.361 ✓ sch | 59.978 ✓ sch | 64.695 ✓ sch | 55.817 ✓ sch | 60.726 ✓ sch | 58.34 ✓ sch | 62.112 ✓ sch | 57.984 ✓ sch | 61.793 ✓ sch | 58.338 ✓ sch | 63.404 ✓ sch | 57.997 ✓ sch | 63.196 ✓ sch | 55.736 ✓ sch | 61.739 ✓ sch | 55.013 ✓ sch | 61.223 ✓ sch | 60.266 ✓ sch | 64.218 ✓ sch | 60.544 ✓ sch | 64.434 ✓ sch | 55.013 | ss_3v6_cold_rclow | met at all 29 |
-| startup: output common mode against VCM at the end of the wake-up run, from the parked state | ≤ 50 | mV | 1.9644 ✓ sch | 2.842 ✓ sch | 1.0505 ✓ sch | 2.8136 ✓ sch | 1.9996 ✓ sch | 2.85 ✓ sch | 1.3428 ✓ sch | 2.6948 ✓ sch | 1.0677 ✓ sch | 1.4887 ✓ sch | 0.55514 ✓ sch | 2.987 ✓ sch | 2.4255 ✓ sch | 2.9703 ✓ sch | 1.6495 ✓ sch | 2.8093 ✓ sch | 1.3329 ✓ sch | 2.7136 ✓ sch | 0.99583 ✓ sch | 2.5602 ✓ sch | 0.74392 ✓ sch | 3.5357 ✓ sch | 3.6742 ✓ sch | 1.4845 ✓ sch | 0.69846 ✓ sch | 2.1499 ✓ sch | 0.21323 ✓ sch | 2.2936 ✓ sch | 0.45202 ✓ sch | 3.6742 | ss_hot_rclow | met at all 29 |
-| gm_lin: core linearity over +-0.5 V, largest departure from G0*(V1-V2) in percent of G0*0.5 V | ≤ 1 | % | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | – | not measured |
-| gm_add: added tail current over K/4*(V1-V2)^2, at V1-V2 = +0.5 V | ≥ 0.9, ≤ 1.1 | – | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | – | not measured |
-| gm_add_m50: added tail current over K/4*(V1-V2)^2, at V1-V2 = -0.5 V | ≥ 0.9, ≤ 1.1 | – | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | – | not measured |
-| gm_g0: core transconductance at balance | none | uA/V | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | – | not measured |
-| gm_add_p25: added tail current over K/4*(V1-V2)^2, at V1-V2 = +0.25 V | none | – | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | – | not measured |
-| gm_copy: copy of the added current to the output sources, at V1-V2 = +0.5 V | none | – | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | – | not measured |
-| gm_lin_p25: core linearity over +-0.25 V, in percent of G0*0.25 V | none | % | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | – | not measured |
-| gm_drop: fall of the incremental G at V1-V2 = +0.5 V, in percent of G0 | none | % | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | – | not measured |
-| q: Q of the differential output, from the gain at the natural frequency | none | – | 0.70634 sch | 0.69267 sch | 0.69916 sch | 0.71483 sch | 0.72031 sch | 0.70428 sch | 0.70988 sch | 0.70434 sch | 0.70976 sch | 0.68041 sch | 0.68178 sch | 0.7148 sch | 0.72049 sch | 0.70469 sch | 0.71147 sch | 0.70456 sch | 0.71124 sch | 0.70245 sch | 0.70749 sch | 0.70274 sch | 0.7076 sch | 0.70857 sch | 0.71252 sch | 0.69469 sch | 0.69168 sch | 0.69621 sch | 0.702 sch | 0.69621 sch | 0.70218 sch | 0.68041 to 0.72049 | ss_3v6_cold, ff_3v0_hot | recorded (stretch) |
-| step_rise: 10 to 90 % rise of the differential output after an input step | none | ns | 683.6 sch | 658.68 sch | 939.05 sch | 467.98 sch | 707.52 sch | 562.82 sch | 820.39 sch | 551.13 sch | 812.09 sch | 648.73 sch | 936.4 sch | 477.71 sch | 714.77 sch | 556.74 sch | 838.14 sch | 542.73 sch | 828.55 sch | 567.99 sch | 815.63 sch | 557.56 sch | 808.01 sch | 511.43 sch | 727.1 sch | 501.55 sch | 725.74 sch | 606.06 sch | 914.62 sch | 616.6 sch | 924.02 sch | 467.98 to 939.05 | ff_cold, ss_hot | recorded (stretch) |
-| step_overshoot: overshoot of the differential output after an input step | none | % | 3.8777 sch | 3.6911 sch | 3.6518 sch | 4.1548 sch | 4.5101 sch | 4.1751 sch | 4.0915 sch | 3.7017 sch | 4.0521 sch | 2.9309 sch | 3.2382 sch | 4.6512 sch | 4.5388 sch | 4.3295 sch | 4.1835 sch | 3.8264 sch | 4.125 sch | 4.0482 sch | 3.9531 sch | 3.6653 sch | 3.9287 sch | 4.3798 sch | 4.2306 sch | 3.3391 sch | 3.7064 sch | 3.5309 sch | 3.8081 sch | 3.8622 sch | 3.8294 sch | 2.9309 to 4.6512 | ss_3v6_cold, ff_3v0_cold | recorded (stretch) |
-| step_gain: settled output step over input step | none | – | 0.99977 sch | 0.99701 sch | 0.99788 sch | 0.99955 sch | 0.99936 sch | 0.9996 sch | 0.99964 sch | 0.99969 sch | 0.9997 sch | 0.98389 sch | 0.98296 sch | 0.99942 sch | 0.99917 sch | 0.99935 sch | 0.99934 sch | 0.99958 sch | 0.99945 sch | 0.9996 sch | 0.99977 sch | 0.99967 sch | 0.99981 sch | 0.99363 sch | 0.99397 sch | 0.97933 sch | 0.97654 sch | 0.99974 sch | 0.99976 sch | 0.99966 sch | 0.9997 sch | 0.97654 to 0.99981 | ss_3v6_hot_rclow, fs_3v6_hot | recorded (stretch) |
+| function_tt: 50 kHz passed over 4 MHz rejected, two equal tones through the whole filter in one transient | ≥ 25 | dB | 36.512 ✓ sch+ext | 34.911 ✓ sch+ext | 41.62 ✓ sch+ext | 30.189 ✓ sch+ext | 37.074 ✓ sch+ext | 32.691 ✓ sch+ext | 39.474 ✓ sch+ext | 32.499 ✓ sch+ext | 39.323 ✓ sch+ext | 34.717 ✓ sch+ext | 41.469 ✓ sch+ext | 30.378 ✓ sch+ext | 37.229 ✓ sch+ext | 32.652 ✓ sch+ext | 39.41 ✓ sch+ext | 32.457 ✓ sch+ext | 39.257 ✓ sch+ext | 32.798 ✓ sch+ext | 39.51 ✓ sch+ext | 32.612 ✓ sch+ext | 39.362 ✓ sch+ext | 30.685 ✓ sch+ext | 37.485 ✓ sch+ext | 30.488 ✓ sch+ext | 37.334 ✓ sch+ext | 34.407 ✓ sch+ext | 41.185 ✓ sch+ext | 34.595 ✓ sch+ext | 41.34 ✓ sch+ext | 30.189 | ff_cold | met at all 29 |
+| function: 50 kHz passed over 4 MHz rejected, two equal tones through the whole filter in one transient | ≥ 25 | dB | 36.512 ✓ sch+ext | 34.911 ✓ sch+ext | 41.62 ✓ sch+ext | 30.189 ✓ sch+ext | 37.074 ✓ sch+ext | 32.691 ✓ sch+ext | 39.474 ✓ sch+ext | 32.499 ✓ sch+ext | 39.323 ✓ sch+ext | 34.717 ✓ sch+ext | 41.469 ✓ sch+ext | 30.378 ✓ sch+ext | 37.229 ✓ sch+ext | 32.652 ✓ sch+ext | 39.41 ✓ sch+ext | 32.457 ✓ sch+ext | 39.257 ✓ sch+ext | 32.798 ✓ sch+ext | 39.51 ✓ sch+ext | 32.612 ✓ sch+ext | 39.362 ✓ sch+ext | 30.685 ✓ sch+ext | 37.485 ✓ sch+ext | 30.488 ✓ sch+ext | 37.334 ✓ sch+ext | 34.407 ✓ sch+ext | 41.185 ✓ sch+ext | 34.595 ✓ sch+ext | 41.34 ✓ sch+ext | 30.189 | ff_cold | met at all 29 |
+| f0: -3 dB corner of the differential output, with the extracted core | ≥ 330, ≤ 760 | kHz | 483.68 ✓ sch+ext | 522.77 ✓ sch+ext | 358.94 ✓ sch+ext | 698.2 ✓ sch+ext | 476.53 ✓ sch+ext | 599.1 ✓ sch+ext | 410.34 ✓ sch+ext | 605.32 ✓ sch+ext | 413.79 ✓ sch+ext | 528.51 ✓ sch+ext | 361.9 ✓ sch+ext | 690.87 ✓ sch+ext | 472.62 ✓ sch+ext | 601.96 ✓ sch+ext | 413.45 ✓ sch+ext | 608.18 ✓ sch+ext | 416.95 ✓ sch+ext | 594.74 ✓ sch+ext | 408.1 ✓ sch+ext | 600.98 ✓ sch+ext | 411.49 ✓ sch+ext | 678.2 ✓ sch+ext | 464.03 ✓ sch+ext | 685.47 ✓ sch+ext | 467.97 ✓ sch+ext | 538.35 ✓ sch+ext | 368.98 ✓ sch+ext | 532.88 ✓ sch+ext | 365.88 ✓ sch+ext | 358.94 | ss_hot | met at all 29 |
+| dc_gain | ≥ -0.3, ≤ 0.3 | dB | -0.00036354 ✓ sch+ext | -3.3162e-05 ✓ sch+ext | -0.0016818 ✓ sch+ext | -5.9098e-05 ✓ sch+ext | -0.0011077 ✓ sch+ext | -1.8158e-05 ✓ sch+ext | -0.0013142 ✓ sch+ext | -2.8089e-05 ✓ sch+ext | -0.0015544 ✓ sch+ext | -7.9814e-05 ✓ sch+ext | -0.0019713 ✓ sch+ext | -9.0794e-05 ✓ sch+ext | -0.00098262 ✓ sch+ext | -0.00015994 ✓ sch+ext | -0.00053568 ✓ sch+ext | -0.00010693 ✓ sch+ext | -0.00069348 ✓ sch+ext | -0.00023728 ✓ sch+ext | -0.0024146 ✓ sch+ext | -0.00033592 ✓ sch+ext | -0.0027979 ✓ sch+ext | 2.5206e-05 ✓ sch+ext | -0.0014694 ✓ sch+ext | 6.8656e-06 ✓ sch+ext | -0.0015529 ✓ sch+ext | -7.8515e-05 ✓ sch+ext | -0.0016143 ✓ sch+ext | -9.4914e-05 ✓ sch+ext | -0.001363 ✓ sch+ext | -0.0027979 | fs_3v6_hot | met at all 29 |
+| thd: 50 kHz, 1 Vppd input, with the extracted core | ≤ -40 | dBc | -62.862 ✓ sch+ext | -62.142 ✓ sch+ext | -66.037 ✓ sch+ext | -60.067 ✓ sch+ext | -65.544 ✓ sch+ext | -63.813 ✓ sch+ext | -66.086 ✓ sch+ext | -62.43 ✓ sch+ext | -65.714 ✓ sch+ext | -62.22 ✓ sch+ext | -66.474 ✓ sch+ext | -60.668 ✓ sch+ext | -65.769 ✓ sch+ext | -63.739 ✓ sch+ext | -66.048 ✓ sch+ext | -63.186 ✓ sch+ext | -67.927 ✓ sch+ext | -57.563 ✓ sch+ext | -64.188 ✓ sch+ext | -57.015 ✓ sch+ext | -64.155 ✓ sch+ext | -63.257 ✓ sch+ext | -68.049 ✓ sch+ext | -63.45 ✓ sch+ext | -68.413 ✓ sch+ext | -57.871 ✓ sch+ext | -64.492 ✓ sch+ext | -58.601 ✓ sch+ext | -65.669 ✓ sch+ext | -57.015 | fs_3v6_cold | met at all 29 |
+| wake: power-down released to within 1% of the final output, 100 mV DC input | ≤ 10 | us | 6.2252 ✓ sch+ext | 6.4162 ✓ sch+ext | 5.8728 ✓ sch+ext | 5.7969 ✓ sch+ext | 6.083 ✓ sch+ext | 5.9666 ✓ sch+ext | 5.4857 ✓ sch+ext | 6.2049 ✓ sch+ext | 6.5007 ✓ sch+ext | 6.6672 ✓ sch+ext | 6.9772 ✓ sch+ext | 5.5749 ✓ sch+ext | 5.1636 ✓ sch+ext | 6.0429 ✓ sch+ext | 5.5712 ✓ sch+ext | 6.3078 ✓ sch+ext | 6.5366 ✓ sch+ext | 5.9095 ✓ sch+ext | 5.4188 ✓ sch+ext | 6.117 ✓ sch+ext | 6.4747 ✓ sch+ext | 5.837 ✓ sch+ext | 5.4411 ✓ sch+ext | 6.0522 ✓ sch+ext | 6.3016 ✓ sch+ext | 6.4186 ✓ sch+ext | 6.7693 ✓ sch+ext | 6.1651 ✓ sch+ext | 5.5761 ✓ sch+ext | 6.9772 | ss_3v6_hot | met at all 29 |
+| ipd | ≤ 2 | uA | 0.0036982 ✓ sch+ext | 0.0026588 ✓ sch+ext | 0.0028433 ✓ sch+ext | 0.0030671 ✓ sch+ext | 0.0044025 ✓ sch+ext | 0.0028681 ✓ sch+ext | 0.0035107 ✓ sch+ext | 0.0030388 ✓ sch+ext | 0.0036335 ✓ sch+ext | 0.0029431 ✓ sch+ext | 0.0029503 ✓ sch+ext | 0.0029401 ✓ sch+ext | 0.0042324 ✓ sch+ext | 0.0029263 ✓ sch+ext | 0.003509 ✓ sch+ext | 0.0032112 ✓ sch+ext | 0.0038116 ✓ sch+ext | 0.0026485 ✓ sch+ext | 0.0038367 ✓ sch+ext | 0.0027651 ✓ sch+ext | 0.0039174 ✓ sch+ext | 0.0029523 ✓ sch+ext | 0.0028781 ✓ sch+ext | 0.00314 ✓ sch+ext | 0.0029779 ✓ sch+ext | 0.0029627 ✓ sch+ext | 0.0043706 ✓ sch+ext | 0.0027882 ✓ sch+ext | 0.0041956 ✓ sch+ext | 0.0044025 | ff_hot | met at all 29 |
+| idd | ≤ 550 | uA | 316.7 ✓ sch+ext | 311.14 ✓ sch+ext | 312.42 ✓ sch+ext | 324.59 ✓ sch+ext | 327.27 ✓ sch+ext | 314.44 ✓ sch+ext | 316.75 ✓ sch+ext | 321.12 ✓ sch+ext | 322.1 ✓ sch+ext | 317.74 ✓ sch+ext | 317.69 ✓ sch+ext | 317.81 ✓ sch+ext | 321.85 ✓ sch+ext | 317.74 ✓ sch+ext | 325.02 ✓ sch+ext | 324.44 ✓ sch+ext | 330.36 ✓ sch+ext | 311.23 ✓ sch+ext | 311.64 ✓ sch+ext | 317.91 ✓ sch+ext | 316.99 ✓ sch+ext | 311.17 ✓ sch+ext | 312.38 ✓ sch+ext | 317.76 ✓ sch+ext | 317.65 ✓ sch+ext | 324.57 ✓ sch+ext | 327.34 ✓ sch+ext | 317.78 ✓ sch+ext | 321.91 ✓ sch+ext | 330.36 | sf_3v6_hot | met at all 29 |
+| thd_stretch | ≤ -50 | dBc | -62.862 ✓ sch+ext | -62.142 ✓ sch+ext | -66.037 ✓ sch+ext | -60.067 ✓ sch+ext | -65.544 ✓ sch+ext | -63.813 ✓ sch+ext | -66.086 ✓ sch+ext | -62.43 ✓ sch+ext | -65.714 ✓ sch+ext | -62.22 ✓ sch+ext | -66.474 ✓ sch+ext | -60.668 ✓ sch+ext | -65.769 ✓ sch+ext | -63.739 ✓ sch+ext | -66.048 ✓ sch+ext | -63.186 ✓ sch+ext | -67.927 ✓ sch+ext | -57.563 ✓ sch+ext | -64.188 ✓ sch+ext | -57.015 ✓ sch+ext | -64.155 ✓ sch+ext | -63.257 ✓ sch+ext | -68.049 ✓ sch+ext | -63.45 ✓ sch+ext | -68.413 ✓ sch+ext | -57.871 ✓ sch+ext | -64.492 ✓ sch+ext | -58.601 ✓ sch+ext | -65.669 ✓ sch+ext | -57.015 | fs_3v6_cold | met at all 29 (stretch) |
+| noise: integrated differential output noise, 1 kHz to 1 MHz, from .noise | ≤ 150 | uV | 54.983 ✓ sch+ext | 45.267 ✓ sch+ext | 59.982 ✓ sch+ext | 46.583 ✓ sch+ext | 63.543 ✓ sch+ext | 46.121 ✓ sch+ext | 61.833 ✓ sch+ext | 45.996 ✓ sch+ext | 61.785 ✓ sch+ext | 45.142 ✓ sch+ext | 59.943 ✓ sch+ext | 46.725 ✓ sch+ext | 63.606 ✓ sch+ext | 45.636 ✓ sch+ext | 61.051 ✓ sch+ext | 45.456 ✓ sch+ext | 60.999 ✓ sch+ext | 46.543 ✓ sch+ext | 62.598 ✓ sch+ext | 46.43 ✓ sch+ext | 62.546 ✓ sch+ext | 47.19 ✓ sch+ext | 64.294 ✓ sch+ext | 47.022 ✓ sch+ext | 64.223 ✓ sch+ext | 44.774 ✓ sch+ext | 59.357 ✓ sch+ext | 44.868 ✓ sch+ext | 59.392 ✓ sch+ext | 64.294 | ss_hot_rclow | met at all 29 (stretch) |
+| cmfb_margin: phase margin of every common-mode loop, with the filter at its operating point | ≥ 45 | deg | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | – | not measured |
+| startup: output common mode against VCM at the end of the wake-up run, from the parked state | ≤ 50 | mV | 0.17504 ✓ sch+ext | 0.9315 ✓ sch+ext | 2.401 ✓ sch+ext | 1.8369 ✓ sch+ext | 0.50541 ✓ sch+ext | 1.5487 ✓ sch+ext | 1.3502 ✓ sch+ext | 1.0863 ✓ sch+ext | 1.9801 ✓ sch+ext | 0.45493 ✓ sch+ext | 3.0407 ✓ sch+ext | 2.2956 ✓ sch+ext | 0.17994 ✓ sch+ext | 3.0453 ✓ sch+ext | 0.58991 ✓ sch+ext | 2.576 ✓ sch+ext | 0.050861 ✓ sch+ext | 0.055667 ✓ sch+ext | 3.6217 ✓ sch+ext | 0.525 ✓ sch+ext | 4.2863 ✓ sch+ext | 1.7591 ✓ sch+ext | 0.43781 ✓ sch+ext | 1.263 ✓ sch+ext | 1.2182 ✓ sch+ext | 1.0703 ✓ sch+ext | 2.0437 ✓ sch+ext | 1.5196 ✓ sch+ext | 1.4507 ✓ sch+ext | 4.2863 | fs_3v6_hot | met at all 29 |
+| gm_lin: core linearity over +-0.5 V, largest departure from G0*(V1-V2) in percent of G0*0.5 V | ≤ 1 | % | 0.98838 ✓ sch+ext | 0.60985 ✓ sch+ext | 0.30444 ✓ sch+ext | 1.8854 ✗ sch+ext | 0.25467 ✓ sch+ext | 1.1639 ✗ sch+ext | 0.31266 ✓ sch+ext | 1.355 ✗ sch+ext | 0.36544 ✓ sch+ext | 0.85248 ✓ sch+ext | 0.35074 ✓ sch+ext | 1.7455 ✗ sch+ext | 0.19103 ✓ sch+ext | 0.83188 ✓ sch+ext | 0.69732 ✓ sch+ext | 1.1716 ✗ sch+ext | 0.60579 ✓ sch+ext | 1.6905 ✗ sch+ext | 0.76343 ✓ sch+ext | 1.8552 ✗ sch+ext | 0.79533 ✓ sch+ext | 0.60985 ✓ sch+ext | 0.30444 ✓ sch+ext | 0.85248 ✓ sch+ext | 0.35074 ✓ sch+ext | 1.8854 ✗ sch+ext | 0.25467 ✓ sch+ext | 1.7455 ✗ sch+ext | 0.19103 ✓ sch+ext | 1.8854 | ff_cold | missed at 9 of 29 (stretch) |
+| gm_add: added tail current over K/4*(V1-V2)^2, at V1-V2 = +0.5 V | ≥ 0.9, ≤ 1.1 | – | 1.1158 ✗ sch+ext | 1.05 ✓ sch+ext | 1.0772 ✓ sch+ext | 1.1297 ✗ sch+ext | 1.0962 ✓ sch+ext | 1.0836 ✓ sch+ext | 1.0894 ✓ sch+ext | 1.096 ✓ sch+ext | 1.0953 ✓ sch+ext | 1.0647 ✓ sch+ext | 1.0826 ✓ sch+ext | 1.1196 ✗ sch+ext | 1.0897 ✓ sch+ext | 1.0678 ✓ sch+ext | 1.0006 ✓ sch+ext | 1.0891 ✓ sch+ext | 1.0083 ✓ sch+ext | 1.1122 ✗ sch+ext | 1.1261 ✗ sch+ext | 1.1236 ✗ sch+ext | 1.1308 ✗ sch+ext | 1.05 ✓ sch+ext | 1.0772 ✓ sch+ext | 1.0647 ✓ sch+ext | 1.0826 ✓ sch+ext | 1.1297 ✗ sch+ext | 1.0962 ✓ sch+ext | 1.1196 ✗ sch+ext | 1.0897 ✓ sch+ext | 1.1308 | fs_3v6_hot | missed at 9 of 29 (stretch) |
+| gm_add_m50: added tail current over K/4*(V1-V2)^2, at V1-V2 = -0.5 V | ≥ 0.9, ≤ 1.1 | – | 1.1158 ✗ sch+ext | 1.05 ✓ sch+ext | 1.0772 ✓ sch+ext | 1.1297 ✗ sch+ext | 1.0962 ✓ sch+ext | 1.0836 ✓ sch+ext | 1.0894 ✓ sch+ext | 1.096 ✓ sch+ext | 1.0953 ✓ sch+ext | 1.0647 ✓ sch+ext | 1.0826 ✓ sch+ext | 1.1196 ✗ sch+ext | 1.0897 ✓ sch+ext | 1.0678 ✓ sch+ext | 1.0006 ✓ sch+ext | 1.0891 ✓ sch+ext | 1.0083 ✓ sch+ext | 1.1122 ✗ sch+ext | 1.1261 ✗ sch+ext | 1.1236 ✗ sch+ext | 1.1308 ✗ sch+ext | 1.05 ✓ sch+ext | 1.0772 ✓ sch+ext | 1.0647 ✓ sch+ext | 1.0826 ✓ sch+ext | 1.1297 ✗ sch+ext | 1.0962 ✓ sch+ext | 1.1196 ✗ sch+ext | 1.0897 ✓ sch+ext | 1.1308 | fs_3v6_hot | missed at 9 of 29 (stretch) |
+| gm_g0: core transconductance at balance | none | uA/V | 57.044 sch+ext | 69.651 sch+ext | 48.199 sch+ext | 71.719 sch+ext | 49.674 sch+ext | 70.332 sch+ext | 48.731 sch+ext | 71.03 sch+ext | 49.109 sch+ext | 70.338 sch+ext | 48.569 sch+ext | 71.009 sch+ext | 49.288 sch+ext | 70.825 sch+ext | 49.272 sch+ext | 71.527 sch+ext | 49.657 sch+ext | 69.783 sch+ext | 48.25 sch+ext | 70.477 sch+ext | 48.622 sch+ext | 69.651 sch+ext | 48.199 sch+ext | 70.338 sch+ext | 48.569 sch+ext | 71.719 sch+ext | 49.674 sch+ext | 71.009 sch+ext | 49.288 sch+ext | 48.199 to 71.719 | ss_hot, ff_cold | recorded (stretch) |
+| gm_add_p25: added tail current over K/4*(V1-V2)^2, at V1-V2 = +0.25 V | none | – | 1.2042 sch+ext | 1.1237 sch+ext | 1.1416 sch+ext | 1.2164 sch+ext | 1.1011 sch+ext | 1.1674 sch+ext | 1.1301 sch+ext | 1.1726 sch+ext | 1.1373 sch+ext | 1.1288 sch+ext | 1.1468 sch+ext | 1.2111 sch+ext | 1.092 sch+ext | 1.1787 sch+ext | 0.9469 sch+ext | 1.1837 sch+ext | 0.95689 sch+ext | 1.1517 sch+ext | 1.2028 sch+ext | 1.1571 sch+ext | 1.2061 sch+ext | 1.1237 sch+ext | 1.1416 sch+ext | 1.1288 sch+ext | 1.1468 sch+ext | 1.2164 sch+ext | 1.1011 sch+ext | 1.2111 sch+ext | 1.092 sch+ext | 0.9469 to 1.2164 | sf_3v0_hot, ff_cold | recorded (stretch) |
+| gm_copy: copy of the added current to the output sources, at V1-V2 = +0.5 V | none | – | 1.0356 sch+ext | 1.0279 sch+ext | 1.0427 sch+ext | 1.031 sch+ext | 1.0421 sch+ext | 1.0264 sch+ext | 1.039 sch+ext | 1.0327 sch+ext | 1.0456 sch+ext | 1.0347 sch+ext | 1.0498 sch+ext | 1.0251 sch+ext | 1.0359 sch+ext | 1.0198 sch+ext | 1.0288 sch+ext | 1.0263 sch+ext | 1.0351 sch+ext | 1.0364 sch+ext | 1.0548 sch+ext | 1.043 sch+ext | 1.0624 sch+ext | 1.0279 sch+ext | 1.0427 sch+ext | 1.0347 sch+ext | 1.0498 sch+ext | 1.031 sch+ext | 1.0421 sch+ext | 1.0251 sch+ext | 1.0359 sch+ext | 1.0198 to 1.0624 | sf_3v0_cold, fs_3v6_hot | recorded (stretch) |
+| gm_lin_p25: core linearity over +-0.25 V, in percent of G0*0.25 V | none | % | 0.4885 sch+ext | 0.47864 sch+ext | 0.20403 sch+ext | 0.83956 sch+ext | 0.074455 sch+ext | 0.65743 sch+ext | 0.15929 sch+ext | 0.66732 sch+ext | 0.17361 sch+ext | 0.49182 sch+ext | 0.21314 sch+ext | 0.83285 sch+ext | 0.053732 sch+ext | 0.67875 sch+ext | 0.27696 sch+ext | 0.68765 sch+ext | 0.2476 sch+ext | 0.60628 sch+ext | 0.34474 sch+ext | 0.61805 sch+ext | 0.34743 sch+ext | 0.47864 sch+ext | 0.20403 sch+ext | 0.49182 sch+ext | 0.21314 sch+ext | 0.83956 sch+ext | 0.074455 sch+ext | 0.83285 sch+ext | 0.053732 sch+ext | 0.053732 to 0.83956 | ff_3v0_hot, ff_cold | recorded (stretch) |
+| gm_drop: fall of the incremental G at V1-V2 = +0.5 V, in percent of G0 | none | % | -2.8053 sch+ext | -4.9443 sch+ext | -0.63082 sch+ext | -7.323 sch+ext | -0.89603 sch+ext | -5.2943 sch+ext | -0.78168 sch+ext | -6.8493 sch+ext | -0.96959 sch+ext | -6.7979 sch+ext | -0.83223 sch+ext | -6.0843 sch+ext | -0.70287 sch+ext | -0.7163 sch+ext | 1.5329 sch+ext | -3.5642 sch+ext | 1.2317 sch+ext | -13.608 sch+ext | -2.2699 sch+ext | -14.999 sch+ext | -2.4347 sch+ext | -4.9443 sch+ext | -0.63082 sch+ext | -6.7979 sch+ext | -0.83223 sch+ext | -7.323 sch+ext | -0.89603 sch+ext | -6.0843 sch+ext | -0.70287 sch+ext | -14.999 to 1.5329 | fs_3v6_cold, sf_3v0_hot | recorded (stretch) |
+| q: Q of the differential output, from the gain at the natural frequency | none | – | 0.71116 sch+ext | 0.69936 sch+ext | 0.70707 sch+ext | 0.71546 sch+ext | 0.72568 sch+ext | 0.70669 sch+ext | 0.71579 sch+ext | 0.70655 sch+ext | 0.71555 sch+ext | 0.69947 sch+ext | 0.70685 sch+ext | 0.71562 sch+ext | 0.72587 sch+ext | 0.70937 sch+ext | 0.71868 sch+ext | 0.70906 sch+ext | 0.71842 sch+ext | 0.70553 sch+ext | 0.71229 sch+ext | 0.70554 sch+ext | 0.7121 sch+ext | 0.71334 sch+ext | 0.72245 sch+ext | 0.71336 sch+ext | 0.72226 sch+ext | 0.70106 sch+ext | 0.70971 sch+ext | 0.70123 sch+ext | 0.70993 sch+ext | 0.69936 to 0.72587 | ss_cold, ff_3v0_hot | recorded (stretch) |
+| step_rise: 10 to 90 % rise of the differential output after an input step | none | ns | 693.82 sch+ext | 647.25 sch+ext | 946.12 sch+ext | 470.53 sch+ext | 705.75 sch+ext | 558.87 sch+ext | 823.29 sch+ext | 549.38 sch+ext | 815.49 sch+ext | 636.09 sch+ext | 937.01 sch+ext | 478.26 sch+ext | 712.4 sch+ext | 559.52 sch+ext | 828.61 sch+ext | 548.27 sch+ext | 819.93 sch+ext | 555.96 sch+ext | 826.96 sch+ext | 547.06 sch+ext | 819.62 sch+ext | 499.81 sch+ext | 731.11 sch+ext | 490.17 sch+ext | 724.12 sch+ext | 610.7 sch+ext | 914.19 sch+ext | 619.95 sch+ext | 923.26 sch+ext | 470.53 to 946.12 | ff_cold, ss_hot | recorded (stretch) |
+| step_overshoot: overshoot of the differential output after an input step | none | % | 4.1548 sch+ext | 4.3502 sch+ext | 3.9679 sch+ext | 4.599 sch+ext | 4.5122 sch+ext | 4.6312 sch+ext | 4.2318 sch+ext | 4.2752 sch+ext | 4.1823 sch+ext | 4.0295 sch+ext | 3.912 sch+ext | 4.9823 sch+ext | 4.5518 sch+ext | 4.5358 sch+ext | 4.3243 sch+ext | 4.227 sch+ext | 4.2551 sch+ext | 4.8618 sch+ext | 4.1513 sch+ext | 4.4908 sch+ext | 4.1214 sch+ext | 5.1053 sch+ext | 4.4658 sch+ext | 4.6088 sch+ext | 4.3879 sch+ext | 4.0391 sch+ext | 4.0006 sch+ext | 4.296 sch+ext | 4.0274 sch+ext | 3.912 to 5.1053 | ss_3v6_hot, ss_cold_rclow | recorded (stretch) |
+| step_gain: settled output step over input step | none | – | 0.9999 sch+ext | 0.99957 sch+ext | 0.99988 sch+ext | 0.99924 sch+ext | 0.99963 sch+ext | 0.99936 sch+ext | 0.99984 sch+ext | 0.99965 sch+ext | 0.9999 sch+ext | 0.99989 sch+ext | 0.99988 sch+ext | 0.9989 sch+ext | 0.99943 sch+ext | 0.99901 sch+ext | 0.99953 sch+ext | 0.99938 sch+ext | 0.99971 sch+ext | 1 sch+ext | 0.99975 sch+ext | 1.0005 sch+ext | 0.99973 sch+ext | 0.99852 sch+ext | 0.99955 sch+ext | 0.99901 sch+ext | 0.99969 sch+ext | 0.99977 sch+ext | 1 sch+ext | 0.99954 sch+ext | 0.99994 sch+ext | 0.99852 to 1.0005 | ss_cold_rclow, fs_3v6_cold | recorded (stretch) |

@@ -57,3 +57,7 @@ Once the cells' gates were parked, the supply bench gave 1 to 4 nA in power-down
 ## DC gain lost to impact ionization at 3.6 V
 
 The corner matrix gave a DC gain of −0.17 to −0.20 dB at ss with a 3.6 V supply and about −0.01 dB at 3.0 V. The gm_ac bench put each transconductor's output resistance at 3.6 MΩ at ss_3v6_hot_rclow, against 584 MΩ at tt. Two causes were found. The output sources had only 10 mV beyond their saturation voltage with the low resistor corner, and the PMOS cascodes, at L = 2 µm with 1.3 V across them, drew 147 nA of substrate current that changed by 0.6 µS per volt of output. The vbcp resistors went from L = 42 to 50 µm, which raises the drop to about 0.7 V, and the PMOS cascodes from 80/2 to 160/4 µm. The output resistance is now 784 MΩ at that corner, and the DC gain −0.002 dB (schematic, `signoff sim matrix/ortaf_matrix.toml ac gm_ac --corner ss_3v6_hot_rclow`).
+
+## Common-mode loop of X starting at −|L|
+
+After the PMOS cascodes were lengthened, the cmfb post script stopped at fs_3v0_hot and fs_3v6_hot of the corner matrix: the X loop started at −153° at 100 Hz, which it takes for an inverted feedback sign. Swept from 10 mHz, the X loop starts at −180° at every corner (83 dB at tt), rises to −90° above about 30 Hz and crosses unity near 800 kHz at −104°. With its own loop broken, X has almost no common-mode conductance, and the path X to Y to X (through G2, the Y loop and G4) is a positive loop with a DC gain above one. The broken loop therefore has a real right-half-plane pole, and the closed loop is stable because L encircles −1 once counter-clockwise, which it does at every corner since the margin at crossover is positive. An inverted sign would lead by 90° where |L| falls to 1, while this loop lags by 90°. The post script now tells the two apart in that band and takes the phase from −180°, and the bench sweeps from 10 mHz. X then gives 75.5° at tt and 66.8° at fs_3v0_hot (extracted core, `signoff sim matrix/ortaf_matrix.toml cmfb`).
