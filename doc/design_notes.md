@@ -61,3 +61,39 @@ The corner matrix gave a DC gain of −0.17 to −0.20 dB at ss with a 3.6 V sup
 ## Common-mode loop of X starting at −|L|
 
 After the PMOS cascodes were lengthened, the cmfb post script stopped at fs_3v0_hot and fs_3v6_hot of the corner matrix: the X loop started at −153° at 100 Hz, which it takes for an inverted feedback sign. Swept from 10 mHz, the X loop starts at −180° at every corner (83 dB at tt), rises to −90° above about 30 Hz and crosses unity near 800 kHz at −104°. With its own loop broken, X has almost no common-mode conductance, and the path X to Y to X (through G2, the Y loop and G4) is a positive loop with a DC gain above one. The broken loop therefore has a real right-half-plane pole, and the closed loop is stable because L encircles −1 once counter-clockwise, which it does at every corner since the margin at crossover is positive. An inverted sign would lead by 90° where |L| falls to 1, while this loop lags by 90°. The post script now tells the two apart in that band and takes the phase from −180°, and the bench sweeps from 10 mHz. X then gives 75.5° at tt and 66.8° at fs_3v0_hot (extracted core, `signoff sim matrix/ortaf_matrix.toml cmfb`).
+
+## Cell ratio at each corner
+
+These are the added tail current over K/4·(V1−V2)² at 0.25 V and 0.5 V, the core's linearity error over ±0.5 V in percent of full scale (gm_dc), and the filter's THD at 50 kHz and 1 Vppd (thd), at each corner of `make corners` on 2026-12-25, with the extracted core in all four transconductors. They were copied from that run's values, which doc/corners.md also holds. K is the pair's own, from its G and tail current at zero input. The cells now add 0 to 13 % more than the square law asks for at 0.5 V. The sizes were chosen for the best worst-case THD over the corners, not for a ratio of one, and THD at the five corners of the lock was worse with MA at 1.5 µm (worst −52.5 dBc), which adds less. The plan's budget of ±1 % for the linearity is missed at 9 of the 29 corners (worst 1.89 % at ff_cold), while THD meets −50 dBc at all of them (worst −57.0 dBc at fs_3v6_cold).
+
+| corner | ratio at 0.25 V | ratio at 0.5 V | linearity over ±0.5 V | THD |
+|---|---|---|---|---|
+| tt | 1.204 | 1.116 | 0.99 % | -62.9 dBc |
+| ss_cold | 1.124 | 1.050 | 0.61 % | -62.1 dBc |
+| ss_hot | 1.142 | 1.077 | 0.30 % | -66.0 dBc |
+| ff_cold | 1.216 | 1.130 | 1.89 % | -60.1 dBc |
+| ff_hot | 1.101 | 1.096 | 0.25 % | -65.5 dBc |
+| tt_3v0_cold | 1.167 | 1.084 | 1.16 % | -63.8 dBc |
+| tt_3v0_hot | 1.130 | 1.089 | 0.31 % | -66.1 dBc |
+| tt_3v6_cold | 1.173 | 1.096 | 1.36 % | -62.4 dBc |
+| tt_3v6_hot | 1.137 | 1.095 | 0.37 % | -65.7 dBc |
+| ss_3v6_cold | 1.129 | 1.065 | 0.85 % | -62.2 dBc |
+| ss_3v6_hot | 1.147 | 1.083 | 0.35 % | -66.5 dBc |
+| ff_3v0_cold | 1.211 | 1.120 | 1.75 % | -60.7 dBc |
+| ff_3v0_hot | 1.092 | 1.090 | 0.19 % | -65.8 dBc |
+| sf_3v0_cold | 1.179 | 1.068 | 0.83 % | -63.7 dBc |
+| sf_3v0_hot | 0.947 | 1.001 | 0.70 % | -66.0 dBc |
+| sf_3v6_cold | 1.184 | 1.089 | 1.17 % | -63.2 dBc |
+| sf_3v6_hot | 0.957 | 1.008 | 0.61 % | -67.9 dBc |
+| fs_3v0_cold | 1.152 | 1.112 | 1.69 % | -57.6 dBc |
+| fs_3v0_hot | 1.203 | 1.126 | 0.76 % | -64.2 dBc |
+| fs_3v6_cold | 1.157 | 1.124 | 1.86 % | -57.0 dBc |
+| fs_3v6_hot | 1.206 | 1.131 | 0.80 % | -64.2 dBc |
+| ss_cold_rclow | 1.124 | 1.050 | 0.61 % | -63.3 dBc |
+| ss_hot_rclow | 1.142 | 1.077 | 0.30 % | -68.0 dBc |
+| ss_3v6_cold_rclow | 1.129 | 1.065 | 0.85 % | -63.4 dBc |
+| ss_3v6_hot_rclow | 1.147 | 1.083 | 0.35 % | -68.4 dBc |
+| ff_cold_rchigh | 1.216 | 1.130 | 1.89 % | -57.9 dBc |
+| ff_hot_rchigh | 1.101 | 1.096 | 0.25 % | -64.5 dBc |
+| ff_3v0_cold_rchigh | 1.211 | 1.120 | 1.75 % | -58.6 dBc |
+| ff_3v0_hot_rchigh | 1.092 | 1.090 | 0.19 % | -65.7 dBc |

@@ -5,7 +5,7 @@
 
 This table is generated. It was made by `make mc SEEDS=20` from the runs of 2026-12-25.
 
-The runs simulated every block from its schematic, and no extracted layout.
+The runs simulated ortaf_gm_core from its extracted layout and the other blocks from their schematics, which signoff's values.csv records as schematic.
 
 In each cell, ✓ marks a figure that meets the row's limit and ✗ one that misses it. sch marks a figure from the schematic, sch+ext one with the extracted core and the other blocks from their schematics, and ext one with every block extracted. A row printed more than once in one run (ipd, the CMFB margin of X and Y) shows its worst value. A row with no limit is recorded and gates nothing. A stretch row gates nothing either. Least, greatest, mean and sigma are taken over the samples, one value a sample. A row judged by a statistic (the offset's sigma) shows only that statistic, and – marks the columns that it does not give.
 
@@ -21,26 +21,26 @@ In each cell, ✓ marks a figure that meets the row's limit and ✗ one that mis
 
 | Row | Corner | Limit | Unit | Samples | Least | Greatest | Mean | Sigma | Worst | Status |
 |---|---|---|---|---|---|---|---|---|---|---|
-| offset: differential output offset, untrimmed | tt | ≤ 4 | mV | 20 | – | – | – | sigma 1.8897 ✓ sch | sigma 1.8897 ✓ sch | met |
-| function_mc: 50 kHz passed over 4 MHz rejected, each sample | tt | ≥ 25 | dB | 20 | 35.987 | 36.449 | 36.213 | 0.11731 | 35.987 ✓ sch, sample 18 | met by all 20 |
-| f0_mc: -3 dB corner of the differential output, each sample | tt | ≥ 330, ≤ 760 | kHz | 20 | 477.35 | 490.84 | 483.98 | 3.5895 | 477.35 ✓ sch, sample 14 | met by all 20 |
-| dc_gain_mc: DC gain, each sample | tt | ≥ -0.3, ≤ 0.3 | dB | 20 | -0.016415 | 0.043636 | 0.0033079 | 0.014866 | 0.043636 ✓ sch, sample 9 | met by all 20 |
-| q_mc: Q of the differential output, each sample | tt | none | – | 20 | 0.70437 | 0.70833 | 0.70667 | 0.0012081 | – sch | recorded (stretch) |
-| offset_mc: differential output offset, untrimmed, each sample | tt | none | mV | 20 | -3.5402 | 4.0531 | -0.48036 | 1.8897 | – sch | recorded (stretch) |
-| thd_mc: THD at 50 kHz, 1 Vppd input, each sample | tt | ≤ -40 | dBc | 20 | -59.366 | -46.673 | -53.408 | 3.3629 | -46.673 ✓ sch, sample 5 | met by all 20 |
-| thd_stretch_mc: THD at 50 kHz against the stretch limit, each sample | tt | ≤ -50 | dBc | 20 | -59.366 | -46.673 | -53.408 | 3.3629 | -46.673 ✗ sch, sample 5 | missed by 4 of 20 (stretch) |
-| wake_mc: wake-up to within 1 % of the final output, each sample | tt | ≤ 10 | us | 20 | 4.5183 | 4.6675 | 4.5992 | 0.041499 | 4.6675 ✓ sch, sample 14 | met by all 20 |
-| startup_mc: output common mode against VCM after wake-up, each sample | tt | ≤ 50 | mV | 20 | 0.20224 | 4.3951 | 1.8565 | 1.3866 | 4.3951 ✓ sch, sample 12 | met by all 20 |
-| idd_mc: active supply current, each sample | tt | ≤ 550 | uA | 20 | 206.9 | 217.6 | 211.96 | 2.635 | 217.6 ✓ sch, sample 18 | met by all 20 |
-| ipd_mc: power-down supply current, each sample | tt | ≤ 2 | uA | 20 | 0.0027975 | 0.0028015 | 0.0027996 | 1.1414e-06 | 0.0028015 ✓ sch, sample 6 | met by all 20 |
-| noise_mc: integrated output noise from 1 kHz to 1 MHz, from .noise, each sample | tt | ≤ 150 | uV | 20 | 58.167 | 58.433 | 58.281 | 0.066519 | 58.433 ✓ sch, sample 14 | met by all 20 (stretch) |
-| cmfb_margin_mc: phase margin of both common-mode loops, each sample | tt | ≥ 45 | deg | 20 | 60.766 | 61.18 | 60.953 | 0.1261 | 60.766 ✓ sch, sample 5 | met by all 20 |
-| step_rise_mc: 10 to 90 % rise after an input step, each sample | tt | none | ns | 20 | 675.3 | 697.8 | 686.32 | 6.2483 | – sch | recorded (stretch) |
-| step_overshoot_mc: overshoot after an input step, each sample | tt | none | % | 20 | 3.5591 | 4.0787 | 3.8523 | 0.14371 | – sch | recorded (stretch) |
-| step_gain_mc: settled output step over input step, each sample | tt | none | – | 20 | 0.99359 | 1.0104 | 1 | 0.0049486 | – sch | recorded (stretch) |
-| f0_mc: -3 dB corner of the differential output, each sample | ss_hot | ≥ 330, ≤ 760 | kHz | 20 | 363.46 | 372.11 | 367.68 | 2.3725 | 363.46 ✓ sch, sample 14 | met by all 20 |
-| f0_mc: -3 dB corner of the differential output, each sample | ff_cold | ≥ 330, ≤ 760 | kHz | 20 | 683.6 | 708.59 | 695.74 | 6.4726 | 708.59 ✓ sch, sample 19 | met by all 20 |
-| dc_gain_mc: DC gain, each sample | ss_hot | ≥ -0.3, ≤ 0.3 | dB | 20 | -0.025318 | 0.025793 | -0.0068085 | 0.01256 | 0.025793 ✓ sch, sample 9 | met by all 20 |
-| dc_gain_mc: DC gain, each sample | ff_cold | ≥ -0.3, ≤ 0.3 | dB | 20 | -0.017971 | 0.056213 | 0.0038433 | 0.018857 | 0.056213 ✓ sch, sample 9 | met by all 20 |
-| q_mc: Q of the differential output, each sample | ss_hot | none | – | 20 | 0.6973 | 0.701 | 0.69931 | 0.0011136 | – sch | recorded (stretch) |
-| q_mc: Q of the differential output, each sample | ff_cold | none | – | 20 | 0.71254 | 0.71766 | 0.71531 | 0.0015243 | – sch | recorded (stretch) |
+| offset: differential output offset, untrimmed | tt | ≤ 4 | mV | 20 | – | – | – | sigma 2.2978 ✓ sch+ext | sigma 2.2978 ✓ sch+ext | met |
+| function_mc: 50 kHz passed over 4 MHz rejected, each sample | tt | ≥ 25 | dB | 20 | 36.34 | 36.721 | 36.505 | 0.093426 | 36.34 ✓ sch+ext, sample 13 | met by all 20 |
+| f0_mc: -3 dB corner of the differential output, each sample | tt | ≥ 330, ≤ 760 | kHz | 20 | 476.88 | 489.06 | 484.21 | 3.3079 | 476.88 ✓ sch+ext, sample 6 | met by all 20 |
+| dc_gain_mc: DC gain, each sample | tt | ≥ -0.3, ≤ 0.3 | dB | 20 | -0.040451 | 0.063627 | 0.013922 | 0.024181 | 0.063627 ✓ sch+ext, sample 11 | met by all 20 |
+| q_mc: Q of the differential output, each sample | tt | none | – | 20 | 0.70738 | 0.71701 | 0.71281 | 0.0022081 | – sch+ext | recorded (stretch) |
+| offset_mc: differential output offset, untrimmed, each sample | tt | none | mV | 20 | -2.66 | 4.5664 | 0.0855 | 2.2978 | – sch+ext | recorded (stretch) |
+| thd_mc: THD at 50 kHz, 1 Vppd input, each sample | tt | ≤ -40 | dBc | 20 | -62.434 | -53.094 | -59.292 | 2.7767 | -53.094 ✓ sch+ext, sample 20 | met by all 20 |
+| thd_stretch_mc: THD at 50 kHz against the stretch limit, each sample | tt | ≤ -50 | dBc | 20 | -62.434 | -53.094 | -59.292 | 2.7767 | -53.094 ✓ sch+ext, sample 20 | met by all 20 (stretch) |
+| wake_mc: wake-up to within 1 % of the final output, each sample | tt | ≤ 10 | us | 20 | 6.1073 | 6.3388 | 6.2216 | 0.051895 | 6.3388 ✓ sch+ext, sample 6 | met by all 20 |
+| startup_mc: output common mode against VCM after wake-up, each sample | tt | ≤ 50 | mV | 20 | 0.015015 | 4.8162 | 1.4765 | 1.3042 | 4.8162 ✓ sch+ext, sample 11 | met by all 20 |
+| idd_mc: active supply current, each sample | tt | ≤ 550 | uA | 20 | 308.76 | 322.6 | 317 | 3.0739 | 322.6 ✓ sch+ext, sample 20 | met by all 20 |
+| ipd_mc: power-down supply current, each sample | tt | ≤ 2 | uA | 20 | 0.0036827 | 0.0037064 | 0.0036955 | 6.2604e-06 | 0.0037064 ✓ sch+ext, sample 9 | met by all 20 |
+| noise_mc: integrated output noise from 1 kHz to 1 MHz, from .noise, each sample | tt | ≤ 150 | uV | 20 | 54.833 | 55.123 | 55.011 | 0.067216 | 55.123 ✓ sch+ext, sample 14 | met by all 20 (stretch) |
+| cmfb_margin_mc: phase margin of both common-mode loops, each sample | tt | ≥ 45 | deg | 20 | 63.421 | 63.88 | 63.652 | 0.13272 | 63.421 ✓ sch+ext, sample 19 | met by all 20 |
+| step_rise_mc: 10 to 90 % rise after an input step, each sample | tt | none | ns | 20 | 685.08 | 703.94 | 692.55 | 5.8401 | – sch+ext | recorded (stretch) |
+| step_overshoot_mc: overshoot after an input step, each sample | tt | none | % | 20 | 3.936 | 4.4739 | 4.208 | 0.14459 | – sch+ext | recorded (stretch) |
+| step_gain_mc: settled output step over input step, each sample | tt | none | – | 20 | 0.99316 | 1.0098 | 1.0017 | 0.0046807 | – sch+ext | recorded (stretch) |
+| f0_mc: -3 dB corner of the differential output, each sample | ss_hot | ≥ 330, ≤ 760 | kHz | 20 | 354.62 | 362.31 | 359.27 | 2.0662 | 354.62 ✓ sch+ext, sample 6 | met by all 20 |
+| f0_mc: -3 dB corner of the differential output, each sample | ff_cold | ≥ 330, ≤ 760 | kHz | 20 | 686.32 | 707.72 | 699.15 | 5.9407 | 707.72 ✓ sch+ext, sample 8 | met by all 20 |
+| dc_gain_mc: DC gain, each sample | ss_hot | ≥ -0.3, ≤ 0.3 | dB | 20 | -0.034041 | 0.050556 | 0.010093 | 0.019925 | 0.050556 ✓ sch+ext, sample 11 | met by all 20 |
+| dc_gain_mc: DC gain, each sample | ff_cold | ≥ -0.3, ≤ 0.3 | dB | 20 | -0.051356 | 0.080828 | 0.01772 | 0.030528 | 0.080828 ✓ sch+ext, sample 11 | met by all 20 |
+| q_mc: Q of the differential output, each sample | ss_hot | none | – | 20 | 0.70394 | 0.71185 | 0.70843 | 0.001802 | – sch+ext | recorded (stretch) |
+| q_mc: Q of the differential output, each sample | ff_cold | none | – | 20 | 0.71084 | 0.72271 | 0.71754 | 0.0027907 | – sch+ext | recorded (stretch) |
