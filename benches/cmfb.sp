@@ -21,7 +21,7 @@ Vin inn_src 0 1.65
 * modes couple through the pairs' tails.
 *
 * Per CMFB output k: Lk closes the loop (1e-9 H) or holds it at DC only
-* (1e12 H); Ck carries the probe at AC when open (1 F) and nothing when
+* (1e12 H); Ck carries the probe at AC when open (1 uF) and nothing when
 * closed (1e-18 F); Lrk and Crk hang the return load on the output only
 * while the loop is open. The control block sets them for each node.
 Vsrc_load src_load 0 {vdd - 0.6}
@@ -30,18 +30,18 @@ Lx1 cmfb1 cmg1 1e12
 Lx4 cmfb4 cmg4 1e12
 Ly2 cmfb2 cmg2 1e12
 Ly3 cmfb3 cmg3 1e12
-Cx1 cmg1 drive 1
-Cx4 cmg4 drive 1
-Cy2 cmg2 drive 1
-Cy3 cmg3 drive 1
+Cx1 cmg1 drive 1u
+Cx4 cmg4 drive 1u
+Cy2 cmg2 drive 1u
+Cy3 cmg3 drive 1u
 Lrx1 cmfb1 rl1 1e12
 Lrx4 cmfb4 rl4 1e12
 Lry2 cmfb2 rl2 1e12
 Lry3 cmfb3 rl3 1e12
-Crx1 cmfb1 rl1 1
-Crx4 cmfb4 rl4 1
-Cry2 cmfb2 rl2 1
-Cry3 cmfb3 rl3 1
+Crx1 cmfb1 rl1 1u
+Crx4 cmfb4 rl4 1u
+Cry2 cmfb2 rl2 1u
+Cry3 cmfb3 rl3 1u
 XLX1A src_load rl1 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=8 nf=2 ad=5 as=5 pd=22 ps=22
 XLX1B src_load rl1 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=8 nf=2 ad=5 as=5 pd=22 ps=22
 XLX4A src_load rl4 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=8 nf=2 ad=5 as=5 pd=22 ps=22
@@ -73,10 +73,10 @@ set xplot = $curplot
 * node Y: Y open, X closed
 alter @ly2[inductance] = 1e12
 alter @ly3[inductance] = 1e12
-alter @cy2[capacitance] = 1
-alter @cy3[capacitance] = 1
-alter @cry2[capacitance] = 1
-alter @cry3[capacitance] = 1
+alter @cy2[capacitance] = 1u
+alter @cy3[capacitance] = 1u
+alter @cry2[capacitance] = 1u
+alter @cry3[capacitance] = 1u
 alter @lx1[inductance] = 1e-9
 alter @lx4[inductance] = 1e-9
 alter @cx1[capacitance] = 1e-18

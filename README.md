@@ -4,7 +4,7 @@ ORTAF is a hard macro for the 3.3 V analog domain of a microcontroller, placed i
 
 Each transconductor is a long-tail pair linearized by adaptive tail biasing. Two square-law cells add K/4·(V1−V2)² to the tail current IB, so the output current is sqrt(K·IB)·(V1−V2) over the whole 1 Vppd input range. A copy of the cells' current feeds the PMOS output sources, so the common-mode feedback only corrects mismatch.
 
-Every block exists as a schematic, and the transconductor core is also drawn. Every filter bench in signoff/ortaf.toml simulates the core extracted from its layout in all four transconductors, with the other blocks as schematics. The tables under Results at tt and Corners were made on the schematic before the core was drawn. The figures with the extracted core are under Drawn core.
+Every block exists as a hand-written schematic, and the transconductor core is also drawn and extracted. Every filter bench in signoff/ortaf.toml simulates the extracted core in all four transconductors, with the other blocks as schematics, and every row that transistors make is met at the 29 corners of the corner matrix and over 20 mismatch samples.
 
 ## Block diagram
 
@@ -24,43 +24,29 @@ Every block exists as a schematic, and the transconductor core is also drawn. Ev
 
 H(s) = (G1·G2/C1C2) / (s² + s·G3/C2 + G2·G4/C1C2). With equal transconductors and C1 = 2·C2, Q is 0.707 and the DC gain is 1.
 
-## Results at tt
+## Results
 
-All figures are from the schematic (hand-written netlists, no extraction), at tt, 3.3 V and 27 °C, each made on 2026-12-24 by `signoff sim signoff/ortaf.toml BENCH --corner tt` with the bench named in the table, before the core was drawn. To repeat them on the schematic now, add `--schematic`.
+Every figure below comes from the extracted core in all four transconductors, with the bias, CMFB and capacitor blocks as schematics. The tt column and the worst corner come from `make corners` (29 corners of process, supply, temperature and passives, table in doc/corners.md), and the spread from `make mc SEEDS=20` (20 fixed-seed mismatch samples at tt, table in doc/mismatch.md), both run on 2026-12-25.
 
-| figure | limit | value | source | bench |
+| figure | limit | tt | worst over 29 corners | over 20 samples at tt |
 |---|---|---|---|---|
-| 50 kHz passed over 4 MHz (function) | ≥ 25 dB | 36.2 dB | schematic | tb |
-| f0, −3 dB | 330 to 760 kHz | 485.0 kHz | schematic | ac |
-| Q | (0.707 nominal) | 0.706 | schematic | ac |
-| DC gain | 0 ± 0.3 dB | 0.001 dB | schematic | ac |
-| THD, 50 kHz, 1 Vppd | ≤ −40 dBc (stretch −50 dBc) | −60.9 dBc | schematic | thd |
-| offset, sigma of 20 mismatch samples | ≤ 4 mV | 2.39 mV | schematic | offset (`--samples 20`) |
-| wake to 1 % | ≤ 10 µs | 3.86 µs | schematic | wake |
-| output common mode after wake | ≤ 50 mV from VCM | 1.96 mV | schematic | wake |
-| active supply current | ≤ 550 µA | 213 µA | schematic | supply |
-| power-down supply current | ≤ 2 µA (judged at ff_hot) | 0.0028 µA | schematic | supply |
-| output noise, 1 kHz to 1 MHz | ≤ 150 µV rms (stretch) | 58 µV rms | schematic | noise |
-| CMFB phase margin, X and Y | ≥ 45° | 74.3° at 942 kHz, 61.0° at 1.89 MHz | schematic | cmfb |
-| step overshoot, 0.5 V differential | (4.3 % for an ideal Butterworth) | 3.9 % | schematic | step |
+| 50 kHz passed over 4 MHz (function) | ≥ 25 dB | 36.5 dB | 30.2 dB at ff_cold | 36.3 to 36.7 dB |
+| f0, −3 dB | 330 to 760 kHz | 483.7 kHz | 358.9 kHz at ss_hot, 698.2 kHz at ff_cold | 476.9 to 489.1 kHz, σ 3.3 kHz |
+| Q | (0.707 nominal) | 0.711 | 0.699 to 0.726 | 0.707 to 0.717 |
+| DC gain | 0 ± 0.3 dB | −0.0004 dB | −0.0028 dB at fs_3v6_hot | −0.040 to 0.064 dB |
+| THD, 50 kHz, 1 Vppd | ≤ −40 dBc (stretch −50 dBc) | −62.9 dBc | −57.0 dBc at fs_3v6_cold | −62.4 to −53.1 dBc |
+| offset, sigma | ≤ 4 mV | | | 2.30 mV |
+| wake to 1 % | ≤ 10 µs | 6.23 µs | 6.98 µs at ss_3v6_hot | 6.11 to 6.34 µs |
+| output common mode after wake | ≤ 50 mV from VCM | 0.18 mV | 4.3 mV at fs_3v6_hot | up to 4.8 mV |
+| active supply current | ≤ 550 µA (judged at tt) | 317 µA | 330 µA at sf_3v6_hot | 309 to 323 µA |
+| power-down supply current | ≤ 2 µA (judged at ff_hot) | 0.0037 µA | 0.0044 µA at ff_hot | up to 0.0037 µA |
+| output noise, 1 kHz to 1 MHz | ≤ 150 µV rms (stretch) | 55 µV rms | 64 µV rms at ss_hot_rclow | 54.8 to 55.1 µV rms |
+| CMFB phase margin, X and Y | ≥ 45° | 75.5° and 63.7° | 58.5° at ff_cold | 63.4° and more |
+| step overshoot, 0.5 V differential | (4.3 % for an ideal Butterworth) | 4.2 % | 3.9 to 5.1 % | 3.9 to 4.5 % |
 
-The power-down current is the largest of three runs: powered down from the start, and powered down after active with VCCD at its corner value and at 0 V. Its figures here were made on 2026-12-25, after the square-law cells' gates were parked, by the same command with `--schematic`.
+The power-down current is the largest of three states of the supply bench: powered down from the start, where leakage sets every undriven node, and powered down after an active phase with VCCD at its corner value and at 0 V. The mismatch run also repeats the AC sweep at ss_hot (f0 from 354.6 to 362.3 kHz) and at ff_cold (686.3 to 707.7 kHz).
 
-## Corners
-
-The worst figure of each row over the five corners of the specification (tt, ss_cold, ss_hot, ff_cold, ff_hot), again from the schematic, each from its own `signoff sim signoff/ortaf.toml BENCH --corner CORNER` run on 2026-12-24. Mismatch is run at tt only.
-
-| figure | limit | worst value | corner |
-|---|---|---|---|
-| function | ≥ 25 dB | 30.3 dB | ff_cold |
-| f0, lowest | ≥ 330 kHz | 368.3 kHz | ss_hot |
-| f0, highest | ≤ 760 kHz | 697.6 kHz | ff_cold |
-| DC gain | 0 ± 0.3 dB | −0.011 dB | ss_cold |
-| THD | ≤ −40 dBc | −53.9 dBc | ff_hot |
-| wake to 1 % | ≤ 10 µs | 5.28 µs | ss_hot |
-| output common mode after wake | ≤ 50 mV | 2.84 mV | ss_cold |
-| power-down current | ≤ 2 µA | 0.0035 µA | ff_hot |
-| CMFB phase margin | ≥ 45° | 55.5° on Y | ff_cold |
+The corner matrix also runs the core's DC sweep gm_dc. The added tail current at V1−V2 = 0.5 V lies between 1.00 and 1.13 of K/4·(V1−V2)² over the 29 corners, and the linearity error over ±0.5 V between 0.19 and 1.89 %. The cells' sizes were set for the best worst-case THD, and the ratio at each corner is kept in doc/design_notes.md.
 
 ## Drawn core
 
@@ -83,35 +69,13 @@ Every piece has its own guard ring, tied to its body. The pair and the cells kee
 |---|---|---|---|
 | area | 28,651 µm² (245.7 × 116.6 µm) | layout | `signoff run signoff/ortaf_gm_core.toml` |
 | extracted capacitance, all nets | 1555 fF, of which 583 fF between VDDA and VSSA | extracted | same |
-| extracted capacitance on inp, inn | 65 fF, 59 fF | extracted | same |
-| extracted capacitance on t | 254 fF, of which 141 fF is the p-well to VDDA | extracted | same |
-| f0 at tt | 483.9 kHz | extracted core | same |
-| f0 at ss_cold | 528.6 kHz | extracted core | same |
-| f0 at ss_hot | 366.5 kHz | extracted core | same |
-| f0 at ff_cold | 699.3 kHz | extracted core | same |
-| f0 at ff_hot | 489.5 kHz | extracted core | same |
-| THD at tt, 50 kHz, 1 Vppd | −61.0 dBc | extracted core | `signoff sim signoff/ortaf.toml ac thd --corner tt` |
+| f0 at tt | 484.6 kHz | extracted core | same |
+| f0 at ss_cold | 523.3 kHz | extracted core | same |
+| f0 at ss_hot | 359.4 kHz | extracted core | same |
+| f0 at ff_cold | 699.8 kHz | extracted core | same |
+| f0 at ff_hot | 477.5 kHz | extracted core | same |
 
-That run ends with SIGNOFF PASS: zero DRC errors, an LVS match of 25 devices and 12 ports, and the layout fault (tests/faults/mx2_gate_on_n1.patch) caught by LVS. With the extracted core the thd bench at tt takes about twice as long as on the schematic (82 s against 40 s).
-
-The whole filter meets every row that transistors make with the extracted core in all four transconductors. These are the worst figures over the five corners, from the run of every row on a clean copy that `signoff run signoff/ortaf.toml --only faults` made on 2026-12-25. signoff labels these rows "met on the schematic" because the other blocks are schematics.
-
-| figure | limit | worst value | corner |
-|---|---|---|---|
-| function | ≥ 25 dB | 30.4 dB | ff_cold |
-| f0, lowest | ≥ 330 kHz | 366.5 kHz | ss_hot |
-| f0, highest | ≤ 760 kHz | 699.3 kHz | ff_cold |
-| DC gain | 0 ± 0.3 dB | −0.011 dB | ss_cold |
-| offset, sigma of 20 mismatch samples | ≤ 4 mV | 2.16 mV | tt |
-| THD | ≤ −40 dBc (stretch −50 dBc) | −53.6 dBc | ff_hot |
-| wake to 1 % | ≤ 10 µs | 5.35 µs | ss_hot |
-| output common mode after wake | ≤ 50 mV | 3.30 mV | ff_cold |
-| active supply current | ≤ 550 µA | 212.8 µA | tt |
-| power-down current | ≤ 2 µA | 0.0019 µA | ff_hot |
-| output noise, 1 kHz to 1 MHz | ≤ 150 µV rms (stretch) | 67.9 µV rms | ff_hot |
-| CMFB phase margin | ≥ 45° | 55.6° on Y | ff_cold |
-
-That run took 18 minutes on one core, for every bench at every corner and 20 mismatch samples.
+That run, on 2026-12-25, ended with SIGNOFF PASS: zero DRC errors, an LVS match of 25 devices and 12 ports, and the layout fault (tests/faults/mx2_gate_on_n1.patch) caught by LVS. These f0 figures come from the ac bench of that configuration and differ by up to 0.7 kHz from the corner matrix's, whose ac bench ran in another configuration with the same netlists. With the extracted core the thd bench takes about twice as long as on the schematic.
 
 ## Pins
 
@@ -140,7 +104,7 @@ The subcircuit is `ortaf` in spice/ortaf.spice, with its pins in the order `inp 
 
 Any bench runs alone with `signoff sim signoff/ortaf.toml BENCH --corner CORNER`, with the extracted core, or on the schematic alone with `--schematic`. The block benches gm_dc (added tail current and G against V1−V2, the tool that sets the cells' ratios), gm_ac and cmfb_gm run the same way.
 
-The integrating arrays are generated. After you change a unit count, run `python3 scripts/gen_cint.py --c1-units 105 --c2-units 33 --columns 16 --out spice/ortaf_cint.spice` with the new counts.
+The integrating arrays are generated. After you change a unit count, run `python3 scripts/gen_cint.py --c1-units 126 --c2-units 45 --columns 16 --out spice/ortaf_cint.spice` with the new counts.
 
 ## Tools
 
@@ -157,4 +121,4 @@ The integrating arrays are generated. After you change a unit count, run `python
 
 ## Status
 
-ORTAF is not signed off. `signoff run signoff/ortaf.toml` ends with SIGNOFF OPEN, as in the run of .ci/run on a clean clone on 2026-12-24: every row that transistors make is met on the schematic at each corner that the row is judged at, the planted fault is caught, and what stays open is not built yet. What is not met or not built yet is listed, with its reason, in signoff/pending, which `make check` prints. The review findings and their coverage are in doc/design_review.rst, and the failures met while designing are in doc/design_notes.md.
+ORTAF is not signed off. `signoff run signoff/ortaf.toml` ends with SIGNOFF OPEN, and `signoff run signoff/ortaf_gm_core.toml` with SIGNOFF PASS, as in the run of .ci/run on a clean clone on 2026-12-25. Every row that transistors make is met with the extracted core at each corner that the row is judged at, both planted circuit faults and the layout fault are caught, and what stays open is the model, the logic and the datasheet, which are not built yet. What is not met or not built yet is listed, with its reason, in signoff/pending, which `make check` prints. The review findings and their coverage are in doc/design_review.rst, and the failures met while designing are in doc/design_notes.md.
