@@ -97,3 +97,7 @@ These are the added tail current over K/4·(V1−V2)² at 0.25 V and 0.5 V, the 
 | ff_hot_rchigh | 1.101 | 1.096 | 0.25 % | -64.5 dBc |
 | ff_3v0_cold_rchigh | 1.211 | 1.120 | 1.75 % | -58.6 dBc |
 | ff_3v0_hot_rchigh | 1.092 | 1.090 | 0.19 % | -65.7 dBc |
+
+## CMFB probe too large for some mismatch samples
+
+With the sweep from 10 mHz, two of the 20 mismatch samples of `make mc` (3 and 6) gave an X loop whose phase jumped by up to 180° from one point to the next above 30 kHz, and the post script refused them. The probe drove the source gates through 1 F and returned into copies of the gates through 1 F, whose admittance of about 6·10⁶ S at 1 MHz stood beside gate nodes of a few fF, so the AC solution lost its precision in some samples. The probe now uses 1 uF, still some seven orders of magnitude below the impedance of the gate nodes at 10 mHz, and every sample gives a smooth loop (63.4° to 75.7°, `signoff sim matrix/ortaf_mc.toml cmfb --corner tt --samples 20`). The nominal margins did not move (75.5° and 63.7° at tt).
