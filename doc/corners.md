@@ -57,7 +57,7 @@ In each cell, ✓ marks a figure that meets the row's limit and ✗ one that mis
 | idd | ≤ 550 | uA | 316.7 ✓ sch+ext | 311.14 ✓ sch+ext | 312.42 ✓ sch+ext | 324.59 ✓ sch+ext | 327.27 ✓ sch+ext | 314.44 ✓ sch+ext | 316.75 ✓ sch+ext | 321.12 ✓ sch+ext | 322.1 ✓ sch+ext | 317.74 ✓ sch+ext | 317.69 ✓ sch+ext | 317.81 ✓ sch+ext | 321.85 ✓ sch+ext | 317.74 ✓ sch+ext | 325.02 ✓ sch+ext | 324.44 ✓ sch+ext | 330.36 ✓ sch+ext | 311.23 ✓ sch+ext | 311.64 ✓ sch+ext | 317.91 ✓ sch+ext | 316.99 ✓ sch+ext | 311.17 ✓ sch+ext | 312.38 ✓ sch+ext | 317.76 ✓ sch+ext | 317.65 ✓ sch+ext | 324.57 ✓ sch+ext | 327.34 ✓ sch+ext | 317.78 ✓ sch+ext | 321.91 ✓ sch+ext | 330.36 | sf_3v6_hot | met at all 29 |
 | thd_stretch | ≤ -50 | dBc | -62.862 ✓ sch+ext | -62.142 ✓ sch+ext | -66.037 ✓ sch+ext | -60.067 ✓ sch+ext | -65.544 ✓ sch+ext | -63.813 ✓ sch+ext | -66.086 ✓ sch+ext | -62.43 ✓ sch+ext | -65.714 ✓ sch+ext | -62.22 ✓ sch+ext | -66.474 ✓ sch+ext | -60.668 ✓ sch+ext | -65.769 ✓ sch+ext | -63.739 ✓ sch+ext | -66.048 ✓ sch+ext | -63.186 ✓ sch+ext | -67.927 ✓ sch+ext | -57.563 ✓ sch+ext | -64.188 ✓ sch+ext | -57.015 ✓ sch+ext | -64.155 ✓ sch+ext | -63.257 ✓ sch+ext | -68.049 ✓ sch+ext | -63.45 ✓ sch+ext | -68.413 ✓ sch+ext | -57.871 ✓ sch+ext | -64.492 ✓ sch+ext | -58.601 ✓ sch+ext | -65.669 ✓ sch+ext | -57.015 | fs_3v6_cold | met at all 29 (stretch) |
 | noise: integrated differential output noise, 1 kHz to 1 MHz, from .noise | ≤ 150 | uV | 54.983 ✓ sch+ext | 45.267 ✓ sch+ext | 59.982 ✓ sch+ext | 46.583 ✓ sch+ext | 63.543 ✓ sch+ext | 46.121 ✓ sch+ext | 61.833 ✓ sch+ext | 45.996 ✓ sch+ext | 61.785 ✓ sch+ext | 45.142 ✓ sch+ext | 59.943 ✓ sch+ext | 46.725 ✓ sch+ext | 63.606 ✓ sch+ext | 45.636 ✓ sch+ext | 61.051 ✓ sch+ext | 45.456 ✓ sch+ext | 60.999 ✓ sch+ext | 46.543 ✓ sch+ext | 62.598 ✓ sch+ext | 46.43 ✓ sch+ext | 62.546 ✓ sch+ext | 47.19 ✓ sch+ext | 64.294 ✓ sch+ext | 47.022 ✓ sch+ext | 64.223 ✓ sch+ext | 44.774 ✓ sch+ext | 59.357 ✓ sch+ext | 44.868 ✓ sch+ext | 59.392 ✓ sch+ext | 64.294 | ss_hot_rclow | met at all 29 (stretch) |
-| cmfb_margin: phase margin of every common-mode loop, with the filter at its operating point | ≥ 45 | deg | 63.667 ✓ sch+ext | 64.359 ✓ sch+ext | 68.195 ✓ sch+ext | 58.495 ✓ sch+ext | 63.501 ✓ sch+ext | 61.598 ✓ sch+ext | 65.918 ✓ sch+ext | 61.407 ✓ sch+ext | 65.781 ✓ sch+ext | 64.091 ✓ sch+ext | 68.055 ✓ sch+ext | 58.667 ✓ sch+ext | 63.683 ✓ sch+ext | 60.926 ✓ sch+ext | 65.381 ✓ sch+ext | 60.689 ✓ sch+ext | 65.156 ✓ sch+ext | 62.678 ✓ sch+ext | 66.815 ✓ sch+ext | 62.507 ✓ sch+ext | 66.742 ✓ sch+ext | 59.46 ✓ sch+ext | 64.382 ✓ sch+ext | 59.176 ✓ sch+ext | 64.163 ✓ sch+ext | 63.6 ✓ sch+ext | 67.603 ✓ sch+ext | 63.764 ✓ sch+ext | 67.739 ✓ sch+ext | 58.495 | ff_cold | met at all 29 |
+| cmfb_margin: phase margin of every common-mode loop, with the filter at its operating point | ≥ 45 | deg | 63.667 ✓ sch+ext | 64.358 ✓ sch+ext | 68.198 ✓ sch+ext | 58.493 ✓ sch+ext | 63.495 ✓ sch+ext | 61.602 ✓ sch+ext | 65.921 ✓ sch+ext | 61.404 ✓ sch+ext | 65.782 ✓ sch+ext | 64.087 ✓ sch+ext | 68.057 ✓ sch+ext | 58.666 ✓ sch+ext | 63.675 ✓ sch+ext | 60.925 ✓ sch+ext | 65.382 ✓ sch+ext | 60.687 ✓ sch+ext | 65.157 ✓ sch+ext | 62.682 ✓ sch+ext | 66.816 ✓ sch+ext | 62.511 ✓ sch+ext | 66.742 ✓ sch+ext | 59.457 ✓ sch+ext | 64.372 ✓ sch+ext | 59.177 ✓ sch+ext | 64.162 ✓ sch+ext | 63.6 ✓ sch+ext | 67.604 ✓ sch+ext | 63.768 ✓ sch+ext | 67.74 ✓ sch+ext | 58.493 | ff_cold | met at all 29 |
 | startup: output common mode against VCM at the end of the wake-up run, from the parked state | ≤ 50 | mV | 0.17504 ✓ sch+ext | 0.9315 ✓ sch+ext | 2.401 ✓ sch+ext | 1.8369 ✓ sch+ext | 0.50541 ✓ sch+ext | 1.5487 ✓ sch+ext | 1.3502 ✓ sch+ext | 1.0863 ✓ sch+ext | 1.9801 ✓ sch+ext | 0.45493 ✓ sch+ext | 3.0407 ✓ sch+ext | 2.2956 ✓ sch+ext | 0.17994 ✓ sch+ext | 3.0453 ✓ sch+ext | 0.58991 ✓ sch+ext | 2.576 ✓ sch+ext | 0.050861 ✓ sch+ext | 0.055667 ✓ sch+ext | 3.6217 ✓ sch+ext | 0.525 ✓ sch+ext | 4.2863 ✓ sch+ext | 1.7591 ✓ sch+ext | 0.43781 ✓ sch+ext | 1.263 ✓ sch+ext | 1.2182 ✓ sch+ext | 1.0703 ✓ sch+ext | 2.0437 ✓ sch+ext | 1.5196 ✓ sch+ext | 1.4507 ✓ sch+ext | 4.2863 | fs_3v6_hot | met at all 29 |
 | gm_lin: core linearity over +-0.5 V, largest departure from G0*(V1-V2) in percent of G0*0.5 V | ≤ 1 | % | 0.98838 ✓ sch+ext | 0.60985 ✓ sch+ext | 0.30444 ✓ sch+ext | 1.8854 ✗ sch+ext | 0.25467 ✓ sch+ext | 1.1639 ✗ sch+ext | 0.31266 ✓ sch+ext | 1.355 ✗ sch+ext | 0.36544 ✓ sch+ext | 0.85248 ✓ sch+ext | 0.35074 ✓ sch+ext | 1.7455 ✗ sch+ext | 0.19103 ✓ sch+ext | 0.83188 ✓ sch+ext | 0.69732 ✓ sch+ext | 1.1716 ✗ sch+ext | 0.60579 ✓ sch+ext | 1.6905 ✗ sch+ext | 0.76343 ✓ sch+ext | 1.8552 ✗ sch+ext | 0.79533 ✓ sch+ext | 0.60985 ✓ sch+ext | 0.30444 ✓ sch+ext | 0.85248 ✓ sch+ext | 0.35074 ✓ sch+ext | 1.8854 ✗ sch+ext | 0.25467 ✓ sch+ext | 1.7455 ✗ sch+ext | 0.19103 ✓ sch+ext | 1.8854 | ff_cold | missed at 9 of 29 (stretch) |
 | gm_add: added tail current over K/4*(V1-V2)^2, at V1-V2 = +0.5 V | ≥ 0.9, ≤ 1.1 | – | 1.1158 ✗ sch+ext | 1.05 ✓ sch+ext | 1.0772 ✓ sch+ext | 1.1297 ✗ sch+ext | 1.0962 ✓ sch+ext | 1.0836 ✓ sch+ext | 1.0894 ✓ sch+ext | 1.096 ✓ sch+ext | 1.0953 ✓ sch+ext | 1.0647 ✓ sch+ext | 1.0826 ✓ sch+ext | 1.1196 ✗ sch+ext | 1.0897 ✓ sch+ext | 1.0678 ✓ sch+ext | 1.0006 ✓ sch+ext | 1.0891 ✓ sch+ext | 1.0083 ✓ sch+ext | 1.1122 ✗ sch+ext | 1.1261 ✗ sch+ext | 1.1236 ✗ sch+ext | 1.1308 ✗ sch+ext | 1.05 ✓ sch+ext | 1.0772 ✓ sch+ext | 1.0647 ✓ sch+ext | 1.0826 ✓ sch+ext | 1.1297 ✗ sch+ext | 1.0962 ✓ sch+ext | 1.1196 ✗ sch+ext | 1.0897 ✓ sch+ext | 1.1308 | fs_3v6_hot | missed at 9 of 29 (stretch) |

@@ -34,7 +34,7 @@ In each cell, ✓ marks a figure that meets the row's limit and ✗ one that mis
 | idd_mc: active supply current, each sample | tt | ≤ 550 | uA | 20 | 308.76 | 322.6 | 317 | 3.0739 | 322.6 ✓ sch+ext, sample 20 | met by all 20 |
 | ipd_mc: power-down supply current, each sample | tt | ≤ 2 | uA | 20 | 0.0036827 | 0.0037064 | 0.0036955 | 6.2604e-06 | 0.0037064 ✓ sch+ext, sample 9 | met by all 20 |
 | noise_mc: integrated output noise from 1 kHz to 1 MHz, from .noise, each sample | tt | ≤ 150 | uV | 20 | 54.833 | 55.123 | 55.011 | 0.067216 | 55.123 ✓ sch+ext, sample 14 | met by all 20 (stretch) |
-| cmfb_margin_mc: phase margin of both common-mode loops, each sample | tt | ≥ 45 | deg | 20 | not measured | not measured | not measured | not measured | not measured | not measured |
+| cmfb_margin_mc: phase margin of both common-mode loops, each sample | tt | ≥ 45 | deg | 20 | 63.416 | 63.876 | 63.648 | 0.13281 | 63.416 ✓ sch+ext, sample 19 | met by all 20 |
 | step_rise_mc: 10 to 90 % rise after an input step, each sample | tt | none | ns | 20 | 685.08 | 703.94 | 692.55 | 5.8401 | – sch+ext | recorded (stretch) |
 | step_overshoot_mc: overshoot after an input step, each sample | tt | none | % | 20 | 3.936 | 4.4739 | 4.208 | 0.14459 | – sch+ext | recorded (stretch) |
 | step_gain_mc: settled output step over input step, each sample | tt | none | – | 20 | 0.99316 | 1.0098 | 1.0017 | 0.0046807 | – sch+ext | recorded (stretch) |
