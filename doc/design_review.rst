@@ -58,7 +58,7 @@ Figures below are from schematic runs of ``signoff sim signoff/ortaf.toml BENCH 
      - No configuration checks the drawn core's DRC and LVS or holds f0 and THD to the extracted core. An LVS error, or parasitics that move f0 at ff_cold from 710 to 770 kHz, would pass while the benches simulate the hand-written core.
      - serious
      - ortaf_gm_core is drawn by ``scripts/draw_core.py`` (``make core``, run by CI before the checks). ``signoff/ortaf_gm_core.toml`` (kind analog) checks its DRC, LVS and extraction, and every filter bench of ``signoff/ortaf.toml`` simulates the extracted core in all four transconductors, so a missing GDS fails both configurations.
-     - ``signoff run signoff/ortaf_gm_core.toml``: drc, lvs, pex, and row f0 at the five corners on the extracted core (359.4 to 699.8 kHz). Every row of ``signoff/ortaf.toml`` on the extracted core. Planted layout fault ``mx2_gate_on_n1``, caught by lvs.
+     - ``signoff run signoff/ortaf_gm_core.toml``: drc, lvs, pex, and row f0 at the five corners on the extracted core (358.9 to 698.2 kHz). Every row of ``signoff/ortaf.toml`` on the extracted core. Planted layout fault ``mx2_gate_on_n1``, caught by lvs.
    * - R3-1
      - With ENA low from t = 0, ORTAF drew 492 µA at tt and 562 µA at ff_hot against 2 µA. The inputs of G2 to G4 are parked at VSSA, nothing drove the cells' tail gates n1 and n2, and PMOS leakage lifted them until the cell tail, transfer and copy devices conducted fully. The supply bench powered down an active filter and read 0.45 µA from the charge its gates still held.
      - serious
@@ -73,7 +73,7 @@ Figures below are from schematic runs of ``signoff sim signoff/ortaf.toml BENCH 
      - A nominal run has no mismatch, so the thd bench shows no even harmonics. Over 20 mismatch samples at tt the first cut's THD spread from −63.9 to −49.9 dBc around a nominal −60.9 dBc.
      - minor
      - ``make mc SEEDS=20`` runs every filter bench with 20 fixed-seed samples at tt, and ac also at ss_hot and ff_cold, and records the worst THD, the spread of f0, DC gain and Q, and the offset.
-     - ``make mc`` (table in ``doc/mc.md``).
+     - ``make mc`` (table in ``doc/mismatch.md``): THD from −62.4 to −53.1 dBc over 20 samples at tt with the extracted core, offset sigma 2.30 mV.
    * - R3-4
      - The park devices of n1 and n2 sit inside the drawn core. A fault that deletes one from the schematic alone leaves it in the layout, so LVS stops the run, which is no catch, or ipd stays low.
      - serious

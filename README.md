@@ -68,14 +68,14 @@ Every piece has its own guard ring, tied to its body. The pair and the cells kee
 | figure | value | source | command |
 |---|---|---|---|
 | area | 28,651 µm² (245.7 × 116.6 µm) | layout | `signoff run signoff/ortaf_gm_core.toml` |
-| extracted capacitance, all nets | 1555 fF, of which 583 fF between VDDA and VSSA | extracted | same |
-| f0 at tt | 484.6 kHz | extracted core | same |
-| f0 at ss_cold | 523.3 kHz | extracted core | same |
-| f0 at ss_hot | 359.4 kHz | extracted core | same |
-| f0 at ff_cold | 699.8 kHz | extracted core | same |
-| f0 at ff_hot | 477.5 kHz | extracted core | same |
+| extracted wiring capacitance, all nets | 1623 fF | extracted | same |
+| f0 at tt | 483.7 kHz | extracted core | same |
+| f0 at ss_cold | 522.8 kHz | extracted core | same |
+| f0 at ss_hot | 358.9 kHz | extracted core | same |
+| f0 at ff_cold | 698.2 kHz | extracted core | same |
+| f0 at ff_hot | 476.5 kHz | extracted core | same |
 
-That run, on 2026-12-25, ended with SIGNOFF PASS: zero DRC errors, an LVS match of 25 devices and 12 ports, and the layout fault (tests/faults/mx2_gate_on_n1.patch) caught by LVS. These f0 figures come from the ac bench of that configuration and differ by up to 0.7 kHz from the corner matrix's, whose ac bench ran in another configuration with the same netlists. With the extracted core the thd bench takes about twice as long as on the schematic.
+That run, on 2026-12-25, ended with SIGNOFF PASS: zero DRC errors, an LVS match of 25 devices and 12 ports, and the layout fault (tests/faults/mx2_gate_on_n1.patch) caught by LVS. Its f0 figures equal those of the corner matrix at the same corners. With the extracted core the thd bench takes about twice as long as on the schematic.
 
 ## Pins
 
