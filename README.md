@@ -31,8 +31,8 @@ Every figure below comes from the extracted core in all four transconductors, wi
 | figure | limit | tt | worst over 29 corners | over 20 samples at tt |
 |---|---|---|---|---|
 | 50 kHz passed over 4 MHz (function) | ≥ 25 dB | 36.5 dB | 30.2 dB at ff_cold | 36.3 to 36.7 dB |
-| f0, −3 dB | 330 to 760 kHz | 483.7 kHz | 358.9 kHz at ss_hot, 698.2 kHz at ff_cold | 476.9 to 489.1 kHz, σ 3.3 kHz |
-| Q | (0.707 nominal) | 0.711 | 0.699 to 0.726 | 0.707 to 0.717 |
+| f0, −3 dB | 330 to 760 kHz | 483.8 kHz | 359.0 kHz at ss_hot, 698.4 kHz at ff_cold | 477.0 to 489.2 kHz, σ 3.3 kHz |
+| Q | (0.707 nominal) | 0.711 | 0.700 to 0.726 | 0.708 to 0.717 |
 | DC gain | 0 ± 0.3 dB | −0.0004 dB | −0.0028 dB at fs_3v6_hot | −0.040 to 0.064 dB |
 | THD, 50 kHz, 1 Vppd | ≤ −40 dBc (stretch −50 dBc) | −62.9 dBc | −57.0 dBc at fs_3v6_cold | −62.4 to −53.1 dBc |
 | offset, sigma | ≤ 4 mV | | | 2.30 mV |
@@ -41,10 +41,10 @@ Every figure below comes from the extracted core in all four transconductors, wi
 | active supply current | ≤ 550 µA (judged at tt) | 317 µA | 330 µA at sf_3v6_hot | 309 to 323 µA |
 | power-down supply current | ≤ 2 µA (judged at ff_hot) | 0.0037 µA | 0.0044 µA at ff_hot | up to 0.0037 µA |
 | output noise, 1 kHz to 1 MHz | ≤ 150 µV rms (stretch) | 55 µV rms | 64 µV rms at ss_hot_rclow | 54.8 to 55.1 µV rms |
-| CMFB phase margin, X and Y | ≥ 45° | 75.5° and 63.7° | 58.5° at ff_cold | 63.4° and more |
+| CMFB phase margin, X and Y | ≥ 45° | 75.5° and 63.6° | 58.5° at ff_cold | 63.4° and more |
 | step overshoot, 0.5 V differential | (4.3 % for an ideal Butterworth) | 4.2 % | 3.9 to 5.1 % | 3.9 to 4.5 % |
 
-The power-down current is the largest of three states of the supply bench: powered down from the start, where leakage sets every undriven node, and powered down after an active phase with VCCD at its corner value and at 0 V. The mismatch run also repeats the AC sweep at ss_hot (f0 from 354.6 to 362.3 kHz) and at ff_cold (686.3 to 707.7 kHz).
+The power-down current is the largest of three states of the supply bench: powered down from the start, where leakage sets every undriven node, and powered down after an active phase with VCCD at its corner value and at 0 V. The mismatch run also repeats the AC sweep at ss_hot (f0 from 354.7 to 362.4 kHz) and at ff_cold (686.5 to 707.9 kHz).
 
 The corner matrix also runs the core's DC sweep gm_dc. The added tail current at V1−V2 = 0.5 V lies between 1.00 and 1.13 of K/4·(V1−V2)² over the 29 corners, and the linearity error over ±0.5 V between 0.19 and 1.89 %. The cells' sizes were set for the best worst-case THD, and the ratio at each corner is kept in doc/design_notes.md.
 
@@ -69,11 +69,11 @@ Every piece has its own guard ring, tied to its body. The pair and the cells kee
 |---|---|---|---|
 | area | 28,651 µm² (245.7 × 116.6 µm) | layout | `signoff run signoff/ortaf_gm_core.toml` |
 | extracted wiring capacitance, all nets | 1623 fF | extracted | same |
-| f0 at tt | 483.7 kHz | extracted core | same |
-| f0 at ss_cold | 522.8 kHz | extracted core | same |
-| f0 at ss_hot | 358.9 kHz | extracted core | same |
-| f0 at ff_cold | 698.2 kHz | extracted core | same |
-| f0 at ff_hot | 476.5 kHz | extracted core | same |
+| f0 at tt | 483.8 kHz | extracted core | same |
+| f0 at ss_cold | 522.9 kHz | extracted core | same |
+| f0 at ss_hot | 359.0 kHz | extracted core | same |
+| f0 at ff_cold | 698.4 kHz | extracted core | same |
+| f0 at ff_hot | 476.7 kHz | extracted core | same |
 
 That run, on 2026-12-25, ended with SIGNOFF PASS: zero DRC errors, an LVS match of 25 devices and 12 ports, and the layout fault (tests/faults/mx2_gate_on_n1.patch) caught by LVS. Its f0 figures equal those of the corner matrix at the same corners. With the extracted core the thd bench takes about twice as long as on the schematic.
 

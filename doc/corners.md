@@ -47,17 +47,17 @@ In each cell, ✓ marks a figure that meets the row's limit and ✗ one that mis
 
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot | tt_3v0_cold | tt_3v0_hot | tt_3v6_cold | tt_3v6_hot | ss_3v6_cold | ss_3v6_hot | ff_3v0_cold | ff_3v0_hot | sf_3v0_cold | sf_3v0_hot | sf_3v6_cold | sf_3v6_hot | fs_3v0_cold | fs_3v0_hot | fs_3v6_cold | fs_3v6_hot | ss_cold_rclow | ss_hot_rclow | ss_3v6_cold_rclow | ss_3v6_hot_rclow | ff_cold_rchigh | ff_hot_rchigh | ff_3v0_cold_rchigh | ff_3v0_hot_rchigh | Worst | Worst at | Status |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| function_tt: 50 kHz passed over 4 MHz rejected, two equal tones through the whole filter in one transient | ≥ 25 | dB | 36.512 ✓ sch+ext | 34.911 ✓ sch+ext | 41.62 ✓ sch+ext | 30.189 ✓ sch+ext | 37.074 ✓ sch+ext | 32.691 ✓ sch+ext | 39.474 ✓ sch+ext | 32.499 ✓ sch+ext | 39.323 ✓ sch+ext | 34.717 ✓ sch+ext | 41.469 ✓ sch+ext | 30.378 ✓ sch+ext | 37.229 ✓ sch+ext | 32.652 ✓ sch+ext | 39.41 ✓ sch+ext | 32.457 ✓ sch+ext | 39.257 ✓ sch+ext | 32.798 ✓ sch+ext | 39.51 ✓ sch+ext | 32.612 ✓ sch+ext | 39.362 ✓ sch+ext | 30.685 ✓ sch+ext | 37.485 ✓ sch+ext | 30.488 ✓ sch+ext | 37.334 ✓ sch+ext | 34.407 ✓ sch+ext | 41.185 ✓ sch+ext | 34.595 ✓ sch+ext | 41.34 ✓ sch+ext | 30.189 | ff_cold | met at all 29 |
-| function: 50 kHz passed over 4 MHz rejected, two equal tones through the whole filter in one transient | ≥ 25 | dB | 36.512 ✓ sch+ext | 34.911 ✓ sch+ext | 41.62 ✓ sch+ext | 30.189 ✓ sch+ext | 37.074 ✓ sch+ext | 32.691 ✓ sch+ext | 39.474 ✓ sch+ext | 32.499 ✓ sch+ext | 39.323 ✓ sch+ext | 34.717 ✓ sch+ext | 41.469 ✓ sch+ext | 30.378 ✓ sch+ext | 37.229 ✓ sch+ext | 32.652 ✓ sch+ext | 39.41 ✓ sch+ext | 32.457 ✓ sch+ext | 39.257 ✓ sch+ext | 32.798 ✓ sch+ext | 39.51 ✓ sch+ext | 32.612 ✓ sch+ext | 39.362 ✓ sch+ext | 30.685 ✓ sch+ext | 37.485 ✓ sch+ext | 30.488 ✓ sch+ext | 37.334 ✓ sch+ext | 34.407 ✓ sch+ext | 41.185 ✓ sch+ext | 34.595 ✓ sch+ext | 41.34 ✓ sch+ext | 30.189 | ff_cold | met at all 29 |
-| f0: -3 dB corner of the differential output, with the extracted core | ≥ 330, ≤ 760 | kHz | 483.68 ✓ sch+ext | 522.77 ✓ sch+ext | 358.94 ✓ sch+ext | 698.2 ✓ sch+ext | 476.53 ✓ sch+ext | 599.1 ✓ sch+ext | 410.34 ✓ sch+ext | 605.32 ✓ sch+ext | 413.79 ✓ sch+ext | 528.51 ✓ sch+ext | 361.9 ✓ sch+ext | 690.87 ✓ sch+ext | 472.62 ✓ sch+ext | 601.96 ✓ sch+ext | 413.45 ✓ sch+ext | 608.18 ✓ sch+ext | 416.95 ✓ sch+ext | 594.74 ✓ sch+ext | 408.1 ✓ sch+ext | 600.98 ✓ sch+ext | 411.49 ✓ sch+ext | 678.2 ✓ sch+ext | 464.03 ✓ sch+ext | 685.47 ✓ sch+ext | 467.97 ✓ sch+ext | 538.35 ✓ sch+ext | 368.98 ✓ sch+ext | 532.88 ✓ sch+ext | 365.88 ✓ sch+ext | 358.94 | ss_hot | met at all 29 |
+| function_tt: 50 kHz passed over 4 MHz rejected, two equal tones through the whole filter in one transient | ≥ 25 | dB | 36.511 ✓ sch+ext | 34.909 ✓ sch+ext | 41.619 ✓ sch+ext | 30.187 ✓ sch+ext | 37.073 ✓ sch+ext | 32.689 ✓ sch+ext | 39.473 ✓ sch+ext | 32.498 ✓ sch+ext | 39.322 ✓ sch+ext | 34.715 ✓ sch+ext | 41.468 ✓ sch+ext | 30.376 ✓ sch+ext | 37.228 ✓ sch+ext | 32.651 ✓ sch+ext | 39.409 ✓ sch+ext | 32.456 ✓ sch+ext | 39.256 ✓ sch+ext | 32.797 ✓ sch+ext | 39.509 ✓ sch+ext | 32.611 ✓ sch+ext | 39.361 ✓ sch+ext | 30.683 ✓ sch+ext | 37.484 ✓ sch+ext | 30.486 ✓ sch+ext | 37.332 ✓ sch+ext | 34.405 ✓ sch+ext | 41.184 ✓ sch+ext | 34.593 ✓ sch+ext | 41.34 ✓ sch+ext | 30.187 | ff_cold | met at all 29 |
+| function: 50 kHz passed over 4 MHz rejected, two equal tones through the whole filter in one transient | ≥ 25 | dB | 36.511 ✓ sch+ext | 34.909 ✓ sch+ext | 41.619 ✓ sch+ext | 30.187 ✓ sch+ext | 37.073 ✓ sch+ext | 32.689 ✓ sch+ext | 39.473 ✓ sch+ext | 32.498 ✓ sch+ext | 39.322 ✓ sch+ext | 34.715 ✓ sch+ext | 41.468 ✓ sch+ext | 30.376 ✓ sch+ext | 37.228 ✓ sch+ext | 32.651 ✓ sch+ext | 39.409 ✓ sch+ext | 32.456 ✓ sch+ext | 39.256 ✓ sch+ext | 32.797 ✓ sch+ext | 39.509 ✓ sch+ext | 32.611 ✓ sch+ext | 39.361 ✓ sch+ext | 30.683 ✓ sch+ext | 37.484 ✓ sch+ext | 30.486 ✓ sch+ext | 37.332 ✓ sch+ext | 34.405 ✓ sch+ext | 41.184 ✓ sch+ext | 34.593 ✓ sch+ext | 41.34 ✓ sch+ext | 30.187 | ff_cold | met at all 29 |
+| f0: -3 dB corner of the differential output, with the extracted core | ≥ 330, ≤ 760 | kHz | 483.79 ✓ sch+ext | 522.88 ✓ sch+ext | 359.01 ✓ sch+ext | 698.38 ✓ sch+ext | 476.65 ✓ sch+ext | 599.24 ✓ sch+ext | 410.43 ✓ sch+ext | 605.45 ✓ sch+ext | 413.88 ✓ sch+ext | 528.62 ✓ sch+ext | 361.97 ✓ sch+ext | 691.05 ✓ sch+ext | 472.75 ✓ sch+ext | 602.1 ✓ sch+ext | 413.54 ✓ sch+ext | 608.32 ✓ sch+ext | 417.05 ✓ sch+ext | 594.88 ✓ sch+ext | 408.19 ✓ sch+ext | 601.11 ✓ sch+ext | 411.58 ✓ sch+ext | 678.37 ✓ sch+ext | 464.15 ✓ sch+ext | 685.64 ✓ sch+ext | 468.09 ✓ sch+ext | 538.46 ✓ sch+ext | 369.05 ✓ sch+ext | 532.98 ✓ sch+ext | 365.95 ✓ sch+ext | 359.01 | ss_hot | met at all 29 |
 | dc_gain | ≥ -0.3, ≤ 0.3 | dB | -0.00036354 ✓ sch+ext | -3.3162e-05 ✓ sch+ext | -0.0016818 ✓ sch+ext | -5.9098e-05 ✓ sch+ext | -0.0011077 ✓ sch+ext | -1.8158e-05 ✓ sch+ext | -0.0013142 ✓ sch+ext | -2.8089e-05 ✓ sch+ext | -0.0015544 ✓ sch+ext | -7.9814e-05 ✓ sch+ext | -0.0019713 ✓ sch+ext | -9.0794e-05 ✓ sch+ext | -0.00098262 ✓ sch+ext | -0.00015994 ✓ sch+ext | -0.00053568 ✓ sch+ext | -0.00010693 ✓ sch+ext | -0.00069348 ✓ sch+ext | -0.00023728 ✓ sch+ext | -0.0024146 ✓ sch+ext | -0.00033592 ✓ sch+ext | -0.0027979 ✓ sch+ext | 2.5206e-05 ✓ sch+ext | -0.0014694 ✓ sch+ext | 6.8656e-06 ✓ sch+ext | -0.0015529 ✓ sch+ext | -7.8515e-05 ✓ sch+ext | -0.0016143 ✓ sch+ext | -9.4914e-05 ✓ sch+ext | -0.001363 ✓ sch+ext | -0.0027979 | fs_3v6_hot | met at all 29 |
-| thd: 50 kHz, 1 Vppd input, with the extracted core | ≤ -40 | dBc | -62.862 ✓ sch+ext | -62.142 ✓ sch+ext | -66.037 ✓ sch+ext | -60.067 ✓ sch+ext | -65.544 ✓ sch+ext | -63.813 ✓ sch+ext | -66.086 ✓ sch+ext | -62.43 ✓ sch+ext | -65.714 ✓ sch+ext | -62.22 ✓ sch+ext | -66.474 ✓ sch+ext | -60.668 ✓ sch+ext | -65.769 ✓ sch+ext | -63.739 ✓ sch+ext | -66.048 ✓ sch+ext | -63.186 ✓ sch+ext | -67.927 ✓ sch+ext | -57.563 ✓ sch+ext | -64.188 ✓ sch+ext | -57.015 ✓ sch+ext | -64.155 ✓ sch+ext | -63.257 ✓ sch+ext | -68.049 ✓ sch+ext | -63.45 ✓ sch+ext | -68.413 ✓ sch+ext | -57.871 ✓ sch+ext | -64.492 ✓ sch+ext | -58.601 ✓ sch+ext | -65.669 ✓ sch+ext | -57.015 | fs_3v6_cold | met at all 29 |
-| wake: power-down released to within 1% of the final output, 100 mV DC input | ≤ 10 | us | 6.2252 ✓ sch+ext | 6.4162 ✓ sch+ext | 5.8728 ✓ sch+ext | 5.7969 ✓ sch+ext | 6.083 ✓ sch+ext | 5.9666 ✓ sch+ext | 5.4857 ✓ sch+ext | 6.2049 ✓ sch+ext | 6.5007 ✓ sch+ext | 6.6672 ✓ sch+ext | 6.9772 ✓ sch+ext | 5.5749 ✓ sch+ext | 5.1636 ✓ sch+ext | 6.0429 ✓ sch+ext | 5.5712 ✓ sch+ext | 6.3078 ✓ sch+ext | 6.5366 ✓ sch+ext | 5.9095 ✓ sch+ext | 5.4188 ✓ sch+ext | 6.117 ✓ sch+ext | 6.4747 ✓ sch+ext | 5.837 ✓ sch+ext | 5.4411 ✓ sch+ext | 6.0522 ✓ sch+ext | 6.3016 ✓ sch+ext | 6.4186 ✓ sch+ext | 6.7693 ✓ sch+ext | 6.1651 ✓ sch+ext | 5.5761 ✓ sch+ext | 6.9772 | ss_3v6_hot | met at all 29 |
-| ipd | ≤ 2 | uA | 0.0036982 ✓ sch+ext | 0.0026588 ✓ sch+ext | 0.0028433 ✓ sch+ext | 0.0030671 ✓ sch+ext | 0.0044025 ✓ sch+ext | 0.0028681 ✓ sch+ext | 0.0035107 ✓ sch+ext | 0.0030388 ✓ sch+ext | 0.0036335 ✓ sch+ext | 0.0029431 ✓ sch+ext | 0.0029503 ✓ sch+ext | 0.0029401 ✓ sch+ext | 0.0042324 ✓ sch+ext | 0.0029263 ✓ sch+ext | 0.003509 ✓ sch+ext | 0.0032112 ✓ sch+ext | 0.0038116 ✓ sch+ext | 0.0026485 ✓ sch+ext | 0.0038367 ✓ sch+ext | 0.0027651 ✓ sch+ext | 0.0039174 ✓ sch+ext | 0.0029523 ✓ sch+ext | 0.0028781 ✓ sch+ext | 0.00314 ✓ sch+ext | 0.0029779 ✓ sch+ext | 0.0029627 ✓ sch+ext | 0.0043706 ✓ sch+ext | 0.0027882 ✓ sch+ext | 0.0041956 ✓ sch+ext | 0.0044025 | ff_hot | met at all 29 |
+| thd: 50 kHz, 1 Vppd input, with the extracted core | ≤ -40 | dBc | -62.862 ✓ sch+ext | -62.14 ✓ sch+ext | -66.032 ✓ sch+ext | -60.069 ✓ sch+ext | -65.549 ✓ sch+ext | -63.815 ✓ sch+ext | -66.089 ✓ sch+ext | -62.433 ✓ sch+ext | -65.717 ✓ sch+ext | -62.22 ✓ sch+ext | -66.471 ✓ sch+ext | -60.671 ✓ sch+ext | -65.775 ✓ sch+ext | -63.738 ✓ sch+ext | -66.039 ✓ sch+ext | -63.187 ✓ sch+ext | -67.917 ✓ sch+ext | -57.567 ✓ sch+ext | -64.188 ✓ sch+ext | -57.019 ✓ sch+ext | -64.156 ✓ sch+ext | -63.257 ✓ sch+ext | -68.046 ✓ sch+ext | -63.453 ✓ sch+ext | -68.41 ✓ sch+ext | -57.872 ✓ sch+ext | -64.497 ✓ sch+ext | -58.602 ✓ sch+ext | -65.674 ✓ sch+ext | -57.019 | fs_3v6_cold | met at all 29 |
+| wake: power-down released to within 1% of the final output, 100 mV DC input | ≤ 10 | us | 6.2274 ✓ sch+ext | 6.4182 ✓ sch+ext | 5.871 ✓ sch+ext | 5.798 ✓ sch+ext | 6.0854 ✓ sch+ext | 5.9685 ✓ sch+ext | 5.484 ✓ sch+ext | 6.206 ✓ sch+ext | 6.5031 ✓ sch+ext | 6.6684 ✓ sch+ext | 6.98 ✓ sch+ext | 5.5768 ✓ sch+ext | 5.1622 ✓ sch+ext | 6.0447 ✓ sch+ext | 5.569 ✓ sch+ext | 6.3088 ✓ sch+ext | 6.5393 ✓ sch+ext | 5.9113 ✓ sch+ext | 5.4176 ✓ sch+ext | 6.1181 ✓ sch+ext | 6.4771 ✓ sch+ext | 5.8388 ✓ sch+ext | 5.4401 ✓ sch+ext | 6.0535 ✓ sch+ext | 6.3041 ✓ sch+ext | 6.4198 ✓ sch+ext | 6.7717 ✓ sch+ext | 6.1669 ✓ sch+ext | 5.5742 ✓ sch+ext | 6.98 | ss_3v6_hot | met at all 29 |
+| ipd | ≤ 2 | uA | 0.0036866 ✓ sch+ext | 0.0024805 ✓ sch+ext | 0.0028043 ✓ sch+ext | 0.0030582 ✓ sch+ext | 0.0043895 ✓ sch+ext | 0.0027839 ✓ sch+ext | 0.0034835 ✓ sch+ext | 0.0029839 ✓ sch+ext | 0.0036076 ✓ sch+ext | 0.0028315 ✓ sch+ext | 0.0029097 ✓ sch+ext | 0.0029147 ✓ sch+ext | 0.004217 ✓ sch+ext | 0.0027608 ✓ sch+ext | 0.003469 ✓ sch+ext | 0.0030989 ✓ sch+ext | 0.0037666 ✓ sch+ext | 0.0026061 ✓ sch+ext | 0.003824 ✓ sch+ext | 0.0027426 ✓ sch+ext | 0.0039057 ✓ sch+ext | 0.0028673 ✓ sch+ext | 0.0028443 ✓ sch+ext | 0.0030892 ✓ sch+ext | 0.0029451 ✓ sch+ext | 0.0029159 ✓ sch+ext | 0.0043534 ✓ sch+ext | 0.0027093 ✓ sch+ext | 0.0041734 ✓ sch+ext | 0.0043895 | ff_hot | met at all 29 |
 | idd | ≤ 550 | uA | 316.7 ✓ sch+ext | 311.14 ✓ sch+ext | 312.42 ✓ sch+ext | 324.59 ✓ sch+ext | 327.27 ✓ sch+ext | 314.44 ✓ sch+ext | 316.75 ✓ sch+ext | 321.12 ✓ sch+ext | 322.1 ✓ sch+ext | 317.74 ✓ sch+ext | 317.69 ✓ sch+ext | 317.81 ✓ sch+ext | 321.85 ✓ sch+ext | 317.74 ✓ sch+ext | 325.02 ✓ sch+ext | 324.44 ✓ sch+ext | 330.36 ✓ sch+ext | 311.23 ✓ sch+ext | 311.64 ✓ sch+ext | 317.91 ✓ sch+ext | 316.99 ✓ sch+ext | 311.17 ✓ sch+ext | 312.38 ✓ sch+ext | 317.76 ✓ sch+ext | 317.65 ✓ sch+ext | 324.57 ✓ sch+ext | 327.34 ✓ sch+ext | 317.78 ✓ sch+ext | 321.91 ✓ sch+ext | 330.36 | sf_3v6_hot | met at all 29 |
-| thd_stretch | ≤ -50 | dBc | -62.862 ✓ sch+ext | -62.142 ✓ sch+ext | -66.037 ✓ sch+ext | -60.067 ✓ sch+ext | -65.544 ✓ sch+ext | -63.813 ✓ sch+ext | -66.086 ✓ sch+ext | -62.43 ✓ sch+ext | -65.714 ✓ sch+ext | -62.22 ✓ sch+ext | -66.474 ✓ sch+ext | -60.668 ✓ sch+ext | -65.769 ✓ sch+ext | -63.739 ✓ sch+ext | -66.048 ✓ sch+ext | -63.186 ✓ sch+ext | -67.927 ✓ sch+ext | -57.563 ✓ sch+ext | -64.188 ✓ sch+ext | -57.015 ✓ sch+ext | -64.155 ✓ sch+ext | -63.257 ✓ sch+ext | -68.049 ✓ sch+ext | -63.45 ✓ sch+ext | -68.413 ✓ sch+ext | -57.871 ✓ sch+ext | -64.492 ✓ sch+ext | -58.601 ✓ sch+ext | -65.669 ✓ sch+ext | -57.015 | fs_3v6_cold | met at all 29 (stretch) |
-| noise: integrated differential output noise, 1 kHz to 1 MHz, from .noise | ≤ 150 | uV | 54.983 ✓ sch+ext | 45.267 ✓ sch+ext | 59.982 ✓ sch+ext | 46.583 ✓ sch+ext | 63.543 ✓ sch+ext | 46.121 ✓ sch+ext | 61.833 ✓ sch+ext | 45.996 ✓ sch+ext | 61.785 ✓ sch+ext | 45.142 ✓ sch+ext | 59.943 ✓ sch+ext | 46.725 ✓ sch+ext | 63.606 ✓ sch+ext | 45.636 ✓ sch+ext | 61.051 ✓ sch+ext | 45.456 ✓ sch+ext | 60.999 ✓ sch+ext | 46.543 ✓ sch+ext | 62.598 ✓ sch+ext | 46.43 ✓ sch+ext | 62.546 ✓ sch+ext | 47.19 ✓ sch+ext | 64.294 ✓ sch+ext | 47.022 ✓ sch+ext | 64.223 ✓ sch+ext | 44.774 ✓ sch+ext | 59.357 ✓ sch+ext | 44.868 ✓ sch+ext | 59.392 ✓ sch+ext | 64.294 | ss_hot_rclow | met at all 29 (stretch) |
-| cmfb_margin: phase margin of every common-mode loop, with the filter at its operating point | ≥ 45 | deg | 63.667 ✓ sch+ext | 64.358 ✓ sch+ext | 68.198 ✓ sch+ext | 58.493 ✓ sch+ext | 63.495 ✓ sch+ext | 61.602 ✓ sch+ext | 65.921 ✓ sch+ext | 61.404 ✓ sch+ext | 65.782 ✓ sch+ext | 64.087 ✓ sch+ext | 68.057 ✓ sch+ext | 58.666 ✓ sch+ext | 63.675 ✓ sch+ext | 60.925 ✓ sch+ext | 65.382 ✓ sch+ext | 60.687 ✓ sch+ext | 65.157 ✓ sch+ext | 62.682 ✓ sch+ext | 66.816 ✓ sch+ext | 62.511 ✓ sch+ext | 66.742 ✓ sch+ext | 59.457 ✓ sch+ext | 64.372 ✓ sch+ext | 59.177 ✓ sch+ext | 64.162 ✓ sch+ext | 63.6 ✓ sch+ext | 67.604 ✓ sch+ext | 63.768 ✓ sch+ext | 67.74 ✓ sch+ext | 58.493 | ff_cold | met at all 29 |
+| thd_stretch | ≤ -50 | dBc | -62.862 ✓ sch+ext | -62.14 ✓ sch+ext | -66.032 ✓ sch+ext | -60.069 ✓ sch+ext | -65.549 ✓ sch+ext | -63.815 ✓ sch+ext | -66.089 ✓ sch+ext | -62.433 ✓ sch+ext | -65.717 ✓ sch+ext | -62.22 ✓ sch+ext | -66.471 ✓ sch+ext | -60.671 ✓ sch+ext | -65.775 ✓ sch+ext | -63.738 ✓ sch+ext | -66.039 ✓ sch+ext | -63.187 ✓ sch+ext | -67.917 ✓ sch+ext | -57.567 ✓ sch+ext | -64.188 ✓ sch+ext | -57.019 ✓ sch+ext | -64.156 ✓ sch+ext | -63.257 ✓ sch+ext | -68.046 ✓ sch+ext | -63.453 ✓ sch+ext | -68.41 ✓ sch+ext | -57.872 ✓ sch+ext | -64.497 ✓ sch+ext | -58.602 ✓ sch+ext | -65.674 ✓ sch+ext | -57.019 | fs_3v6_cold | met at all 29 (stretch) |
+| noise: integrated differential output noise, 1 kHz to 1 MHz, from .noise | ≤ 150 | uV | 54.991 ✓ sch+ext | 45.273 ✓ sch+ext | 59.991 ✓ sch+ext | 46.59 ✓ sch+ext | 63.554 ✓ sch+ext | 46.128 ✓ sch+ext | 61.844 ✓ sch+ext | 46.003 ✓ sch+ext | 61.795 ✓ sch+ext | 45.148 ✓ sch+ext | 59.952 ✓ sch+ext | 46.732 ✓ sch+ext | 63.618 ✓ sch+ext | 45.642 ✓ sch+ext | 61.062 ✓ sch+ext | 45.463 ✓ sch+ext | 61.009 ✓ sch+ext | 46.549 ✓ sch+ext | 62.608 ✓ sch+ext | 46.436 ✓ sch+ext | 62.557 ✓ sch+ext | 47.197 ✓ sch+ext | 64.306 ✓ sch+ext | 47.029 ✓ sch+ext | 64.235 ✓ sch+ext | 44.78 ✓ sch+ext | 59.366 ✓ sch+ext | 44.874 ✓ sch+ext | 59.4 ✓ sch+ext | 64.306 | ss_hot_rclow | met at all 29 (stretch) |
+| cmfb_margin: phase margin of every common-mode loop, with the filter at its operating point | ≥ 45 | deg | 63.643 ✓ sch+ext | 64.334 ✓ sch+ext | 68.179 ✓ sch+ext | 58.466 ✓ sch+ext | 63.475 ✓ sch+ext | 61.576 ✓ sch+ext | 65.901 ✓ sch+ext | 61.379 ✓ sch+ext | 65.761 ✓ sch+ext | 64.063 ✓ sch+ext | 68.037 ✓ sch+ext | 58.638 ✓ sch+ext | 63.655 ✓ sch+ext | 60.899 ✓ sch+ext | 65.365 ✓ sch+ext | 60.661 ✓ sch+ext | 65.139 ✓ sch+ext | 62.657 ✓ sch+ext | 66.793 ✓ sch+ext | 62.485 ✓ sch+ext | 66.719 ✓ sch+ext | 59.43 ✓ sch+ext | 64.35 ✓ sch+ext | 59.15 ✓ sch+ext | 64.139 ✓ sch+ext | 63.576 ✓ sch+ext | 67.585 ✓ sch+ext | 63.744 ✓ sch+ext | 67.722 ✓ sch+ext | 58.466 | ff_cold | met at all 29 |
 | startup: output common mode against VCM at the end of the wake-up run, from the parked state | ≤ 50 | mV | 0.17504 ✓ sch+ext | 0.9315 ✓ sch+ext | 2.401 ✓ sch+ext | 1.8369 ✓ sch+ext | 0.50541 ✓ sch+ext | 1.5487 ✓ sch+ext | 1.3502 ✓ sch+ext | 1.0863 ✓ sch+ext | 1.9801 ✓ sch+ext | 0.45493 ✓ sch+ext | 3.0407 ✓ sch+ext | 2.2956 ✓ sch+ext | 0.17994 ✓ sch+ext | 3.0453 ✓ sch+ext | 0.58991 ✓ sch+ext | 2.576 ✓ sch+ext | 0.050861 ✓ sch+ext | 0.055667 ✓ sch+ext | 3.6217 ✓ sch+ext | 0.525 ✓ sch+ext | 4.2863 ✓ sch+ext | 1.7591 ✓ sch+ext | 0.43781 ✓ sch+ext | 1.263 ✓ sch+ext | 1.2182 ✓ sch+ext | 1.0703 ✓ sch+ext | 2.0437 ✓ sch+ext | 1.5196 ✓ sch+ext | 1.4507 ✓ sch+ext | 4.2863 | fs_3v6_hot | met at all 29 |
 | gm_lin: core linearity over +-0.5 V, largest departure from G0*(V1-V2) in percent of G0*0.5 V | ≤ 1 | % | 0.98838 ✓ sch+ext | 0.60985 ✓ sch+ext | 0.30444 ✓ sch+ext | 1.8854 ✗ sch+ext | 0.25467 ✓ sch+ext | 1.1639 ✗ sch+ext | 0.31266 ✓ sch+ext | 1.355 ✗ sch+ext | 0.36544 ✓ sch+ext | 0.85248 ✓ sch+ext | 0.35074 ✓ sch+ext | 1.7455 ✗ sch+ext | 0.19103 ✓ sch+ext | 0.83188 ✓ sch+ext | 0.69732 ✓ sch+ext | 1.1716 ✗ sch+ext | 0.60579 ✓ sch+ext | 1.6905 ✗ sch+ext | 0.76343 ✓ sch+ext | 1.8552 ✗ sch+ext | 0.79533 ✓ sch+ext | 0.60985 ✓ sch+ext | 0.30444 ✓ sch+ext | 0.85248 ✓ sch+ext | 0.35074 ✓ sch+ext | 1.8854 ✗ sch+ext | 0.25467 ✓ sch+ext | 1.7455 ✗ sch+ext | 0.19103 ✓ sch+ext | 1.8854 | ff_cold | missed at 9 of 29 (stretch) |
 | gm_add: added tail current over K/4*(V1-V2)^2, at V1-V2 = +0.5 V | ≥ 0.9, ≤ 1.1 | – | 1.1158 ✗ sch+ext | 1.05 ✓ sch+ext | 1.0772 ✓ sch+ext | 1.1297 ✗ sch+ext | 1.0962 ✓ sch+ext | 1.0836 ✓ sch+ext | 1.0894 ✓ sch+ext | 1.096 ✓ sch+ext | 1.0953 ✓ sch+ext | 1.0647 ✓ sch+ext | 1.0826 ✓ sch+ext | 1.1196 ✗ sch+ext | 1.0897 ✓ sch+ext | 1.0678 ✓ sch+ext | 1.0006 ✓ sch+ext | 1.0891 ✓ sch+ext | 1.0083 ✓ sch+ext | 1.1122 ✗ sch+ext | 1.1261 ✗ sch+ext | 1.1236 ✗ sch+ext | 1.1308 ✗ sch+ext | 1.05 ✓ sch+ext | 1.0772 ✓ sch+ext | 1.0647 ✓ sch+ext | 1.0826 ✓ sch+ext | 1.1297 ✗ sch+ext | 1.0962 ✓ sch+ext | 1.1196 ✗ sch+ext | 1.0897 ✓ sch+ext | 1.1308 | fs_3v6_hot | missed at 9 of 29 (stretch) |
@@ -67,7 +67,7 @@ In each cell, ✓ marks a figure that meets the row's limit and ✗ one that mis
 | gm_copy: copy of the added current to the output sources, at V1-V2 = +0.5 V | none | – | 1.0356 sch+ext | 1.0279 sch+ext | 1.0427 sch+ext | 1.031 sch+ext | 1.0421 sch+ext | 1.0264 sch+ext | 1.039 sch+ext | 1.0327 sch+ext | 1.0456 sch+ext | 1.0347 sch+ext | 1.0498 sch+ext | 1.0251 sch+ext | 1.0359 sch+ext | 1.0198 sch+ext | 1.0288 sch+ext | 1.0263 sch+ext | 1.0351 sch+ext | 1.0364 sch+ext | 1.0548 sch+ext | 1.043 sch+ext | 1.0624 sch+ext | 1.0279 sch+ext | 1.0427 sch+ext | 1.0347 sch+ext | 1.0498 sch+ext | 1.031 sch+ext | 1.0421 sch+ext | 1.0251 sch+ext | 1.0359 sch+ext | 1.0198 to 1.0624 | sf_3v0_cold, fs_3v6_hot | recorded (stretch) |
 | gm_lin_p25: core linearity over +-0.25 V, in percent of G0*0.25 V | none | % | 0.4885 sch+ext | 0.47864 sch+ext | 0.20403 sch+ext | 0.83956 sch+ext | 0.074455 sch+ext | 0.65743 sch+ext | 0.15929 sch+ext | 0.66732 sch+ext | 0.17361 sch+ext | 0.49182 sch+ext | 0.21314 sch+ext | 0.83285 sch+ext | 0.053732 sch+ext | 0.67875 sch+ext | 0.27696 sch+ext | 0.68765 sch+ext | 0.2476 sch+ext | 0.60628 sch+ext | 0.34474 sch+ext | 0.61805 sch+ext | 0.34743 sch+ext | 0.47864 sch+ext | 0.20403 sch+ext | 0.49182 sch+ext | 0.21314 sch+ext | 0.83956 sch+ext | 0.074455 sch+ext | 0.83285 sch+ext | 0.053732 sch+ext | 0.053732 to 0.83956 | ff_3v0_hot, ff_cold | recorded (stretch) |
 | gm_drop: fall of the incremental G at V1-V2 = +0.5 V, in percent of G0 | none | % | -2.8053 sch+ext | -4.9443 sch+ext | -0.63082 sch+ext | -7.323 sch+ext | -0.89603 sch+ext | -5.2943 sch+ext | -0.78168 sch+ext | -6.8493 sch+ext | -0.96959 sch+ext | -6.7979 sch+ext | -0.83223 sch+ext | -6.0843 sch+ext | -0.70287 sch+ext | -0.7163 sch+ext | 1.5329 sch+ext | -3.5642 sch+ext | 1.2317 sch+ext | -13.608 sch+ext | -2.2699 sch+ext | -14.999 sch+ext | -2.4347 sch+ext | -4.9443 sch+ext | -0.63082 sch+ext | -6.7979 sch+ext | -0.83223 sch+ext | -7.323 sch+ext | -0.89603 sch+ext | -6.0843 sch+ext | -0.70287 sch+ext | -14.999 to 1.5329 | fs_3v6_cold, sf_3v0_hot | recorded (stretch) |
-| q: Q of the differential output, from the gain at the natural frequency | none | – | 0.71116 sch+ext | 0.69936 sch+ext | 0.70707 sch+ext | 0.71546 sch+ext | 0.72568 sch+ext | 0.70669 sch+ext | 0.71579 sch+ext | 0.70655 sch+ext | 0.71555 sch+ext | 0.69947 sch+ext | 0.70685 sch+ext | 0.71562 sch+ext | 0.72587 sch+ext | 0.70937 sch+ext | 0.71868 sch+ext | 0.70906 sch+ext | 0.71842 sch+ext | 0.70553 sch+ext | 0.71229 sch+ext | 0.70554 sch+ext | 0.7121 sch+ext | 0.71334 sch+ext | 0.72245 sch+ext | 0.71336 sch+ext | 0.72226 sch+ext | 0.70106 sch+ext | 0.70971 sch+ext | 0.70123 sch+ext | 0.70993 sch+ext | 0.69936 to 0.72587 | ss_cold, ff_3v0_hot | recorded (stretch) |
-| step_rise: 10 to 90 % rise of the differential output after an input step | none | ns | 693.82 sch+ext | 647.25 sch+ext | 946.12 sch+ext | 470.53 sch+ext | 705.75 sch+ext | 558.87 sch+ext | 823.29 sch+ext | 549.38 sch+ext | 815.49 sch+ext | 636.09 sch+ext | 937.01 sch+ext | 478.26 sch+ext | 712.4 sch+ext | 559.52 sch+ext | 828.61 sch+ext | 548.27 sch+ext | 819.93 sch+ext | 555.96 sch+ext | 826.96 sch+ext | 547.06 sch+ext | 819.62 sch+ext | 499.81 sch+ext | 731.11 sch+ext | 490.17 sch+ext | 724.12 sch+ext | 610.7 sch+ext | 914.19 sch+ext | 619.95 sch+ext | 923.26 sch+ext | 470.53 to 946.12 | ff_cold, ss_hot | recorded (stretch) |
-| step_overshoot: overshoot of the differential output after an input step | none | % | 4.1548 sch+ext | 4.3502 sch+ext | 3.9679 sch+ext | 4.599 sch+ext | 4.5122 sch+ext | 4.6312 sch+ext | 4.2318 sch+ext | 4.2752 sch+ext | 4.1823 sch+ext | 4.0295 sch+ext | 3.912 sch+ext | 4.9823 sch+ext | 4.5518 sch+ext | 4.5358 sch+ext | 4.3243 sch+ext | 4.227 sch+ext | 4.2551 sch+ext | 4.8618 sch+ext | 4.1513 sch+ext | 4.4908 sch+ext | 4.1214 sch+ext | 5.1053 sch+ext | 4.4658 sch+ext | 4.6088 sch+ext | 4.3879 sch+ext | 4.0391 sch+ext | 4.0006 sch+ext | 4.296 sch+ext | 4.0274 sch+ext | 3.912 to 5.1053 | ss_3v6_hot, ss_cold_rclow | recorded (stretch) |
+| q: Q of the differential output, from the gain at the natural frequency | none | – | 0.71139 sch+ext | 0.69956 sch+ext | 0.70729 sch+ext | 0.71572 sch+ext | 0.72594 sch+ext | 0.70692 sch+ext | 0.71603 sch+ext | 0.70678 sch+ext | 0.71578 sch+ext | 0.69967 sch+ext | 0.70706 sch+ext | 0.71589 sch+ext | 0.72614 sch+ext | 0.7096 sch+ext | 0.71892 sch+ext | 0.7093 sch+ext | 0.71865 sch+ext | 0.70576 sch+ext | 0.71253 sch+ext | 0.70578 sch+ext | 0.71234 sch+ext | 0.71361 sch+ext | 0.72273 sch+ext | 0.71363 sch+ext | 0.72253 sch+ext | 0.70126 sch+ext | 0.70991 sch+ext | 0.70144 sch+ext | 0.71013 sch+ext | 0.69956 to 0.72614 | ss_cold, ff_3v0_hot | recorded (stretch) |
+| step_rise: 10 to 90 % rise of the differential output after an input step | none | ns | 693.66 sch+ext | 647.11 sch+ext | 945.93 sch+ext | 470.4 sch+ext | 705.56 sch+ext | 558.74 sch+ext | 823.11 sch+ext | 549.24 sch+ext | 815.31 sch+ext | 635.96 sch+ext | 936.82 sch+ext | 478.13 sch+ext | 712.22 sch+ext | 559.37 sch+ext | 828.42 sch+ext | 548.14 sch+ext | 819.75 sch+ext | 555.82 sch+ext | 826.76 sch+ext | 546.92 sch+ext | 819.43 sch+ext | 499.67 sch+ext | 730.91 sch+ext | 490.04 sch+ext | 723.94 sch+ext | 610.57 sch+ext | 914 sch+ext | 619.81 sch+ext | 923.08 sch+ext | 470.4 to 945.93 | ff_cold, ss_hot | recorded (stretch) |
+| step_overshoot: overshoot of the differential output after an input step | none | % | 4.1583 sch+ext | 4.3537 sch+ext | 3.9708 sch+ext | 4.6034 sch+ext | 4.5161 sch+ext | 4.6353 sch+ext | 4.2352 sch+ext | 4.2789 sch+ext | 4.1856 sch+ext | 4.0327 sch+ext | 3.915 sch+ext | 4.9872 sch+ext | 4.5559 sch+ext | 4.5397 sch+ext | 4.3276 sch+ext | 4.2307 sch+ext | 4.2584 sch+ext | 4.8658 sch+ext | 4.1547 sch+ext | 4.4943 sch+ext | 4.1248 sch+ext | 5.1103 sch+ext | 4.4699 sch+ext | 4.6133 sch+ext | 4.3919 sch+ext | 4.0422 sch+ext | 4.0035 sch+ext | 4.2994 sch+ext | 4.0303 sch+ext | 3.915 to 5.1103 | ss_3v6_hot, ss_cold_rclow | recorded (stretch) |
 | step_gain: settled output step over input step | none | – | 0.9999 sch+ext | 0.99957 sch+ext | 0.99988 sch+ext | 0.99924 sch+ext | 0.99963 sch+ext | 0.99936 sch+ext | 0.99984 sch+ext | 0.99965 sch+ext | 0.9999 sch+ext | 0.99989 sch+ext | 0.99988 sch+ext | 0.9989 sch+ext | 0.99943 sch+ext | 0.99901 sch+ext | 0.99953 sch+ext | 0.99938 sch+ext | 0.99971 sch+ext | 1 sch+ext | 0.99975 sch+ext | 1.0005 sch+ext | 0.99973 sch+ext | 0.99852 sch+ext | 0.99955 sch+ext | 0.99901 sch+ext | 0.99969 sch+ext | 0.99977 sch+ext | 1 sch+ext | 0.99954 sch+ext | 0.99994 sch+ext | 0.99852 to 1.0005 | ss_cold_rclow, fs_3v6_cold | recorded (stretch) |

@@ -91,7 +91,7 @@ These are the added tail current over K/4·(V1−V2)² at 0.25 V and 0.5 V, the 
 | fs_3v6_hot | 1.206 | 1.131 | 0.80 % | -64.2 dBc |
 | ss_cold_rclow | 1.124 | 1.050 | 0.61 % | -63.3 dBc |
 | ss_hot_rclow | 1.142 | 1.077 | 0.30 % | -68.0 dBc |
-| ss_3v6_cold_rclow | 1.129 | 1.065 | 0.85 % | -63.4 dBc |
+| ss_3v6_cold_rclow | 1.129 | 1.065 | 0.85 % | -63.5 dBc |
 | ss_3v6_hot_rclow | 1.147 | 1.083 | 0.35 % | -68.4 dBc |
 | ff_cold_rchigh | 1.216 | 1.130 | 1.89 % | -57.9 dBc |
 | ff_hot_rchigh | 1.101 | 1.096 | 0.25 % | -64.5 dBc |

@@ -22,25 +22,25 @@ In each cell, ✓ marks a figure that meets the row's limit and ✗ one that mis
 | Row | Corner | Limit | Unit | Samples | Least | Greatest | Mean | Sigma | Worst | Status |
 |---|---|---|---|---|---|---|---|---|---|---|
 | offset: differential output offset, untrimmed | tt | ≤ 4 | mV | 20 | – | – | – | sigma 2.2978 ✓ sch+ext | sigma 2.2978 ✓ sch+ext | met |
-| function_mc: 50 kHz passed over 4 MHz rejected, each sample | tt | ≥ 25 | dB | 20 | 36.34 | 36.721 | 36.505 | 0.093426 | 36.34 ✓ sch+ext, sample 13 | met by all 20 |
-| f0_mc: -3 dB corner of the differential output, each sample | tt | ≥ 330, ≤ 760 | kHz | 20 | 476.88 | 489.06 | 484.21 | 3.3079 | 476.88 ✓ sch+ext, sample 6 | met by all 20 |
+| function_mc: 50 kHz passed over 4 MHz rejected, each sample | tt | ≥ 25 | dB | 20 | 36.339 | 36.72 | 36.504 | 0.093439 | 36.339 ✓ sch+ext, sample 13 | met by all 20 |
+| f0_mc: -3 dB corner of the differential output, each sample | tt | ≥ 330, ≤ 760 | kHz | 20 | 476.99 | 489.17 | 484.32 | 3.3091 | 476.99 ✓ sch+ext, sample 6 | met by all 20 |
 | dc_gain_mc: DC gain, each sample | tt | ≥ -0.3, ≤ 0.3 | dB | 20 | -0.040451 | 0.063627 | 0.013922 | 0.024181 | 0.063627 ✓ sch+ext, sample 11 | met by all 20 |
-| q_mc: Q of the differential output, each sample | tt | none | – | 20 | 0.70738 | 0.71701 | 0.71281 | 0.0022081 | – sch+ext | recorded (stretch) |
+| q_mc: Q of the differential output, each sample | tt | none | – | 20 | 0.70761 | 0.71725 | 0.71305 | 0.0022085 | – sch+ext | recorded (stretch) |
 | offset_mc: differential output offset, untrimmed, each sample | tt | none | mV | 20 | -2.66 | 4.5664 | 0.0855 | 2.2978 | – sch+ext | recorded (stretch) |
-| thd_mc: THD at 50 kHz, 1 Vppd input, each sample | tt | ≤ -40 | dBc | 20 | -62.434 | -53.094 | -59.292 | 2.7767 | -53.094 ✓ sch+ext, sample 20 | met by all 20 |
-| thd_stretch_mc: THD at 50 kHz against the stretch limit, each sample | tt | ≤ -50 | dBc | 20 | -62.434 | -53.094 | -59.292 | 2.7767 | -53.094 ✓ sch+ext, sample 20 | met by all 20 (stretch) |
-| wake_mc: wake-up to within 1 % of the final output, each sample | tt | ≤ 10 | us | 20 | 6.1073 | 6.3388 | 6.2216 | 0.051895 | 6.3388 ✓ sch+ext, sample 6 | met by all 20 |
+| thd_mc: THD at 50 kHz, 1 Vppd input, each sample | tt | ≤ -40 | dBc | 20 | -62.437 | -53.094 | -59.292 | 2.7766 | -53.094 ✓ sch+ext, sample 20 | met by all 20 |
+| thd_stretch_mc: THD at 50 kHz against the stretch limit, each sample | tt | ≤ -50 | dBc | 20 | -62.437 | -53.094 | -59.292 | 2.7766 | -53.094 ✓ sch+ext, sample 20 | met by all 20 (stretch) |
+| wake_mc: wake-up to within 1 % of the final output, each sample | tt | ≤ 10 | us | 20 | 6.1096 | 6.341 | 6.2239 | 0.05185 | 6.341 ✓ sch+ext, sample 6 | met by all 20 |
 | startup_mc: output common mode against VCM after wake-up, each sample | tt | ≤ 50 | mV | 20 | 0.015015 | 4.8162 | 1.4765 | 1.3042 | 4.8162 ✓ sch+ext, sample 11 | met by all 20 |
 | idd_mc: active supply current, each sample | tt | ≤ 550 | uA | 20 | 308.76 | 322.6 | 317 | 3.0739 | 322.6 ✓ sch+ext, sample 20 | met by all 20 |
-| ipd_mc: power-down supply current, each sample | tt | ≤ 2 | uA | 20 | 0.0036827 | 0.0037064 | 0.0036955 | 6.2604e-06 | 0.0037064 ✓ sch+ext, sample 9 | met by all 20 |
-| noise_mc: integrated output noise from 1 kHz to 1 MHz, from .noise, each sample | tt | ≤ 150 | uV | 20 | 54.833 | 55.123 | 55.011 | 0.067216 | 55.123 ✓ sch+ext, sample 14 | met by all 20 (stretch) |
-| cmfb_margin_mc: phase margin of both common-mode loops, each sample | tt | ≥ 45 | deg | 20 | 63.416 | 63.876 | 63.648 | 0.13281 | 63.416 ✓ sch+ext, sample 19 | met by all 20 |
-| step_rise_mc: 10 to 90 % rise after an input step, each sample | tt | none | ns | 20 | 685.08 | 703.94 | 692.55 | 5.8401 | – sch+ext | recorded (stretch) |
-| step_overshoot_mc: overshoot after an input step, each sample | tt | none | % | 20 | 3.936 | 4.4739 | 4.208 | 0.14459 | – sch+ext | recorded (stretch) |
+| ipd_mc: power-down supply current, each sample | tt | ≤ 2 | uA | 20 | 0.003666 | 0.003697 | 0.0036828 | 8.0996e-06 | 0.003697 ✓ sch+ext, sample 9 | met by all 20 |
+| noise_mc: integrated output noise from 1 kHz to 1 MHz, from .noise, each sample | tt | ≤ 150 | uV | 20 | 54.842 | 55.132 | 55.02 | 0.067253 | 55.132 ✓ sch+ext, sample 14 | met by all 20 (stretch) |
+| cmfb_margin_mc: phase margin of both common-mode loops, each sample | tt | ≥ 45 | deg | 20 | 63.392 | 63.852 | 63.624 | 0.13285 | 63.392 ✓ sch+ext, sample 19 | met by all 20 |
+| step_rise_mc: 10 to 90 % rise after an input step, each sample | tt | none | ns | 20 | 684.92 | 703.76 | 692.39 | 5.837 | – sch+ext | recorded (stretch) |
+| step_overshoot_mc: overshoot after an input step, each sample | tt | none | % | 20 | 3.9394 | 4.4775 | 4.2115 | 0.14463 | – sch+ext | recorded (stretch) |
 | step_gain_mc: settled output step over input step, each sample | tt | none | – | 20 | 0.99316 | 1.0098 | 1.0017 | 0.0046807 | – sch+ext | recorded (stretch) |
-| f0_mc: -3 dB corner of the differential output, each sample | ss_hot | ≥ 330, ≤ 760 | kHz | 20 | 354.62 | 362.31 | 359.27 | 2.0662 | 354.62 ✓ sch+ext, sample 6 | met by all 20 |
-| f0_mc: -3 dB corner of the differential output, each sample | ff_cold | ≥ 330, ≤ 760 | kHz | 20 | 686.32 | 707.72 | 699.15 | 5.9407 | 707.72 ✓ sch+ext, sample 8 | met by all 20 |
+| f0_mc: -3 dB corner of the differential output, each sample | ss_hot | ≥ 330, ≤ 760 | kHz | 20 | 354.7 | 362.38 | 359.34 | 2.0662 | 354.7 ✓ sch+ext, sample 6 | met by all 20 |
+| f0_mc: -3 dB corner of the differential output, each sample | ff_cold | ≥ 330, ≤ 760 | kHz | 20 | 686.5 | 707.91 | 699.33 | 5.9431 | 707.91 ✓ sch+ext, sample 8 | met by all 20 |
 | dc_gain_mc: DC gain, each sample | ss_hot | ≥ -0.3, ≤ 0.3 | dB | 20 | -0.034041 | 0.050556 | 0.010093 | 0.019925 | 0.050556 ✓ sch+ext, sample 11 | met by all 20 |
 | dc_gain_mc: DC gain, each sample | ff_cold | ≥ -0.3, ≤ 0.3 | dB | 20 | -0.051356 | 0.080828 | 0.01772 | 0.030528 | 0.080828 ✓ sch+ext, sample 11 | met by all 20 |
-| q_mc: Q of the differential output, each sample | ss_hot | none | – | 20 | 0.70394 | 0.71185 | 0.70843 | 0.001802 | – sch+ext | recorded (stretch) |
-| q_mc: Q of the differential output, each sample | ff_cold | none | – | 20 | 0.71084 | 0.72271 | 0.71754 | 0.0027907 | – sch+ext | recorded (stretch) |
+| q_mc: Q of the differential output, each sample | ss_hot | none | – | 20 | 0.70415 | 0.71206 | 0.70864 | 0.0018021 | – sch+ext | recorded (stretch) |
+| q_mc: Q of the differential output, each sample | ff_cold | none | – | 20 | 0.7111 | 0.72297 | 0.7178 | 0.0027914 | – sch+ext | recorded (stretch) |
