@@ -46,7 +46,7 @@ def phase_margin(freq, loop):
     if magnitude[0] <= 0:
         raise LoopError(f"|L| starts at {np.abs(loop[0]):.4g}, not above 1")
     if abs(phase[0]) > 150:
-        phase = _from_right_half_plane_pole(freq, magnitude, phase)
+        phase = _from_right_half_plane_pole(magnitude, phase)
 
     # unity crossings, interpolated in log frequency
     above = magnitude >= 0
@@ -66,7 +66,7 @@ def phase_margin(freq, loop):
     return Margin(crossover, margin, crossings)
 
 
-def _from_right_half_plane_pole(freq, magnitude, phase):
+def _from_right_half_plane_pole(magnitude, phase):
     """Phase of an L that starts near -|L|, taken from -180 degrees.
 
     Such an L has either an inverted feedback sign, and then leads by about
