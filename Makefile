@@ -7,7 +7,7 @@ CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: check venv test signoff pending tb core core-plot corners mc clean
+.PHONY: check venv test signoff pending tb core core-plot corners mc clean logic-sim flow
 
 check: venv
 	@status=0; \
@@ -28,7 +28,7 @@ test: venv
 	$(VENV)/bin/python -m pytest -q tests
 
 # run every configuration, and fail if any one fails
-signoff: venv
+signoff: venv logic-sim
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
@@ -53,6 +53,16 @@ core:
 # the layout picture in doc/
 core-plot: core
 	$(PYTHON_EXE) scripts/plot_core.py --gds build/core/ortaf_gm_core.gds --png doc/ortaf_gm_core.png
+
+# ortaf_ctrl for d_cosim in the wake bench, and its OpenROAD flow run
+logic-sim: build/logic/ortaf_ctrl.vvp
+
+build/logic/ortaf_ctrl.vvp: rtl/ortaf_ctrl.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ $<
+
+flow:
+	bash flow/run_flow.sh
 
 # corner matrix and mismatch run, outside CI
 JOBS ?= $(shell nproc)

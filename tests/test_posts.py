@@ -14,6 +14,11 @@ POLE_HIGH = 2e6
 
 THD_ARGUMENTS = ["--vector", "vod", "--freq", "50e3", "--periods", "4"]
 WAKE_ARGUMENTS = ["--vector", "vod", "--t0", "2e-6", "--band", "0.01", "--tail", "2e-6"]
+LOGIC_ARGUMENTS = ["--vector", "vod", "--edge", "v(ena)", "--ready", "v(ready)", "--band", "0.01",
+                   "--tail", "2e-6"]
+ENA_AT = 2.3e-6
+READY_AT = 12.54e-6
+VCCD = 1.8
 CMFB_ARGUMENTS = ["--vectors", "lx,ly", "--names", "x,y"]
 FORMS = [True, False]
 FORM_IDS = ["binary", "ascii"]
@@ -44,6 +49,19 @@ def step_plot(stop=40e-6):
     time = ngspice_grid(0, stop, 10e-9)
     vod = np.where(time > T0, SWING * (1 - np.exp(-(time - T0) / TAU)), 0.0)
     return transient({"time": time, "vod": vod})
+
+
+def logic_step(time, start):
+    # 1 ns edge, with a time point on each corner as ngspice puts one on a source's edge
+    return VCCD * np.clip((time - start) / 1e-9, 0, 1)
+
+
+def logic_plot(ready_at=READY_AT, ena_at=ENA_AT, stop=40e-6):
+    corners = [ena_at, ena_at + 1e-9, ready_at, ready_at + 1e-9]
+    time = np.union1d(ngspice_grid(0, stop, 10e-9), corners)
+    vod = np.where(time > ena_at, SWING * (1 - np.exp(-(time - ena_at) / TAU)), 0.0)
+    return transient({"time": time, "vod": vod, "v(ena)": logic_step(time, ena_at),
+                      "v(ready)": logic_step(time, ready_at)})
 
 
 def loop_plot(names=("lx", "ly")):
@@ -102,6 +120,63 @@ def test_wake_post_given_final(cases, raw_writer, post):
     code, figures, stdout, stderr = post("wake_post", arguments)
     assert code == 0, stderr
     assert figures == [("wake_us", pytest.approx(1e6 * TAU * np.log(20), rel=1e-4))]
+
+
+@pytest.mark.parametrize("binary", FORMS, ids=FORM_IDS)
+def test_wake_post_logic_edges(cases, raw_writer, post, binary):
+    name = form_name("wake_logic", binary)
+    raw_writer(cases / name, [logic_plot()], binary=binary)
+    code, figures, stdout, stderr = post("wake_post", ["--raw", name, *LOGIC_ARGUMENTS], signoff_dir=cases)
+    assert code == 0, stderr
+    # both edges are read at half of VCCD, 0.5 ns into their ramps, and vod starts with the ramp
+    settle = TAU * np.log(100)
+    assert figures == [("wake_us", pytest.approx(1e6 * (settle - 0.5e-9), rel=1e-5)),
+                       ("ready_margin_us", pytest.approx(1e6 * (READY_AT + 0.5e-9 - ENA_AT - settle), rel=1e-5))]
+
+
+def test_wake_post_ready_before_settling(cases, raw_writer, post):
+    ready_at = ENA_AT + 3e-6
+    path = raw_writer(cases / "wake_ready_early.raw", [logic_plot(ready_at=ready_at)])
+    code, figures, stdout, stderr = post("wake_post", ["--raw", path.name, *LOGIC_ARGUMENTS], signoff_dir=cases)
+    assert code == 0, stderr
+    assert figures[1] == ("ready_margin_us", pytest.approx(1e6 * (3e-6 + 0.5e-9 - TAU * np.log(100)), rel=1e-5))
+    assert figures[1][1] < 0
+
+
+def test_wake_post_edge_moves_the_start(cases, raw_writer, post):
+    path = raw_writer(cases / "wake_late_ena.raw", [logic_plot(ena_at=4.1e-6)])
+    code, figures, stdout, stderr = post("wake_post", ["--raw", path.name, *LOGIC_ARGUMENTS], signoff_dir=cases)
+    assert code == 0, stderr
+    assert figures[0] == ("wake_us", pytest.approx(1e6 * (TAU * np.log(100) - 0.5e-9), rel=1e-5))
+
+
+@pytest.mark.parametrize("vector", ["v(ena)", "v(ready)"])
+def test_wake_post_logic_never_rises(cases, raw_writer, post, vector):
+    plot = logic_plot()
+    plot["vectors"] = [(name, kind, np.zeros(array.size) if name == vector else array)
+                       for name, kind, array in plot["vectors"]]
+    path = raw_writer(cases / "wake_flat_logic.raw", [plot])
+    assert_failed(post("wake_post", ["--raw", path.name, *LOGIC_ARGUMENTS], signoff_dir=cases),
+                  "wake_post", "below the high level")
+
+
+def test_wake_post_ready_pulses(cases, raw_writer, post):
+    plot = logic_plot()
+    time = plot["vectors"][0][2]
+    pulse = logic_step(time, 6e-6) - logic_step(time, 6.2e-6)
+    plot["vectors"] = [(name, kind, array + pulse if name == "v(ready)" else array)
+                       for name, kind, array in plot["vectors"]]
+    path = raw_writer(cases / "wake_ready_pulse.raw", [plot])
+    assert_failed(post("wake_post", ["--raw", path.name, *LOGIC_ARGUMENTS], signoff_dir=cases),
+                  "wake_post", "expected one rising edge")
+
+
+def test_wake_post_missing_ready(cases, raw_writer, post):
+    plot = logic_plot()
+    plot["vectors"] = [vector for vector in plot["vectors"] if vector[0] != "v(ready)"]
+    path = raw_writer(cases / "wake_no_ready.raw", [plot])
+    assert_failed(post("wake_post", ["--raw", path.name, *LOGIC_ARGUMENTS], signoff_dir=cases),
+                  "wake_post", "no plot holds")
 
 
 @pytest.mark.parametrize("binary", FORMS, ids=FORM_IDS)
