@@ -10,7 +10,9 @@ Vtgn tg_ngate 0 {vdd}
 Vccd vccd 0 {vccd}
 
 * logic inputs at VCCD with 1 ns edges: 50 MHz clock, reset released at 0.5 us, en at 1.9 us
-Vclk clk_src 0 PULSE(0 {vccd} 5n 1n 1n 9n 20n)
+* The clock stops low after 700 cycles (14 us), past ready at about 12.2 us, because
+* its edges set the time step and would make the run some ten times longer.
+Vclk clk_src 0 PULSE(0 {vccd} 5n 1n 1n 9n 20n 700)
 Vrst rst_src 0 PWL(0 0 0.5u 0 0.501u {vccd})
 Ven en_src 0 PWL(0 0 1.9u 0 1.901u {vccd})
 Rclk clk_src clk 1k
