@@ -101,6 +101,8 @@ The subcircuit is `ortaf` in spice/ortaf.spice, with its pins in the order `inp 
 | `make check` | the test command: sets up a local Python environment, runs the tests, runs `signoff run` on each configuration in signoff/, and prints signoff/pending |
 | `make corners` | runs every filter bench and the core's DC sweep gm_dc over the 29 corners of matrix/ortaf_matrix.toml, and writes doc/corners.md. It stays out of CI. Set `JOBS` to the cores you may use (default `nproc`) |
 | `make mc SEEDS=20` | runs every filter bench with SEEDS fixed-seed mismatch samples at tt, and the AC sweep also at ss_hot and ff_cold, from matrix/ortaf_mc.toml, and writes doc/mismatch.md |
+| `make logic-sim` | compiles ortaf_ctrl into build/logic/ortaf_ctrl.vvp for the wake bench's d_cosim |
+| `make flow` | takes ortaf_ctrl through the stock OpenROAD flow in build/flow and prints its violations and worst slack (doc/logic.md) |
 
 Any bench runs alone with `signoff sim signoff/ortaf.toml BENCH --corner CORNER`, with the extracted core, or on the schematic alone with `--schematic`. The block benches gm_dc (added tail current and G against V1−V2, the tool that sets the cells' ratios), gm_ac and cmfb_gm run the same way.
 
@@ -115,9 +117,10 @@ The integrating arrays are generated. After you change a unit count, run `python
 | Python 3 with venv | measurement code and tests; `make check` installs numpy, scipy, matplotlib and pytest from requirements.txt |
 | make, patch | the targets above, and the planted faults that `signoff run` applies to a copy |
 | Magic, KLayout (klayout.db from $PYTHON_EXE) | the core's devices, its drawing and its picture; signoff also runs Magic, netgen and KLayout for DRC, LVS and extraction |
+| Icarus Verilog, Yosys, OpenROAD flow ($FLOW_HOME) | the logic benches, ortaf_ctrl in d_cosim, and its flow run |
 | sky130A | the process kit, found at $PDK_ROOT |
 
-.ci/run installs the system packages, checks that ngspice, signoff, Magic, netgen and KLayout are on the PATH, runs `make core`, and then `make check`.
+.ci/run installs the system packages, checks that ngspice, signoff, Magic, netgen, KLayout, Icarus Verilog, Yosys and OpenROAD are on the PATH and that $FLOW_HOME and $PDK_ROOT exist, runs `make core` and `make logic-sim`, and then `make check`.
 
 ## Status
 
