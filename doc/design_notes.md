@@ -101,3 +101,7 @@ These are the added tail current over K/4·(V1−V2)² at 0.25 V and 0.5 V, the 
 ## CMFB probe too large for some mismatch samples
 
 With the sweep from 10 mHz, two of the 20 mismatch samples of `make mc` (3 and 6) gave an X loop whose phase jumped by up to 180° from one point to the next above 30 kHz, and the post script refused them. The probe drove the source gates through 1 F and returned into copies of the gates through 1 F, whose admittance of about 6·10⁶ S at 1 MHz stood beside gate nodes of a few fF, so the AC solution lost its precision in some samples. The probe now uses 1 uF, still some seven orders of magnitude below the impedance of the gate nodes at 10 mHz, and every sample gives a smooth loop (63.4° to 75.7°, `signoff sim matrix/ortaf_mc.toml cmfb --corner tt --samples 20`). The nominal margins did not move (75.5° and 63.7° at tt).
+
+## Wake bench slowed by the logic clock
+
+With ENA taken from ortaf_ctrl in d_cosim, the wake bench at tt took 125 s against 10 s with the former ENA source (`signoff sim signoff/ortaf.toml wake --corner tt`). Every clock edge is a breakpoint of its source and an event at the adc_bridge, so the 50 MHz clock set the time step over the whole 40 us run. The clock now stops low after 700 cycles (14 us), about 90 cycles after ready rises, and the run takes 45 s with the same figures (6.2216 us, 4.0184 us and 0.175 mV).
