@@ -7,7 +7,7 @@ CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: check venv test signoff pending tb core core-plot corners mc clean logic-sim flow
+.PHONY: check venv test signoff pending tb core core-plot corners mc clean
 
 check: venv
 	@status=0; \
@@ -55,6 +55,8 @@ core-plot: core
 	$(PYTHON_EXE) scripts/plot_core.py --gds build/core/ortaf_gm_core.gds --png doc/ortaf_gm_core.png
 
 # ortaf_ctrl for d_cosim in the wake bench, and its OpenROAD flow run
+.PHONY: logic-sim flow
+
 logic-sim: build/logic/ortaf_ctrl.vvp
 
 build/logic/ortaf_ctrl.vvp: rtl/ortaf_ctrl.sv
