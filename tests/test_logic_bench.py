@@ -32,58 +32,70 @@ def test_counts_bad_log_fails(text, message):
 
 # The benches on the design, and on a broken copy
 
+def folder(cases, name):
+    path = cases / name
+    shutil.rmtree(path, ignore_errors=True)
+    path.mkdir()
+    return path
+
+
 def need_icarus():
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         pytest.fail("Icarus Verilog is not on PATH, so the logic benches can't run")
 
 
-def test_benches_pass_on_the_design(tmp_path):
+def test_benches_pass_on_the_design(cases):
+    work = folder(cases, "design")
     need_icarus()
-    code, figures, stdout, stderr = run_post("logic_bench", ["--out", str(tmp_path)])
+    code, figures, stdout, stderr = run_post("logic_bench", ["--out", str(work)])
     assert code == 0, stderr
     assert figures == [("failures", 0), ("unknowns", 0)]
 
 
-def test_benches_count_a_late_ready(tmp_path):
+def test_benches_count_a_late_ready(cases):
     # ready held back by one cycle must be counted by the model comparison
     need_icarus()
+    work = folder(cases, "late_ready")
     source = (ROOT / "rtl" / "ortaf_ctrl.sv").read_text()
     late = source.replace("localparam int unsigned WakeCycles = 512;", "localparam int unsigned WakeCycles = 513;")
     assert late != source
-    design = tmp_path / "ortaf_ctrl.sv"
+    design = work / "ortaf_ctrl.sv"
     design.write_text(late)
-    code, figures, stdout, stderr = run_post("logic_bench", ["--out", str(tmp_path), "--rtl", str(design)])
+    code, figures, stdout, stderr = run_post("logic_bench", ["--out", str(work), "--rtl", str(design)])
     assert code == 0, stderr
     assert figures[0][0] == "failures" and figures[0][1] > 0
     assert figures[1] == ("unknowns", 0)
 
 
-def test_benches_count_a_missing_reset(tmp_path):
+def test_benches_count_a_missing_reset(cases):
     need_icarus()
+    work = folder(cases, "missing_reset")
     source = (ROOT / "rtl" / "ortaf_ctrl.sv").read_text()
     unreset = source.replace("      ENA     <= 1'b0;\n", "", 1)
     assert unreset != source
-    design = tmp_path / "ortaf_ctrl.sv"
+    design = work / "ortaf_ctrl.sv"
     design.write_text(unreset)
-    code, figures, stdout, stderr = run_post("logic_bench", ["--out", str(tmp_path), "--rtl", str(design)])
+    code, figures, stdout, stderr = run_post("logic_bench", ["--out", str(work), "--rtl", str(design)])
     assert code == 0, stderr
     assert dict(figures)["unknowns"] > 0
 
 
-def test_broken_design_fails(tmp_path):
+def test_broken_design_fails(cases):
     need_icarus()
-    design = tmp_path / "ortaf_ctrl.sv"
+    work = folder(cases, "broken")
+    design = work / "ortaf_ctrl.sv"
     design.write_text((ROOT / "rtl" / "ortaf_ctrl.sv").read_text().replace("endmodule", ""))
-    code, figures, stdout, stderr = run_post("logic_bench", ["--out", str(tmp_path), "--rtl", str(design)])
+    code, figures, stdout, stderr = run_post("logic_bench", ["--out", str(work), "--rtl", str(design)])
     assert code != 0
     assert figures == []
     assert stderr.startswith("logic_bench: ")
     assert "iverilog" in stderr
 
 
-def test_missing_design_fails(tmp_path):
+def test_missing_design_fails(cases):
     need_icarus()
-    code, figures, stdout, stderr = run_post("logic_bench", ["--out", str(tmp_path), "--rtl",
-                                                             str(tmp_path / "absent.sv")])
+    work = folder(cases, "missing")
+    code, figures, stdout, stderr = run_post("logic_bench", ["--out", str(work), "--rtl",
+                                                             str(work / "absent.sv")])
     assert code != 0
     assert figures == []
