@@ -6,6 +6,9 @@ root=$(pwd)
 work=build/flow
 cores=${NUM_CORES:-2}
 
+# keep abc off a long TMPDIR, where it can hang
+export TMPDIR=/tmp
+
 if [ -z "${FLOW_HOME:-}" ] || [ ! -f "$FLOW_HOME/Makefile" ]; then
   echo "run_flow: FLOW_HOME does not hold the OpenROAD flow" >&2
   exit 1
