@@ -7,7 +7,7 @@ CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: check venv test signoff pending tb core core-plot corners mc clean
+.PHONY: check venv test signoff pending tb core core-plot corners mc cmrange cmrange-table margins datasheet clean
 
 check: venv
 	@status=0; \
@@ -90,6 +90,45 @@ mc: venv core
 	  --run ac ss_hot,ff_cold build/mc/ac/spec/values.csv \
 	  --command "make mc SEEDS=$(SEEDS)" --out doc/mismatch.md || status=1; \
 	exit $$status
+
+# input common-mode range, outside CI
+CMRANGE_CORNERS := tt,ss_cold,ff_hot,tt_3v0_cold,ff_3v0_cold,sf_3v0_cold,fs_3v0_cold
+CMRANGE_VICM := 1.2,1.3,1.4,1.5,1.6,1.65,1.7,1.8,1.9,2.0,2.1
+
+cmrange: venv core
+	@rm -rf build/cmrange; \
+	start=$$(date +%s); status=0; \
+	echo "== signoff sim $(MATRIX) thd ac at $(CMRANGE_CORNERS), vicm $(CMRANGE_VICM)"; \
+	signoff sim $(MATRIX) thd ac --corner $(CMRANGE_CORNERS) --at vicm=$(CMRANGE_VICM) \
+	  --samples 0 -j $(JOBS) --out build/cmrange || status=1; \
+	echo "== signoff sim took $$(( $$(date +%s) - start )) s"; \
+	$(MAKE) --no-print-directory cmrange-table || status=1; \
+	exit $$status
+
+cmrange-table:
+	python3 scripts/cmrange_table.py --config $(MATRIX) --corners $(CMRANGE_CORNERS) --vicm $(CMRANGE_VICM) \
+	  --values build/cmrange/spec/values.csv --command "make cmrange" --out doc/cmrange.md
+
+# CMFB margins of X and Y at every corner, outside CI
+margins: venv core
+	@corners=$$($(TABLE) list-corners --config $(MATRIX)) || exit 1; \
+	rm -rf build/margins; status=0; \
+	echo "== signoff sim $(MATRIX) cmfb at $$corners"; \
+	signoff sim $(MATRIX) cmfb --corner $$corners --samples 0 -j $(JOBS) --out build/margins || status=1; \
+	python3 scripts/margin_table.py --config $(MATRIX) --corners $$corners --run build/margins \
+	  --command "make margins" --out doc/margins.md || status=1; \
+	exit $$status
+
+# datasheet and its plots, from the committed tables and the model records
+STEP_RAW := build/datasheet/step/spec/step/tt/step.raw
+WAKE_RAW := build/datasheet/wake/spec/wake/tt/wake.raw
+
+datasheet: venv core
+	@test -f doc/model.json || { echo "error: doc/model.json is missing; run make model first, since the datasheet quotes the model" >&2; exit 1; }
+	signoff sim signoff/ortaf.toml step --corner tt -j 1 --out build/datasheet/step
+	signoff sim signoff/ortaf.toml wake --corner tt -j 1 --out build/datasheet/wake
+	python3 scripts/plot_datasheet.py --step-raw $(STEP_RAW) --wake-raw $(WAKE_RAW) --out doc
+	python3 scripts/datasheet.py --step-raw $(STEP_RAW) --wake-raw $(WAKE_RAW) --out doc/datasheet.md
 
 clean:
 	rm -rf build

@@ -14,9 +14,10 @@ Vtgn tg_ngate 0 {vdd}
 Vccd vccd 0 {vccd}
 Vena ena_src 0 {vccd}
 
-* 1 V differential AC, in antiphase
-Vip inp_src 0 DC 1.65 AC 0.5
-Vin inn_src 0 DC 1.65 AC 0.5 180
+* 1 V differential AC, in antiphase, at the input common mode vicm
+.param vicm=1.65
+Vip inp_src 0 DC {vicm} AC 0.5
+Vin inn_src 0 DC {vicm} AC 0.5 180
 
 .save v(outp) v(outn)
 .ac dec 40 10 100meg

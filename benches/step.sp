@@ -38,5 +38,6 @@ let step_gain = swing/0.5
 echo "rise_ns = $&rise_ns"
 echo "overshoot_pct = $&overshoot_pct"
 echo "step_gain = $&step_gain"
+write step.raw vod
 .endc
 .end

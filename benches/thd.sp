@@ -10,9 +10,10 @@ Vtgn tg_ngate 0 {vdd}
 Vccd vccd 0 {vccd}
 Vena ena_src 0 PWL(0 0 1u 0 1.01u {vccd})
 
-* 0.5 V peak differential
-Vip inp_src 0 SIN(1.65 0.25 50k)
-Vin inn_src 0 SIN(1.65 -0.25 50k)
+* 0.5 V peak differential at the input common mode vicm
+.param vicm=1.65
+Vip inp_src 0 SIN({vicm} 0.25 50k)
+Vin inn_src 0 SIN({vicm} -0.25 50k)
 
 .save v(outp) v(outn)
 .tran 5n 141u 60u
