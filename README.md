@@ -101,6 +101,9 @@ The subcircuit is `ortaf` in spice/ortaf.spice, with its pins in the order `inp 
 | `make check` | the test command: sets up a local Python environment, runs the tests, runs `signoff run` on each configuration in signoff/, and prints signoff/pending |
 | `make corners` | runs every filter bench and the core's DC sweep gm_dc over the 29 corners of matrix/ortaf_matrix.toml, and writes doc/corners.md. It stays out of CI. Set `JOBS` to the cores you may use (default `nproc`) |
 | `make mc SEEDS=20` | runs every filter bench with SEEDS fixed-seed mismatch samples at tt, and the AC sweep also at ss_hot and ff_cold, from matrix/ortaf_mc.toml, and writes doc/mismatch.md |
+| `make cmrange` | runs the thd and ac benches with the input common mode vicm from 1.2 to 2.1 V at tt, ss_cold, ff_hot and the 3.0 V cold corners of the matrix, and writes doc/cmrange.md |
+| `make margins` | runs the cmfb bench over the 29 corners and writes doc/margins.md with the phase margin and crossover of X and of Y |
+| `make datasheet` | runs the step and wake benches at tt, draws the plots in doc/ and writes doc/datasheet.md from the committed tables and the model records doc/model.json. It fails while doc/model.json is missing |
 
 Any bench runs alone with `signoff sim signoff/ortaf.toml BENCH --corner CORNER`, with the extracted core, or on the schematic alone with `--schematic`. The block benches gm_dc (added tail current and G against V1−V2, the tool that sets the cells' ratios), gm_ac and cmfb_gm run the same way.
 
