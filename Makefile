@@ -7,7 +7,7 @@ CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: check venv test signoff pending tb core core-plot corners mc cmrange cmrange-table margins datasheet clean
+.PHONY: check venv test signoff pending tb core core-plot corners mc cmrange cmrange-table margins thd-amplitude datasheet clean
 
 check: venv
 	@status=0; \
@@ -117,6 +117,19 @@ margins: venv core
 	signoff sim $(MATRIX) cmfb --corner $$corners --samples 0 -j $(JOBS) --out build/margins || status=1; \
 	python3 scripts/margin_table.py --config $(MATRIX) --corners $$corners --run build/margins \
 	  --command "make margins" --out doc/margins.md || status=1; \
+	exit $$status
+
+# THD against input amplitude at the five corners of the lock, outside CI
+THD_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+THD_VPPD := 0.25,0.5,1,1.5,2
+
+thd-amplitude: venv core
+	@rm -rf build/thd_amplitude; status=0; \
+	echo "== signoff sim $(MATRIX) thd at $(THD_CORNERS), vppd $(THD_VPPD)"; \
+	signoff sim $(MATRIX) thd --corner $(THD_CORNERS) --at vppd=$(THD_VPPD) \
+	  --samples 0 -j $(JOBS) --out build/thd_amplitude || status=1; \
+	python3 scripts/thd_table.py --config $(MATRIX) --corners $(THD_CORNERS) --vppd $(THD_VPPD) \
+	  --values build/thd_amplitude/spec/values.csv --command "make thd-amplitude" --out doc/thd_amplitude.md || status=1; \
 	exit $$status
 
 # datasheet and its plots, from the committed tables and the model records

@@ -19,8 +19,8 @@ SHOWN = ("thd", "dc_gain", "f0")
 NOMINAL = 1.65
 
 
-def read_sweep(path, config, corners, levels):
-    """Values of one signoff sim over corners and input common modes, keyed by (row, corner, vicm)."""
+def read_sweep(path, config, corners, levels, parameter="vicm", benches=BENCHES, shown=SHOWN, unit="V"):
+    """Values of one signoff sim over corners and levels of one parameter, keyed by (row, corner, level)."""
     print(f"reading {path}")
     try:
         text = Path(path).read_text()
@@ -39,20 +39,20 @@ def read_sweep(path, config, corners, levels):
         row = config.rows.get(name)
         if row is None:
             raise TableError(f"{place}: no row {name!r} in the configuration")
-        if row.bench not in BENCHES:
+        if row.bench not in benches:
             raise TableError(f"{place}: row {name} belongs to bench {row.bench}, which this run did not run")
         if unit != row.unit:
             raise TableError(f"{place}: row {name} is in {unit!r}, the configuration says {row.unit!r}")
         if netlist not in NETLISTS:
             raise TableError(f"{place}: unknown netlist {netlist!r}")
-        match = re.fullmatch(r"(\w+) vicm=([0-9.]+)", where)
+        match = re.fullmatch(rf"(\w+) {parameter}=([0-9.]+)", where)
         if not match:
             raise TableError(f"{place}: can't read where {where!r}")
         corner, level = match[1], float(match[2])
         if corner not in corners:
             raise TableError(f"{place}: corner {corner} was not asked of this run")
         if not any(math.isclose(level, asked, abs_tol=1e-9) for asked in levels):
-            raise TableError(f"{place}: input common mode {level:g} V was not asked of this run")
+            raise TableError(f"{place}: {parameter} = {level:g} {unit} was not asked of this run")
         try:
             number_value = float(value)
         except ValueError:
@@ -62,15 +62,15 @@ def read_sweep(path, config, corners, levels):
         level = min(levels, key=lambda asked: abs(asked - level))
         key = (name, corner, level)
         if key in found:
-            raise TableError(f"{place}: row {name} at {corner}, vicm {level:g} V is given twice")
+            raise TableError(f"{place}: row {name} at {corner}, {parameter} {level:g} {unit} is given twice")
         found[key] = (number_value, netlist)
 
-    for name in SHOWN:
+    for name in shown:
         for corner in corners:
             lost = [f"{level:g}" for level in levels if (name, corner, level) not in found]
             if lost:
-                raise TableError(f"row {name} has no value at {corner}, vicm {', '.join(lost)} V")
-    print(f"  {len(found)} values at {len(corners)} corners and {len(levels)} input common modes")
+                raise TableError(f"row {name} has no value at {corner}, {parameter} {', '.join(lost)} {unit}")
+    print(f"  {len(found)} values at {len(corners)} corners and {len(levels)} levels of {parameter}")
     return found
 
 

@@ -239,6 +239,20 @@ def read_range(table, corners):
     return found
 
 
+def read_amplitudes(table):
+    """THD at each corner and input amplitude of the amplitude table, as {corner: {vppd: Cell}}."""
+    found = {}
+    for line in table.section("Points"):
+        corner = line.get("Corner", "")
+        where = f"{table.path}: {corner}"
+        level = number(line.get("Amplitude (Vppd)", ""), where)
+        cells = found.setdefault(corner, {})
+        if level in cells:
+            raise SheetError(f"{where} gives {level:g} Vppd twice")
+        cells[level] = parse_cell(line.get("THD (dBc)", ""), f"{where} at {level:g} Vppd")
+    return found
+
+
 def read_margins(table):
     """Phase margin and crossover of the X and Y loops at every corner of the margin table."""
     found = {}
@@ -348,8 +362,9 @@ def source_words(netlist):
 
 
 class Sheet:
-    def __init__(self, corners, mismatch, cmrange, margins, model, model_corners):
+    def __init__(self, corners, mismatch, cmrange, margins, amplitudes, model, model_corners):
         self.corners, self.mismatch, self.cmrange, self.margins = corners, mismatch, cmrange, margins
+        self.amplitudes = amplitudes
         self.model, self.model_corners = model, model_corners
         self.lines = []
 
@@ -401,6 +416,15 @@ class Sheet:
         lines.append(["Input common-mode range, high end", range_over, f"{highs[worst_high][0]} ({worst_high})",
                       highs[TYPICAL][0], "–", "V", "1.65 V nominal", source_words(netlist), self.cmrange.run])
 
+        rejection = corner_spread(table, "function")
+        lines.append(self.spread_line("Rejection at 4 MHz", f"50 kHz passed over 4 MHz, 0.25 Vppd each, {over}",
+                                      rejection, 1, "dB", "≥ 25"))
+        rise = corner_spread(table, "step_rise")
+        lines.append(self.spread_line("Step rise time", f"10 to 90 %, 0.5 V differential step, {over}", rise, 0, "ns",
+                                      "none"))
+        overshoot = corner_spread(table, "step_overshoot")
+        lines.append(self.spread_line("Step overshoot", f"0.5 V differential step, {over}", overshoot, 2, "%",
+                                      "none (4.3 for an ideal Butterworth)"))
         noise = corner_spread(table, "noise")
         lines.append(self.spread_line("Output noise", f"1 kHz to 1 MHz, differential, estimated from .noise, {over}",
                                       noise, 1, "µV rms", "≤ 150 (stretch)"))
@@ -456,6 +480,23 @@ class Sheet:
             if abs(record["f0_transistor_khz"] - table_f0) > AGREE_PCT / 100 * table_f0:
                 raise SheetError(f"at {corner} the model's transistor f0 is {record['f0_transistor_khz']:g} kHz and "
                                  f"{self.corners.path} gives {table_f0:g} kHz")
+
+    def check_amplitudes(self):
+        """THD at 1 Vppd in the amplitude table must be the corner table's, and cover the model's corners."""
+        thd = corner_cells(self.corners, "thd")
+        points = read_amplitudes(self.amplitudes)
+        if missing := [corner for corner in self.model_corners if corner not in points]:
+            raise SheetError(f"{self.amplitudes.path} has no points at {', '.join(missing)}")
+        for corner, cells in points.items():
+            if corner not in thd:
+                raise SheetError(f"{self.amplitudes.path}: corner {corner} is not in {self.corners.path}")
+            if 1.0 not in cells:
+                raise SheetError(f"{self.amplitudes.path} has no point at 1 Vppd at {corner}")
+            if abs(cells[1.0].value - thd[corner].value) > 0.1:
+                raise SheetError(f"at {corner} {self.amplitudes.path} gives {cells[1.0].value:g} dBc at 1 Vppd and "
+                                 f"{self.corners.path} {thd[corner].value:g} dBc: the tables come from different "
+                                 "designs")
+        return points
 
     def model_lines(self):
         thd = corner_cells(self.corners, "thd")
@@ -535,6 +576,7 @@ DIAGRAM = """\
 
 def write_sheet(sheet, plots, out, command, inputs):
     sheet.check_model()
+    sheet.check_amplitudes()
     characteristics = sheet.characteristics()
     conditions = sheet.conditions()
     model_lines = sheet.model_lines()
@@ -639,8 +681,9 @@ def plot_captions(sheet, step_run, wake_run):
          f"Frequency response. Lines are the model at {corners} ({model}). Dots mark the transistor f0 at each "
          f"corner, from the extracted core ({sheet.corners.run})."),
         ("datasheet_thd.png", "THD against amplitude",
-         f"THD at 50 kHz against input amplitude. Lines are the model ({model}). Dots are the transistors at "
-         f"1 Vppd, from the extracted core ({sheet.corners.run})."),
+         f"THD at 50 kHz against input amplitude. Lines are the model ({model}). Dots are the transistors, "
+         f"from the extracted core ({sheet.amplitudes.run}). Dashed and dotted lines are the limit and the "
+         "stretch limit, which hold at 1 Vppd."),
         ("datasheet_step.png", "step response",
          f"Step response to a 0.5 V differential input step at tt, from the extracted core "
          f"(`signoff sim signoff/ortaf.toml step --corner tt`, {step_run})."),
@@ -665,6 +708,7 @@ def parse(argv):
     parser.add_argument("--mismatch", default="doc/mismatch.md")
     parser.add_argument("--cmrange", default="doc/cmrange.md")
     parser.add_argument("--margins", default="doc/margins.md")
+    parser.add_argument("--amplitudes", default="doc/thd_amplitude.md")
     parser.add_argument("--model", default="doc/model.json")
     parser.add_argument("--step-raw", required=True, help="raw file of the step run that the step plot shows")
     parser.add_argument("--wake-raw", required=True, help="raw file of the wake run that the wake plot shows")
@@ -677,19 +721,25 @@ def parse(argv):
 def main(argv=None):
     args = parse(argv)
     try:
+        # read every record before writing anything
         print("reading the tables")
         corners = read_table(args.corners, "scripts/matrix_table.py")
         mismatch = read_table(args.mismatch, "scripts/matrix_table.py")
         cmrange = read_table(args.cmrange, "scripts/cmrange_table.py")
         margins = read_table(args.margins, "scripts/margin_table.py")
+        amplitudes = read_table(args.amplitudes, "scripts/thd_table.py")
         print("reading the model records")
         model, model_corners = read_model(args.model)
-        sheet = Sheet(corners, mismatch, cmrange, margins, model, model_corners)
+        sheet = Sheet(corners, mismatch, cmrange, margins, amplitudes, model, model_corners)
+
+        # check that the plots of these runs are there
         plots = plot_captions(sheet, run_date(args.step_raw), run_date(args.wake_raw))
         for picture, _, _ in plots:
             if not (Path(args.plots) / picture).is_file():
                 raise SheetError(f"{Path(args.plots) / picture} is missing: run scripts/plot_datasheet.py first")
-        inputs = [args.corners, args.mismatch, args.cmrange, args.margins, args.model]
+
+        # write the sheet
+        inputs = [args.corners, args.mismatch, args.cmrange, args.margins, args.amplitudes, args.model]
         write_sheet(sheet, plots, args.out, args.command, inputs)
     except SheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)

@@ -65,14 +65,16 @@ def response(model, f0_cells, gain_cells, out):
     save(figure, out, "datasheet_response.png")
 
 
-def distortion(model, thd_cells, limits, out):
+def distortion(model, points, limits, out):
     figure, axes = plt.subplots(figsize=SIZE)
     shades = colours(model)
     for corner, record in model.items():
         curve = record["thd_curve"]
         axes.plot(curve["vppd"], curve["thd_dbc"], color=shades[corner], label=f"{corner} model")
-        axes.plot(1.0, thd_cells[corner].value, "o", color=shades[corner], markersize=5)
-    axes.plot([], [], "o", color="grey", label="transistors, 1 Vppd")
+        levels = sorted(points[corner])
+        axes.plot(levels, [points[corner][level].value for level in levels], "o", color=shades[corner],
+                  markersize=5)
+    axes.plot([], [], "o", color="grey", label="transistors")
     for limit, style in limits:
         axes.axhline(limit, color="black", linestyle=style, linewidth=0.8)
     axes.set_xlabel("input amplitude (Vppd)")
@@ -129,6 +131,7 @@ def histogram(records, limits, out):
 def parse(argv):
     parser = argparse.ArgumentParser(description="The plots of the ORTAF datasheet.")
     parser.add_argument("--corners", default="doc/corners.md")
+    parser.add_argument("--amplitudes", default="doc/thd_amplitude.md")
     parser.add_argument("--model", default="doc/model.json")
     parser.add_argument("--config", default="signoff/ortaf.toml", help="configuration whose limits are drawn")
     parser.add_argument("--step-raw", required=True)
@@ -146,14 +149,16 @@ def main(argv=None):
         model, model_corners = datasheet.read_model(args.model)
         f0 = datasheet.corner_cells(corners, "f0")
         gain = datasheet.corner_cells(corners, "dc_gain")
-        thd = datasheet.corner_cells(corners, "thd")
+        points = datasheet.read_amplitudes(datasheet.read_table(args.amplitudes, "scripts/thd_table.py"))
         if missing := [corner for corner in model_corners if corner not in f0]:
             raise datasheet.SheetError(f"the model's corners {', '.join(missing)} are not in {args.corners}")
+        if missing := [corner for corner in model_corners if corner not in points]:
+            raise datasheet.SheetError(f"the model's corners {', '.join(missing)} are not in {args.amplitudes}")
         thd_limits = [(config.rows[name].maximum, style) for name, style in (("thd", "--"), ("thd_stretch", ":"))]
         f0_limits = [config.rows["f0"].minimum, config.rows["f0"].maximum]
 
         response(model_corners, f0, gain, args.out)
-        distortion(model_corners, thd, thd_limits, args.out)
+        distortion(model_corners, points, thd_limits, args.out)
         step(args.step_raw, args.out)
         wake(args.wake_raw, args.out, args.wake_tail)
         histogram(model["yield"], f0_limits, args.out)

@@ -40,7 +40,7 @@ def transient_raw(path, vectors):
 def run_sheet(folder, records=None, **files):
     """Run the generator on the known tables in folder, with any table swapped; return (code, stdout, stderr)."""
     names = {"corners": "corners.md", "mismatch": "mismatch.md", "cmrange": "cmrange.md", "margins": "margins.md",
-             "model": "model.json"}
+             "amplitudes": "thd_amplitude.md", "model": "model.json"}
     paths = {key: files.get(key) or copy_case(folder, name) for key, name in names.items()}
     if records is not None:
         paths["model"] = folder / "model_edited.json"
@@ -298,6 +298,30 @@ def test_stale_margin_table_fails(tmp_path):
     assert code == 1 and "different designs" in stderr
 
 
+def test_amplitudes_known():
+    points = datasheet.read_amplitudes(datasheet.read_table(CASES / "thd_amplitude.md", "scripts/thd_table.py"))
+    assert sorted(points) == ["ff_cold", "ss_hot", "tt"]
+    assert [(level, cell.value) for level, cell in sorted(points["ss_hot"].items())] == [
+        (0.5, -79.0), (1.0, -66.0), (2.0, -49.0)]
+
+
+@pytest.mark.parametrize("case, edit, words", [
+    ("other design", lambda text: text.replace("| tt | 1 | -62 sch+ext |", "| tt | 1 | -61 sch+ext |"),
+     "different designs"),
+    ("no 1 Vppd", lambda text: text.replace("| tt | 1 | -62 sch+ext |\n", ""), "no point at 1 Vppd at tt"),
+    ("model corner missing", lambda text: "\n".join(line for line in text.splitlines()
+                                                     if not line.startswith("| ff_cold")) + "\n",
+     "no points at ff_cold"),
+    ("twice", lambda text: text + "| tt | 2 | -45 sch+ext |\n", "twice"),
+    ("garbled", lambda text: text.replace("-45 sch+ext", "-45 dBc"), "can't read the figure"),
+])
+def test_bad_amplitudes_fail(tmp_path, case, edit, words):
+    amplitudes = copy_case(tmp_path, "thd_amplitude.md", edit)
+    code, _, stderr = run_sheet(tmp_path, amplitudes=amplitudes)
+    assert code == 1, f"{case} passed"
+    assert words in stderr, stderr
+
+
 def test_missing_plot_fails(tmp_path):
     code, _, _ = run_sheet(tmp_path)
     assert code == 0
@@ -306,7 +330,7 @@ def test_missing_plot_fails(tmp_path):
                  "--wake-raw", str(tmp_path / "wake.raw"), "--plots", str(tmp_path), "--out",
                  str(tmp_path / "again.md")]
     for key, name in (("corners", "corners.md"), ("mismatch", "mismatch.md"), ("cmrange", "cmrange.md"),
-                      ("margins", "margins.md"), ("model", "model.json")):
+                      ("margins", "margins.md"), ("amplitudes", "thd_amplitude.md"), ("model", "model.json")):
         arguments += [f"--{key}", str(tmp_path / name)]
     result = subprocess.run(arguments, cwd=ROOT, capture_output=True, text=True, timeout=60)
     assert result.returncode == 1 and "datasheet_wake.png is missing" in result.stderr
@@ -318,7 +342,7 @@ def run_plots(folder, wake_vectors=("vod",), model=CASES / "model.json"):
     step = transient_raw(folder / "step.raw", ["vod"])
     wake = transient_raw(folder / "wake.raw", list(wake_vectors))
     arguments = [sys.executable, "scripts/plot_datasheet.py", "--corners", str(CASES / "corners.md"),
-                 "--model", str(model), "--step-raw", str(step), "--wake-raw", str(wake), "--out", str(folder)]
+                 "--amplitudes", str(CASES / "thd_amplitude.md"), "--model", str(model), "--step-raw", str(step), "--wake-raw", str(wake), "--out", str(folder)]
     result = subprocess.run(arguments, cwd=ROOT, capture_output=True, text=True, timeout=120)
     return result.returncode, result.stdout, result.stderr
 
@@ -342,7 +366,8 @@ def test_plots_fail_on_truncated_raw(tmp_path):
     data = step.read_bytes()
     step.write_bytes(data[: len(data) // 2])
     arguments = [sys.executable, "scripts/plot_datasheet.py", "--corners", str(CASES / "corners.md"),
-                 "--model", str(CASES / "model.json"), "--step-raw", str(step),
+                 "--amplitudes", str(CASES / "thd_amplitude.md"), "--model", str(CASES / "model.json"),
+                 "--step-raw", str(step),
                  "--wake-raw", str(transient_raw(tmp_path / "wake.raw", ["vod"])), "--out", str(tmp_path)]
     result = subprocess.run(arguments, cwd=ROOT, capture_output=True, text=True, timeout=120)
     assert result.returncode == 1 and "step.raw" in result.stderr, result.stderr

@@ -1,0 +1,3 @@
+* other, schematic
+.subckt other a b
+.ends other

@@ -103,6 +103,7 @@ The subcircuit is `ortaf` in spice/ortaf.spice, with its pins in the order `inp 
 | `make mc SEEDS=20` | runs every filter bench with SEEDS fixed-seed mismatch samples at tt, and the AC sweep also at ss_hot and ff_cold, from matrix/ortaf_mc.toml, and writes doc/mismatch.md |
 | `make cmrange` | runs the thd and ac benches with the input common mode vicm from 1.2 to 2.1 V at tt, ss_cold, ff_hot and the 3.0 V cold corners of the matrix, and writes doc/cmrange.md |
 | `make margins` | runs the cmfb bench over the 29 corners and writes doc/margins.md with the phase margin and crossover of X and of Y |
+| `make thd-amplitude` | runs the thd bench at 0.25 to 2 Vppd at the five corners of signoff/ortaf.toml and writes doc/thd_amplitude.md |
 | `make datasheet` | runs the step and wake benches at tt, draws the plots in doc/ and writes doc/datasheet.md from the committed tables and the model records doc/model.json. It fails while doc/model.json is missing |
 
 Any bench runs alone with `signoff sim signoff/ortaf.toml BENCH --corner CORNER`, with the extracted core, or on the schematic alone with `--schematic`. The block benches gm_dc (added tail current and G against V1−V2, the tool that sets the cells' ratios), gm_ac and cmfb_gm run the same way.
