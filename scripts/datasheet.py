@@ -347,9 +347,11 @@ def read_model(path):
 # Text
 
 def fixed(value, digits):
+    """A figure with digits decimals, or more where those would round a small figure to zero."""
     text = f"{value:.{digits}f}"
-    if float(text) == 0 and value != 0:
-        text = f"{value:.2g}"
+    while float(text) == 0 and value != 0 and digits < 9:
+        digits += 1
+        text = f"{value:.{digits}f}"
     return text.replace("-", "−")
 
 
@@ -366,7 +368,6 @@ class Sheet:
         self.corners, self.mismatch, self.cmrange, self.margins = corners, mismatch, cmrange, margins
         self.amplitudes = amplitudes
         self.model, self.model_corners = model, model_corners
-        self.lines = []
 
     def model_run(self):
         return f"`{self.model['command']}`, {self.model['date']}"

@@ -382,3 +382,12 @@ def test_plots_fail_on_model_corner_not_in_table(tmp_path):
     path.write_text(json.dumps(model))
     code, _, stderr = run_plots(tmp_path, model=path)
     assert code == 1 and "ss_cold" in stderr
+
+
+# Number text
+
+@pytest.mark.parametrize("value, digits, text", [
+    (-62.862, 1, "−62.9"), (483.79, 1, "483.8"), (2.5206e-05, 4, "0.00003"), (-0.0027979, 4, "−0.0028"),
+    (0.0, 2, "0.00")])
+def test_fixed(value, digits, text):
+    assert datasheet.fixed(value, digits) == text
