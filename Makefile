@@ -95,15 +95,16 @@ mc: venv core
 CMRANGE_CORNERS := tt,ss_cold,ff_hot,tt_3v0_cold,ff_3v0_cold,sf_3v0_cold,fs_3v0_cold
 CMRANGE_VICM := 1.2,1.3,1.4,1.5,1.6,1.65,1.7,1.8,1.9,2.0,2.1
 
+# Points outside the range miss their rows, so signoff sim exits non-zero on a sound
+# design. Its status is printed, and cmrange_table.py fails on any point without a value.
 cmrange: venv core
 	@rm -rf build/cmrange; \
-	start=$$(date +%s); status=0; \
+	start=$$(date +%s); \
 	echo "== signoff sim $(MATRIX) thd ac at $(CMRANGE_CORNERS), vicm $(CMRANGE_VICM)"; \
 	signoff sim $(MATRIX) thd ac --corner $(CMRANGE_CORNERS) --at vicm=$(CMRANGE_VICM) \
-	  --samples 0 -j $(JOBS) --out build/cmrange || status=1; \
-	echo "== signoff sim took $$(( $$(date +%s) - start )) s"; \
-	$(MAKE) --no-print-directory cmrange-table || status=1; \
-	exit $$status
+	  --samples 0 -j $(JOBS) --out build/cmrange; \
+	echo "== signoff sim exited with $$?, took $$(( $$(date +%s) - start )) s"; \
+	$(MAKE) --no-print-directory cmrange-table
 
 cmrange-table:
 	python3 scripts/cmrange_table.py --config $(MATRIX) --corners $(CMRANGE_CORNERS) --vicm $(CMRANGE_VICM) \
@@ -123,14 +124,16 @@ margins: venv core
 THD_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 THD_VPPD := 0.25,0.5,1,1.5,2
 
+# The THD limit holds at 1 Vppd, so larger inputs may miss it and signoff sim then exits
+# non-zero. Its status is printed, and thd_table.py fails on any point without a value.
 thd-amplitude: venv core
-	@rm -rf build/thd_amplitude; status=0; \
+	@rm -rf build/thd_amplitude; \
 	echo "== signoff sim $(MATRIX) thd at $(THD_CORNERS), vppd $(THD_VPPD)"; \
 	signoff sim $(MATRIX) thd --corner $(THD_CORNERS) --at vppd=$(THD_VPPD) \
-	  --samples 0 -j $(JOBS) --out build/thd_amplitude || status=1; \
+	  --samples 0 -j $(JOBS) --out build/thd_amplitude; \
+	echo "== signoff sim exited with $$?"; \
 	python3 scripts/thd_table.py --config $(MATRIX) --corners $(THD_CORNERS) --vppd $(THD_VPPD) \
-	  --values build/thd_amplitude/spec/values.csv --command "make thd-amplitude" --out doc/thd_amplitude.md || status=1; \
-	exit $$status
+	  --values build/thd_amplitude/spec/values.csv --command "make thd-amplitude" --out doc/thd_amplitude.md
 
 # datasheet and its plots, from the committed tables and the model records
 STEP_RAW := build/datasheet/step/spec/step/tt/step.raw

@@ -188,7 +188,7 @@ def main(argv=None):
         ranges, points, misses = build(config, found, corners, levels, nominal[0], extracted)
 
         thd, gain = config.rows["thd"], config.rows["dc_gain"]
-        step = min(b - a for a, b in zip(levels, levels[1:])) if len(levels) > 1 else 0
+        step = max(b - a for a, b in zip(levels, levels[1:])) if len(levels) > 1 else 0
         source = (f"The runs simulated {', '.join(extracted)} from its extracted layout and the other blocks from "
                   "their schematics." if extracted else "The runs simulated every block from its schematic.")
         text = [
@@ -204,7 +204,7 @@ def main(argv=None):
             "",
             f"The range is the run of swept points around {nominal[0]:g} V where THD at 50 kHz and 1 Vppd meets "
             f"{thd.limit} {thd.unit} and the DC gain meets {gain.limit} {gain.unit}. The true edge lies between the "
-            f"last point that meets both and the first that misses one, which is at most {step:g} V further out. "
+            f"last point that meets both and the first that misses one, at most {step:.2g} V further out. "
             "An edge marked ≤ or ≥ is the end of the sweep, and the range may reach further. "
             "sch+ext marks a figure with the extracted core and the other blocks from their schematics.",
             "",
