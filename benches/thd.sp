@@ -10,10 +10,10 @@ Vtgn tg_ngate 0 {vdd}
 Vccd vccd 0 {vccd}
 Vena ena_src 0 PWL(0 0 1u 0 1.01u {vccd})
 
-* 0.5 V peak differential at the input common mode vicm
-.param vicm=1.65
-Vip inp_src 0 SIN({vicm} 0.25 50k)
-Vin inn_src 0 SIN({vicm} -0.25 50k)
+* vppd peak to peak differential, at the input common mode vicm
+.param vicm=1.65 vppd=1
+Vip inp_src 0 SIN({vicm} {vppd/4} 50k)
+Vin inn_src 0 SIN({vicm} {-vppd/4} 50k)
 
 .save v(outp) v(outn)
 .tran 5n 141u 60u
