@@ -48,6 +48,8 @@ The power-down current is the largest of three states of the supply bench: power
 
 The corner matrix also runs the core's DC sweep gm_dc. The added tail current at V1−V2 = 0.5 V lies between 1.00 and 1.13 of K/4·(V1−V2)² over the 29 corners, and the linearity error over ±0.5 V between 0.19 and 1.89 %. The cells' sizes were set for the best worst-case THD, and the ratio at each corner is kept in doc/design_notes.md.
 
+The input common-mode range is narrow. `make cmrange` (doc/cmrange.md, run on 2026-12-25) sweeps the input common mode from 1.2 to 2.1 V in steps of 0.1 V at tt, ss_cold, ff_hot and the four 3.0 V cold corners of the matrix. THD stays within −40 dBc and the DC gain within ±0.3 dB from 1.5 to 1.9 V at tt, and only from 1.6 to 1.9 V at every one of those corners. Below the range THD falls first, to about −30 dBc at 1.4 V at tt. The CMFB margins of X and Y are kept apart in doc/margins.md (`make margins`), since the corner table shows only the worse of the two.
+
 ## Drawn core
 
 The transconductor core (ortaf_gm_core) is drawn by scripts/draw_core.py. The devices come from the kit's Magic generators, and the script places, wires and labels them with klayout.db. `make core` writes build/core/ortaf_gm_core.gds, which is never committed. signoff/ortaf_gm_core.toml checks the core alone: DRC in the kit's KLayout deck and Magic's full rules, LVS with netgen, extraction of capacitance, and the f0 row with the extracted core in all four transconductors and the other blocks as schematics.
