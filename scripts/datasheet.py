@@ -408,14 +408,17 @@ class Sheet:
         if len(netlists) != 1:
             raise SheetError(f"{self.cmrange.path}: the range comes from different netlists")
         netlist = netlists.pop()
-        worst_low = max(lows, key=lambda corner: lows[corner][1])
-        worst_high = min(highs, key=lambda corner: highs[corner][1])
+        worst_low = max(end[1] for end in lows.values())
+        worst_high = min(end[1] for end in highs.values())
+        low_at = [corner for corner, end in lows.items() if end[1] == worst_low]
+        high_at = [corner for corner, end in highs.items() if end[1] == worst_high]
         range_over = f"THD and DC gain within their limits, at {', '.join(ranges)}"
         lines.append(["Input common-mode range, low end", range_over, "–", lows[TYPICAL][0],
-                      f"{lows[worst_low][0]} ({worst_low})", "V", "1.65 V nominal", source_words(netlist),
+                      f"{lows[low_at[0]][0]} ({', '.join(low_at)})", "V", "1.65 V nominal", source_words(netlist),
                       self.cmrange.run])
-        lines.append(["Input common-mode range, high end", range_over, f"{highs[worst_high][0]} ({worst_high})",
-                      highs[TYPICAL][0], "–", "V", "1.65 V nominal", source_words(netlist), self.cmrange.run])
+        lines.append(["Input common-mode range, high end", range_over,
+                      f"{highs[high_at[0]][0]} ({', '.join(high_at)})", highs[TYPICAL][0], "–", "V", "1.65 V nominal",
+                      source_words(netlist), self.cmrange.run])
 
         rejection = corner_spread(table, "function")
         lines.append(self.spread_line("Rejection at 4 MHz", f"50 kHz passed over 4 MHz, 0.25 Vppd each, {over}",
@@ -515,7 +518,8 @@ class Sheet:
         vdda = [number(line["VDDA (V)"], f"{self.corners.path}: VDDA") for line in rows]
         temp = [number(line["Temperature (°C)"], f"{self.corners.path}: temperature") for line in rows]
         return (f"{', '.join(processes[:-1])} and {processes[-1]}" if len(processes) > 1 else processes[0]) + (
-            f", VDDA from {min(vdda):g} to {max(vdda):g} V, {fixed(min(temp), 0)} to {fixed(max(temp), 0)} °C")
+            f", VDDA from {fixed(min(vdda), 1)} to {fixed(max(vdda), 1)} V, {fixed(min(temp), 0)} to "
+            f"{fixed(max(temp), 0)} °C")
 
     def conditions(self):
         table = self.corners

@@ -292,6 +292,15 @@ def test_datasheet_known(tmp_path):
     assert " nan" not in text and "| |" not in text
 
 
+def test_range_ends_name_every_corner_of_a_tie(tmp_path):
+    cmrange = copy_case(tmp_path, "cmrange.md", lambda text: text.replace("| ≤ 1.2 |", "| 1.5 |"))
+    code, _, stderr = run_sheet(tmp_path, cmrange=cmrange)
+    assert code == 0, stderr
+    lines = characteristics(tmp_path / "datasheet.md")
+    low = next(line for key, line in lines.items() if key[0] == "Input common-mode range, low end")
+    assert low["Max"] == "1.5 (ss_hot, ff_cold)"
+
+
 def test_stale_margin_table_fails(tmp_path):
     margins = copy_case(tmp_path, "margins.md", lambda text: text.replace("58.5 ✓", "59.5 ✓"))
     code, _, stderr = run_sheet(tmp_path, margins=margins)
