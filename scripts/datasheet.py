@@ -537,7 +537,7 @@ class Sheet:
             ["VDDA", "analog supply", fixed(min(vdda), 2), fixed(vdda_typ, 2), fixed(max(vdda), 2), "V"],
             ["VCCD", "logic supply of ENA, follows VDDA in the corners", fixed(min(vccd), 2), fixed(vccd_typ, 2),
              fixed(max(vccd), 2), "V"],
-            ["Temperature", "junction", fixed(min(temp), 0), fixed(temp_typ, 0), fixed(max(temp), 0), "°C"],
+            ["Temperature", "operating", fixed(min(temp), 0), fixed(temp_typ, 0), fixed(max(temp), 0), "°C"],
             ["IREF", "into the pin, flat in temperature", "–", "10", "–", "µA"],
             ["VCM", "output common-mode reference, gate load only", "–", "1.65", "–", "V"],
             ["Input common mode", "range under Electrical characteristics", "–", "1.65", "–", "V"],
@@ -643,9 +643,8 @@ def write_sheet(sheet, plots, out, command, inputs):
         "",
         "## Model",
         "",
-        f"The behavioural model ({sheet.model['source']}) takes per-corner transconductance, output conductance, "
-        "cubic coefficients, offsets and noise density fitted from block sweeps, and C1 and C2 from AC runs at the "
-        f"same corner. The records below were made by {sheet.model_run()}. The transistor columns come from the "
+        f"The behavioural model ({sheet.model['source']}) is fitted at each corner from block sweeps of the "
+        f"transistors. The records below were made by {sheet.model_run()}. The transistor columns come from the "
         "extracted core, the model's own AC run for f0 and "
         f"{sheet.corners.run} for THD.",
         "",
