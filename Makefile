@@ -7,7 +7,7 @@ CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: check venv test signoff pending tb core core-plot corners mc clean
+.PHONY: check venv test signoff pending tb core core-plot corners mc cmrange cmrange-table margins thd-amplitude datasheet clean
 
 check: venv
 	@status=0; \
@@ -102,6 +102,61 @@ mc: venv core
 	  --run ac ss_hot,ff_cold build/mc/ac/spec/values.csv \
 	  --command "make mc SEEDS=$(SEEDS)" --out doc/mismatch.md || status=1; \
 	exit $$status
+
+# input common-mode range, outside CI
+CMRANGE_CORNERS := tt,ss_cold,ff_hot,tt_3v0_cold,ff_3v0_cold,sf_3v0_cold,fs_3v0_cold
+CMRANGE_VICM := 1.2,1.3,1.4,1.5,1.6,1.65,1.7,1.8,1.9,2.0,2.1
+
+# Points outside the range miss their rows, so signoff sim exits non-zero on a sound
+# design. Its status is printed, and cmrange_table.py fails on any point without a value.
+cmrange: venv core
+	@rm -rf build/cmrange; \
+	start=$$(date +%s); \
+	echo "== signoff sim $(MATRIX) thd ac at $(CMRANGE_CORNERS), vicm $(CMRANGE_VICM)"; \
+	signoff sim $(MATRIX) thd ac --corner $(CMRANGE_CORNERS) --at vicm=$(CMRANGE_VICM) \
+	  --samples 0 -j $(JOBS) --out build/cmrange; \
+	echo "== signoff sim exited with $$?, took $$(( $$(date +%s) - start )) s"; \
+	$(MAKE) --no-print-directory cmrange-table
+
+cmrange-table:
+	python3 scripts/cmrange_table.py --config $(MATRIX) --corners $(CMRANGE_CORNERS) --vicm $(CMRANGE_VICM) \
+	  --values build/cmrange/spec/values.csv --command "make cmrange" --out doc/cmrange.md
+
+# CMFB margins of X and Y at every corner, outside CI
+margins: venv core
+	@corners=$$($(TABLE) list-corners --config $(MATRIX)) || exit 1; \
+	rm -rf build/margins; status=0; \
+	echo "== signoff sim $(MATRIX) cmfb at $$corners"; \
+	signoff sim $(MATRIX) cmfb --corner $$corners --samples 0 -j $(JOBS) --out build/margins || status=1; \
+	python3 scripts/margin_table.py --config $(MATRIX) --corners $$corners --run build/margins \
+	  --command "make margins" --out doc/margins.md || status=1; \
+	exit $$status
+
+# THD against input amplitude at the five corners of the lock, outside CI
+THD_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+THD_VPPD := 0.25,0.5,1,1.5,2
+
+# The THD limit holds at 1 Vppd, so larger inputs may miss it and signoff sim then exits
+# non-zero. Its status is printed, and thd_table.py fails on any point without a value.
+thd-amplitude: venv core
+	@rm -rf build/thd_amplitude; \
+	echo "== signoff sim $(MATRIX) thd at $(THD_CORNERS), vppd $(THD_VPPD)"; \
+	signoff sim $(MATRIX) thd --corner $(THD_CORNERS) --at vppd=$(THD_VPPD) \
+	  --samples 0 -j $(JOBS) --out build/thd_amplitude; \
+	echo "== signoff sim exited with $$?"; \
+	python3 scripts/thd_table.py --config $(MATRIX) --corners $(THD_CORNERS) --vppd $(THD_VPPD) \
+	  --values build/thd_amplitude/spec/values.csv --command "make thd-amplitude" --out doc/thd_amplitude.md
+
+# datasheet and its plots, from the committed tables and the model records
+STEP_RAW := build/datasheet/step/spec/step/tt/step.raw
+WAKE_RAW := build/datasheet/wake/spec/wake/tt/wake.raw
+
+datasheet: venv core
+	@test -f doc/model.json || { echo "error: doc/model.json is missing; run make model first, since the datasheet quotes the model" >&2; exit 1; }
+	signoff sim signoff/ortaf.toml step --corner tt -j 1 --out build/datasheet/step
+	signoff sim signoff/ortaf.toml wake --corner tt -j 1 --out build/datasheet/wake
+	python3 scripts/plot_datasheet.py --step-raw $(STEP_RAW) --wake-raw $(WAKE_RAW) --out doc
+	python3 scripts/datasheet.py --step-raw $(STEP_RAW) --wake-raw $(WAKE_RAW) --out doc/datasheet.md
 
 clean:
 	rm -rf build
