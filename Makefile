@@ -75,7 +75,7 @@ MISMATCH := matrix/ortaf_mc.toml
 FILTER_BENCHES := tb,ac,thd,wake,supply,noise,cmfb,step
 TABLE := python3 scripts/matrix_table.py
 
-corners: venv core
+corners: venv core logic-sim
 	@corners=$$($(TABLE) list-corners --config $(MATRIX)) || exit 1; \
 	rm -rf build/corners; \
 	start=$$(date +%s); status=0; \
@@ -87,7 +87,7 @@ corners: venv core
 	  --command "make corners" --out doc/corners.md || status=1; \
 	exit $$status
 
-mc: venv core
+mc: venv core logic-sim
 	@rm -rf build/mc; \
 	start=$$(date +%s); status=0; \
 	echo "== signoff sim $(MISMATCH) at tt, $(SEEDS) samples"; \
@@ -151,7 +151,7 @@ thd-amplitude: venv core
 STEP_RAW := build/datasheet/step/spec/step/tt/step.raw
 WAKE_RAW := build/datasheet/wake/spec/wake/tt/wake.raw
 
-datasheet: venv core
+datasheet: venv core logic-sim
 	@test -f doc/model.json || { echo "error: doc/model.json is missing; run make model first, since the datasheet quotes the model" >&2; exit 1; }
 	signoff sim signoff/ortaf.toml step --corner tt -j 1 --out build/datasheet/step
 	signoff sim signoff/ortaf.toml wake --corner tt -j 1 --out build/datasheet/wake
