@@ -1,0 +1,303 @@
+#!/usr/bin/env python3
+"""ORTAF model bench"""
+
+import json
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from meas import rawfile  # noqa: E402
+from model import fit  # noqa: E402
+from model.ortaf_model import Filter, ModelError, Stage  # noqa: E402
+
+BLOCKS_DECK = ROOT / "model" / "decks" / "blocks.sp"
+FILTER_DECK = ROOT / "benches" / "ac.sp"
+LOOPS = ROOT / "spice" / "ortaf.spice"
+PARAMS = "model_params.json"
+
+# fit settings
+STATIC_SPAN = 0.7
+PHASE_BAND = (50e3, 5e6)
+CAP_BAND = (100e3, 2e6)
+LOAD_AT = 500e3
+LOW = 10e3
+NOISE_WHITE = (200e3, 2e6)
+NOISE_FLICKER_AT = 1e3
+THD_FREQ = 50e3
+THD_VPPD = 1.0
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"not run by signoff: {', '.join(missing)} unset")
+    values = {name: os.environ[name] for name in names}
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not Path(values[name]).is_file():
+            raise BenchError(f"{name} names no file: {values[name]}")
+    return values
+
+
+def netlist_cells(path):
+    cells = set()
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt":
+            cells.add(words[1].lower())
+    return cells
+
+
+def compose(deck, header, netlist, cells):
+    """The deck's title, then the kit header and the cells, then its own lines.
+
+    The deck's includes of listed cells are dropped, since the netlist holds
+    them, and its other includes are made absolute.
+    """
+    lines = Path(deck).read_text().splitlines()
+    if not lines:
+        raise BenchError(f"{deck} is empty")
+    body = [lines[0], ".option num_threads=1", f".include {header}", f".include {netlist}"]
+    if deck == BLOCKS_DECK:
+        body.append(f".include {ROOT / 'spice' / 'ortaf_gm.spice'}")
+    for line in lines[1:]:
+        words = line.split()
+        if words and words[0].lower() == ".option" and "num_threads=1" in line:
+            continue
+        if words and words[0].lower() == ".include":
+            target = Path(words[1])
+            if target.stem.lower() in cells:
+                continue
+            if not target.is_absolute():
+                target = ROOT / target
+            line = f".include {target}"
+        body.append(line)
+    return "\n".join(body) + "\n"
+
+
+def simulate(folder, name, text):
+    deck = Path(folder) / f"{name}.cir"
+    deck.write_text(text)
+    print(f"model: ngspice {deck.name}", flush=True)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
+                            timeout=1200)
+    log = result.stdout + result.stderr
+    (Path(folder) / f"{name}.log").write_text(log)
+    if result.returncode != 0:
+        raise BenchError(f"ngspice failed on {deck} (exit {result.returncode}), see {name}.log")
+    for line in log.splitlines():
+        lowered = line.lower()
+        if lowered.startswith("error") or "aborted" in lowered or "singular matrix" in lowered:
+            raise BenchError(f"ngspice reported '{line.strip()}' on {deck}")
+    return log
+
+
+def figures(log, names):
+    found = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                continue
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError(f"the filter deck printed no {', '.join(missing)}")
+    for name in names:
+        if not np.isfinite(found[name]):
+            raise BenchError(f"the filter deck printed {name} = {found[name]}")
+    return {name: found[name] for name in names}
+
+
+def one_plot(folder, name, vectors):
+    plots = rawfile.read(Path(folder) / name)
+    return rawfile.plot_with(plots, vectors)
+
+
+def differential(plot, plus, minus):
+    return plot.vector(plus) - plot.vector(minus)
+
+
+def fit_blocks(folder):
+    """Every model parameter of one transconductor and of the node loads."""
+    # static curve and offset
+    dc = one_plot(folder, "blocks_dc.raw", ["i(vmgp)", "i(vmgn)", "v(inp)", "v(inn)"])
+    vd = differential(dc, "v(inp)", "v(inn)").real
+    current = -differential(dc, "i(vmgp)", "i(vmgn)").real
+    curve = fit.static_curve(vd, current, STATIC_SPAN)
+
+    # transconductance and excess phase, outputs at AC ground
+    names_in = ["frequency", "i(vmgp)", "i(vmgn)", "i(vmip)", "i(vmin)", "v(inp)", "v(inn)",
+                "i(vmcxp)", "i(vmcxn)", "i(vmcyp)", "i(vmcyn)", "i(vmpxp)", "i(vmpxn)",
+                "i(vmpyp)", "i(vmpyn)", "i(vmlp)", "i(vmln)"]
+    ac_in = one_plot(folder, "blocks_ac_in.raw", names_in)
+    if not ac_in.is_complex:
+        raise BenchError("blocks_ac_in.raw is not an AC plot")
+    freq = ac_in.vector("frequency").real
+    vin = differential(ac_in, "v(inp)", "v(inn)")
+    transconductance = -differential(ac_in, "i(vmgp)", "i(vmgn)") / vin
+    g_ac = float(np.abs(transconductance[np.argmin(np.abs(freq - LOW))]))
+    excess = fit.excess_phase(freq, transconductance, g_ac, PHASE_BAND)
+    g_in, c_in = fit.admittance(freq, differential(ac_in, "i(vmip)", "i(vmin)") / vin, CAP_BAND, LOW)
+
+    # node loads, driven with 1 V differential
+    c_mim_x = fit.admittance(freq, differential(ac_in, "i(vmcxp)", "i(vmcxn)"), CAP_BAND, LOW)[1]
+    c_mim_y = fit.admittance(freq, differential(ac_in, "i(vmcyp)", "i(vmcyn)"), CAP_BAND, LOW)[1]
+    g_park_x, c_park_x = fit.admittance(freq, differential(ac_in, "i(vmpxp)", "i(vmpxn)"), CAP_BAND, LOW)
+    g_park_y, c_park_y = fit.admittance(freq, differential(ac_in, "i(vmpyp)", "i(vmpyn)"), CAP_BAND, LOW)
+    load_r, load_c = fit.series_rc(freq, differential(ac_in, "i(vmlp)", "i(vmln)"), LOAD_AT)
+
+    # output admittance of the transconductor and input admittance of the CMFB
+    ac_out = one_plot(folder, "blocks_ac_out.raw", ["frequency", "i(vmgp)", "i(vmgn)", "i(vmfp)", "i(vmfn)"])
+    freq_out = ac_out.vector("frequency").real
+    g_out, c_out = fit.admittance(freq_out, differential(ac_out, "i(vmgp)", "i(vmgn)"), CAP_BAND, LOW)
+    g_cmfb, c_cmfb = fit.admittance(freq_out, differential(ac_out, "i(vmfp)", "i(vmfn)"), CAP_BAND, LOW)
+
+    # input-referred noise
+    noise = one_plot(folder, "blocks_noise.raw", ["frequency", "inoise_spectrum"])
+    noise_white, noise_corner = fit.noise_density(noise.vector("frequency").real,
+                                                  noise.vector("inoise_spectrum").real,
+                                                  NOISE_WHITE, NOISE_FLICKER_AT)
+
+    # estimated wire loads of the filter level
+    wires = fit.wire_loads(LOOPS, "ortaf_loops", ["xp", "outp"])
+
+    params = {
+        "g": curve.g, "g_ac": g_ac, "curve": curve.as_dict(),
+        "excess_form": excess.form, "tau": excess.tau, "excess_residual": excess.residual,
+        "g_out": g_out, "c_out": c_out, "g_in": g_in, "c_in": c_in, "g_cmfb": g_cmfb, "c_cmfb": c_cmfb,
+        "c_mim_x": c_mim_x, "c_mim_y": c_mim_y, "c_park_x": c_park_x, "c_park_y": c_park_y,
+        "g_park_x": g_park_x, "g_park_y": g_park_y, "c_wire_x": wires["xp"], "c_wire_y": wires["outp"],
+        "load_r": load_r, "load_c": load_c,
+        "noise_white": noise_white, "noise_corner": noise_corner,
+    }
+    check(params)
+    return params
+
+
+def check(params):
+    for name, value in params.items():
+        if isinstance(value, float) and not np.isfinite(value):
+            raise BenchError(f"fitted {name} is {value}")
+    positive = ("g", "g_ac", "c_out", "c_in", "c_cmfb", "c_mim_x", "c_mim_y", "c_park_x", "c_park_y",
+                "load_c", "noise_white", "g_out")
+    for name in positive:
+        if not params[name] > 0:
+            raise BenchError(f"fitted {name} = {params[name]:.4g} is not positive")
+    if abs(params["g_ac"] / params["g"] - 1) > 0.01:
+        raise BenchError(f"G from the AC run ({params['g_ac']:.5g}) and the DC sweep ({params['g']:.5g}) "
+                         "differ by more than 1 %")
+    if params["excess_residual"] > 0.01:
+        raise BenchError(f"excess phase fit leaves {params['excess_residual']:.3g} of G")
+
+
+def node_totals(params):
+    """C1 and C2 per side, without the ADC load, and the conductance on each node."""
+    c1_parts = {
+        "mim": params["c_mim_x"], "g1_g4_out": 2 * params["c_out"], "g2_in": params["c_in"],
+        "cmfb_in": 2 * params["c_cmfb"], "park": params["c_park_x"], "wire": params["c_wire_x"],
+    }
+    c2_parts = {
+        "mim": params["c_mim_y"], "g2_g3_out": 2 * params["c_out"], "g3_g4_in": 2 * params["c_in"],
+        "cmfb_in": 2 * params["c_cmfb"], "park": params["c_park_y"], "wire": params["c_wire_y"],
+    }
+    gx = 2 * params["g_out"] + params["g_in"] + 2 * params["g_cmfb"] + params["g_park_x"]
+    gy = 2 * params["g_out"] + 2 * params["g_in"] + 2 * params["g_cmfb"] + params["g_park_y"]
+    return c1_parts, c2_parts, gx, gy
+
+
+def build(params):
+    c1_parts, c2_parts, gx, gy = node_totals(params)
+    curve = params["curve"]
+    stage = Stage(tuple(curve["odd"]), curve["vos"], params["tau"], params["excess_form"],
+                  params["noise_white"], params["noise_corner"])
+    return Filter([stage] * 4, sum(c1_parts.values()), sum(c2_parts.values()), gx, gy,
+                  params["load_r"], params["load_c"])
+
+
+def main():
+    env = environment()
+    folder = Path(env["SIGNOFF_DIR"])
+    cells = netlist_cells(env["SIGNOFF_NETLIST"])
+    if "ortaf_gm_core" not in cells:
+        raise BenchError("the netlist holds no ortaf_gm_core")
+    print(f"model: corner {env['SIGNOFF_CORNER']}, cells {', '.join(sorted(cells))}", flush=True)
+
+    # block sweeps and fit
+    simulate(folder, "blocks", compose(BLOCKS_DECK, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], cells))
+    params = fit_blocks(folder)
+    model = build(params)
+    c1_parts, c2_parts, gx, gy = node_totals(params)
+    print(f"model: G {1e6 * params['g']:.3f} uA/V, C1 {1e12 * model.c1:.3f} pF, "
+          f"C2 {1e12 * model.c2:.3f} pF plus {1e12 * model.load_c:.3f} pF load", flush=True)
+
+    # whole filter on transistors
+    log = simulate(folder, "filter_ac", compose(FILTER_DECK, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], cells))
+    transistor = figures(log, ["f0_khz", "dc_gain_db", "q"])
+    if transistor["f0_khz"] <= 0:
+        raise BenchError(f"transistor f0 of {transistor['f0_khz']} kHz")
+
+    # model figures
+    f0_khz = model.f0() / 1e3
+    q = model.q()
+    dc_gain_db = model.dc_gain_db()
+    thd_dbc = float(model.thd([THD_VPPD], THD_FREQ)[0])
+    noise_uv = 1e6 * model.output_noise()
+    error_pct = 100 * (f0_khz - transistor["f0_khz"]) / transistor["f0_khz"]
+    for name, value in (("f0_khz", f0_khz), ("q", q), ("dc_gain_db", dc_gain_db), ("thd_dbc", thd_dbc),
+                        ("vn_uvrms", noise_uv)):
+        if not np.isfinite(value):
+            raise BenchError(f"model {name} is {value}")
+
+    record = {
+        "corner": env["SIGNOFF_CORNER"],
+        "seed": os.environ.get("SIGNOFF_SEED", ""),
+        "process": os.environ.get("SIGNOFF_PROCESS", ""),
+        "vdd": os.environ.get("SIGNOFF_VDD", ""),
+        "temp": os.environ.get("SIGNOFF_TEMP", ""),
+        "cells": sorted(cells),
+        "params": params,
+        "c1": model.c1, "c2": model.c2, "gx": gx, "gy": gy,
+        "c1_parts": c1_parts, "c2_parts": c2_parts,
+        "model": {"f0_khz": f0_khz, "q": q, "dc_gain_db": dc_gain_db, "thd_dbc": thd_dbc, "vn_uvrms": noise_uv},
+        "transistor": transistor,
+        "f0_err_pct": error_pct,
+    }
+    (folder / PARAMS).write_text(json.dumps(record, indent=1) + "\n")
+
+    print(f"f0_khz = {f0_khz:.4f}")
+    print(f"q = {q:.5f}")
+    print(f"dc_gain_db = {dc_gain_db:.6f}")
+    print(f"thd_dbc = {thd_dbc:.3f}")
+    print(f"vn_uvrms = {noise_uv:.3f}")
+    print(f"g_uav = {1e6 * params['g']:.4f}")
+    print(f"vos_uv = {1e6 * params['curve']['vos']:.4g}")
+    print(f"c1_pf = {1e12 * model.c1:.4f}")
+    print(f"c2_pf = {1e12 * (model.c2 + model.load_c):.4f}")
+    print(f"f0_transistor_khz = {transistor['f0_khz']:.4f}")
+    print(f"q_transistor = {transistor['q']:.5f}")
+    print(f"dc_gain_transistor_db = {transistor['dc_gain_db']:.6f}")
+    print(f"f0_err_signed_pct = {error_pct:.4f}")
+    print(f"f0_err_pct = {abs(error_pct):.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, fit.FitError, ModelError, rawfile.RawFileError, OSError, subprocess.SubprocessError) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        sys.exit(1)
