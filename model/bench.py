@@ -23,7 +23,10 @@ LOOPS = ROOT / "spice" / "ortaf.spice"
 PARAMS = "model_params.json"
 
 # fit settings
-STATIC_SPAN = 0.7
+# Each THD amplitude gets its own static fit over 1.2 times its peak, because
+# one polynomial can't follow the curve both within the pair's range and past it.
+HEADROOM = 1.2
+LEAST_SPAN = 0.12
 PHASE_BAND = (50e3, 5e6)
 CAP_BAND = (100e3, 2e6)
 LOAD_AT = 500e3
@@ -138,7 +141,7 @@ def fit_blocks(folder):
     dc = one_plot(folder, "blocks_dc.raw", ["i(vmgp)", "i(vmgn)", "v(inp)", "v(inn)"])
     vd = differential(dc, "v(inp)", "v(inn)").real
     current = -differential(dc, "i(vmgp)", "i(vmgn)").real
-    curve = fit.static_curve(vd, current, STATIC_SPAN)
+    curve = fit.static_curve(vd, current, span_for(THD_VPPD))
 
     # transconductance and excess phase, outputs at AC ground
     names_in = ["frequency", "i(vmgp)", "i(vmgn)", "i(vmip)", "i(vmin)", "v(inp)", "v(inn)",
@@ -178,6 +181,7 @@ def fit_blocks(folder):
 
     params = {
         "g": curve.g, "g_ac": g_ac, "curve": curve.as_dict(),
+        "sweep": {"vd": vd.tolist(), "current": current.tolist()},
         "excess_form": excess.form, "tau": excess.tau, "excess_residual": excess.residual,
         "g_out": g_out, "c_out": c_out, "g_in": g_in, "c_in": c_in, "g_cmfb": g_cmfb, "c_cmfb": c_cmfb,
         "c_mim_x": c_mim_x, "c_mim_y": c_mim_y, "c_park_x": c_park_x, "c_park_y": c_park_y,
@@ -220,13 +224,29 @@ def node_totals(params):
     return c1_parts, c2_parts, gx, gy
 
 
-def build(params):
+def span_for(vppd):
+    return max(LEAST_SPAN, HEADROOM * vppd / 2)
+
+
+def build(params, curve=None):
+    """The filter of four equal transconductors, with the fitted curve or another one."""
     c1_parts, c2_parts, gx, gy = node_totals(params)
-    curve = params["curve"]
+    curve = curve.as_dict() if curve is not None else params["curve"]
     stage = Stage(tuple(curve["odd"]), curve["vos"], params["tau"], params["excess_form"],
-                  params["noise_white"], params["noise_corner"])
+                  params["noise_white"], params["noise_corner"], curve["span"])
     return Filter([stage] * 4, sum(c1_parts.values()), sum(c2_parts.values()), gx, gy,
                   params["load_r"], params["load_c"])
+
+
+def thd_curve(params, amplitudes_vppd, freq=THD_FREQ):
+    """Model THD against amplitude, each amplitude with its own static fit."""
+    vd = np.asarray(params["sweep"]["vd"])
+    current = np.asarray(params["sweep"]["current"])
+    values = []
+    for amplitude in amplitudes_vppd:
+        curve = fit.static_curve(vd, current, span_for(amplitude))
+        values.append(float(build(params, curve).thd([amplitude], freq)[0]))
+    return values
 
 
 def main():
@@ -255,7 +275,7 @@ def main():
     f0_khz = model.f0() / 1e3
     q = model.q()
     dc_gain_db = model.dc_gain_db()
-    thd_dbc = float(model.thd([THD_VPPD], THD_FREQ)[0])
+    thd_dbc = thd_curve(params, [THD_VPPD])[0]
     noise_uv = 1e6 * model.output_noise()
     error_pct = 100 * (f0_khz - transistor["f0_khz"]) / transistor["f0_khz"]
     for name, value in (("f0_khz", f0_khz), ("q", q), ("dc_gain_db", dc_gain_db), ("thd_dbc", thd_dbc),

@@ -79,11 +79,13 @@ def offset(vd, current):
     return float(vd[k] - current[k] * (vd[k + 1] - vd[k]) / (current[k + 1] - current[k]))
 
 
-def static_curve(vd, current, span, tolerance_pct=0.05, orders=(3, 5, 7, 9, 11)):
+def static_curve(vd, current, span, tolerance_pct=0.05, relative=0.02, orders=(3, 5, 7, 9, 11, 13)):
     """Odd polynomial of the output current about the offset, lowest order within tolerance.
 
-    The tolerance is the largest departure over |v - vos| <= span, in percent of
-    g1*span. If no order meets it, the fit is refused.
+    The residual is the largest departure of the fit over |v - vos| <= span, in
+    percent of g1*span. It must stay within tolerance_pct, or within the share
+    relative of the curve's own departure from a straight line, whichever is
+    larger, or the fit is refused.
     """
     vd, current = _check_sweep(vd, current, "static curve")
     if span <= 0:
@@ -94,21 +96,32 @@ def static_curve(vd, current, span, tolerance_pct=0.05, orders=(3, 5, 7, 9, 11))
     if u[inside].min() > -0.95 * span or u[inside].max() < 0.95 * span:
         raise FitError(f"static curve: the sweep does not cover +-{span} V about the offset")
 
+    # departure from the small-signal line, which sets the tolerance
+    near = np.zeros(u.size, dtype=bool)
+    near[np.argsort(np.abs(u))[:3]] = True
+    near |= np.abs(u) <= 0.02
+    slope = float(np.polyfit(u[near], current[near], 1)[0])
+    if slope <= 0:
+        raise FitError(f"static curve: G = {slope:.3g} A/V at the offset is not positive")
+    departure = 100 * np.abs(current[inside] - slope * u[inside]).max() / (slope * span)
+    tolerance = max(tolerance_pct, relative * departure)
+
     # fit each order in turn
     best = None
     for order in orders:
         powers = np.arange(1, order + 1, 2)
-        basis = u[inside, None] ** powers[None, :]
-        coefficients, *_ = np.linalg.lstsq(basis, current[inside], rcond=None)
-        error = np.abs(current[inside] - basis @ coefficients).max()
+        basis = (u[inside, None] / span) ** powers[None, :]
+        scaled, *_ = np.linalg.lstsq(basis, current[inside], rcond=None)
+        error = np.abs(current[inside] - basis @ scaled).max()
+        coefficients = scaled / span ** powers
         if coefficients[0] <= 0:
             raise FitError(f"static curve: G = {coefficients[0]:.3g} A/V is not positive")
         residual = 100 * error / (coefficients[0] * span)
         best = StaticCurve(tuple(float(c) for c in coefficients), vos, float(span), float(residual))
-        if residual <= tolerance_pct:
+        if residual <= tolerance:
             return best
     raise FitError(f"static curve: order {orders[-1]} still departs by {best.residual_pct:.3g} % "
-                   f"over +-{span} V (tolerance {tolerance_pct} %)")
+                   f"over +-{span} V (tolerance {tolerance:.3g} %)")
 
 
 def excess_phase(freq, transconductance, g, band):

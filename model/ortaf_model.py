@@ -43,6 +43,7 @@ class Stage:
     form: str = "delay"
     noise_white: float = 0.0
     noise_corner: float = 0.0
+    span: float = float("inf")
 
     @property
     def g(self):
@@ -153,6 +154,7 @@ class Filter:
         keep = periods * points_per_period
         record = np.empty((keep + 1, amplitude.size))
         first = steps - keep
+        reach = 0.0
         for step in range(steps):
             t = step * h
             if step >= first:
@@ -163,9 +165,15 @@ class Filter:
             k4x, k4y = slope(t + h, x + h * k3x, y + h * k3y)
             x = x + h / 6 * (k1x + 2 * k2x + 2 * k3x + k4x)
             y = y + h / 6 * (k1y + 2 * k2y + 2 * k3y + k4y)
+            if step >= first:
+                reach = max(reach, float(np.abs(x).max()), float(np.abs(y).max()))
         record[keep] = y
         if not np.all(np.isfinite(record)):
             raise ModelError("the time-domain solution diverged")
+        reach = max(reach, float(amplitude.max()))
+        span = min(stage.span for stage in self.stages)
+        if reach > span:
+            raise ModelError(f"the nodes swing to {reach:.3f} V, beyond the static curves' +-{span:.3f} V")
         time = (first + np.arange(keep + 1)) * h
         return time, record
 

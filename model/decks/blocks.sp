@@ -78,9 +78,9 @@ noise v(noutp,noutn) vndiff dec 10 100 10meg
 setplot noise1
 write blocks_noise.raw inoise_spectrum onoise_spectrum
 
-* static curve, V1-V2 from -0.8 V to 0.8 V in 5 mV steps
+* static curve, V1-V2 from -0.9 V to 0.9 V in 5 mV steps
 save i(vmgp) i(vmgn) v(inp) v(inn)
-dc vdiff -0.8 0.8 0.005
+dc vdiff -0.9 0.9 0.005
 write blocks_dc.raw i(vmgp) i(vmgn) v(inp) v(inn)
 
 * transconductance and input admittance, outputs at AC ground
