@@ -7,7 +7,7 @@ CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: check venv test signoff pending tb core core-plot corners mc clean
+.PHONY: check venv test signoff pending tb core core-plot corners mc model clean
 
 check: venv
 	@status=0; \
@@ -89,6 +89,24 @@ mc: venv core
 	  --run $(FILTER_BENCHES),offset tt build/mc/tt/spec/values.csv \
 	  --run ac ss_hot,ff_cold build/mc/ac/spec/values.csv \
 	  --command "make mc SEEDS=$(SEEDS)" --out doc/mismatch.md || status=1; \
+	exit $$status
+
+# model fitted at every corner of the matrix, its THD curves and its yield, outside CI
+MODEL_CONFIG := matrix/corners.toml
+
+model: venv core
+	@corners=$$($(TABLE) list-corners --config $(MODEL_CONFIG)) || exit 1; \
+	rm -rf build/model; \
+	start=$$(date +%s); status=0; \
+	echo "== signoff sim $(MODEL_CONFIG) model at $$corners"; \
+	signoff sim $(MODEL_CONFIG) model --corner $$corners --samples 0 -j $(JOBS) \
+	  --out build/model/corners || status=1; \
+	echo "== signoff sim $(MODEL_CONFIG) model at tt, $(SEEDS) samples"; \
+	signoff sim $(MODEL_CONFIG) model --corner tt --samples $(SEEDS) -j $(JOBS) \
+	  --out build/model/mc || status=1; \
+	echo "== signoff sim took $$(( $$(date +%s) - start )) s"; \
+	$(VENV)/bin/python model/report.py --config $(MODEL_CONFIG) --corners build/model/corners \
+	  --mc build/model/mc --command "make model" --md doc/model.md --json doc/model.json || status=1; \
 	exit $$status
 
 clean:

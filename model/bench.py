@@ -23,9 +23,10 @@ LOOPS = ROOT / "spice" / "ortaf.spice"
 PARAMS = "model_params.json"
 
 # fit settings
-# Each THD amplitude gets its own static fit over 1.2 times its peak, because
-# one polynomial can't follow the curve both within the pair's range and past it.
-HEADROOM = 1.2
+# The small-signal model takes G from a fit over +-LEAST_SPAN. Each THD amplitude
+# gets its own static fit over 1.1 times its peak, because one polynomial can't
+# follow the curve both within the pair's range and past it.
+HEADROOM = 1.1
 LEAST_SPAN = 0.12
 PHASE_BAND = (50e3, 5e6)
 CAP_BAND = (100e3, 2e6)
@@ -141,7 +142,7 @@ def fit_blocks(folder):
     dc = one_plot(folder, "blocks_dc.raw", ["i(vmgp)", "i(vmgn)", "v(inp)", "v(inn)"])
     vd = differential(dc, "v(inp)", "v(inn)").real
     current = -differential(dc, "i(vmgp)", "i(vmgn)").real
-    curve = fit.static_curve(vd, current, span_for(THD_VPPD))
+    curve = fit.static_curve(vd, current, LEAST_SPAN)
 
     # transconductance and excess phase, outputs at AC ground
     names_in = ["frequency", "i(vmgp)", "i(vmgn)", "i(vmip)", "i(vmin)", "v(inp)", "v(inn)",
@@ -232,21 +233,32 @@ def build(params, curve=None):
     """The filter of four equal transconductors, with the fitted curve or another one."""
     c1_parts, c2_parts, gx, gy = node_totals(params)
     curve = curve.as_dict() if curve is not None else params["curve"]
-    stage = Stage(tuple(curve["odd"]), curve["vos"], params["tau"], params["excess_form"],
+    stage = Stage(tuple(curve["coefficients"]), curve["vos"], params["tau"], params["excess_form"],
                   params["noise_white"], params["noise_corner"], curve["span"])
     return Filter([stage] * 4, sum(c1_parts.values()), sum(c2_parts.values()), gx, gy,
                   params["load_r"], params["load_c"])
 
 
-def thd_curve(params, amplitudes_vppd, freq=THD_FREQ):
-    """Model THD against amplitude, each amplitude with its own static fit."""
+def thd_curve(params, amplitudes_vppd, freq=THD_FREQ, strict=True):
+    """Model THD against amplitude, each amplitude with its own static fit.
+
+    With strict False, an amplitude whose curve can't be fitted or whose nodes
+    swing past the fit gives None and its reason instead of an error.
+    """
     vd = np.asarray(params["sweep"]["vd"])
     current = np.asarray(params["sweep"]["current"])
-    values = []
+    values, reasons = [], []
     for amplitude in amplitudes_vppd:
-        curve = fit.static_curve(vd, current, span_for(amplitude))
-        values.append(float(build(params, curve).thd([amplitude], freq)[0]))
-    return values
+        try:
+            curve = fit.static_curve(vd, current, span_for(amplitude))
+            values.append(float(build(params, curve).thd([amplitude], freq)[0]))
+            reasons.append("")
+        except (fit.FitError, ModelError) as error:
+            if strict:
+                raise
+            values.append(None)
+            reasons.append(f"{amplitude:g} Vppd: {error}")
+    return values if strict else (values, reasons)
 
 
 def main():

@@ -13,26 +13,29 @@ class FitError(Exception):
 
 @dataclass
 class StaticCurve:
-    """I = g1*(v - vos) + g3*(v - vos)^3 + ... over |v - vos| <= span."""
-    odd: tuple
+    """I = g1*(v - vos) + g2*(v - vos)^2 + g3*(v - vos)^3 + ... over |v - vos| <= span.
+
+    The even terms stay near zero unless mismatch breaks the symmetry.
+    """
+    coefficients: tuple
     vos: float
     span: float
     residual_pct: float
 
     @property
     def g(self):
-        return self.odd[0]
+        return self.coefficients[0]
 
     def current(self, v):
         u = np.asarray(v, dtype=float) - self.vos
         total = np.zeros_like(u)
-        for index, coefficient in enumerate(self.odd):
-            total = total + coefficient * u ** (2 * index + 1)
+        for index, coefficient in enumerate(self.coefficients):
+            total = total + coefficient * u ** (index + 1)
         return total
 
     def as_dict(self):
-        names = {f"g{2 * index + 1}": value for index, value in enumerate(self.odd)}
-        return {"odd": list(self.odd), **names, "vos": self.vos, "span": self.span,
+        names = {f"g{index + 1}": value for index, value in enumerate(self.coefficients)}
+        return {"coefficients": list(self.coefficients), **names, "vos": self.vos, "span": self.span,
                 "residual_pct": self.residual_pct}
 
 
@@ -80,7 +83,7 @@ def offset(vd, current):
 
 
 def static_curve(vd, current, span, tolerance_pct=0.05, relative=0.02, orders=(3, 5, 7, 9, 11, 13)):
-    """Odd polynomial of the output current about the offset, lowest order within tolerance.
+    """Polynomial of the output current about the offset, lowest odd order within tolerance.
 
     The residual is the largest departure of the fit over |v - vos| <= span, in
     percent of g1*span. It must stay within tolerance_pct, or within the share
@@ -109,7 +112,7 @@ def static_curve(vd, current, span, tolerance_pct=0.05, relative=0.02, orders=(3
     # fit each order in turn
     best = None
     for order in orders:
-        powers = np.arange(1, order + 1, 2)
+        powers = np.arange(1, order + 1)
         basis = (u[inside, None] / span) ** powers[None, :]
         scaled, *_ = np.linalg.lstsq(basis, current[inside], rcond=None)
         error = np.abs(current[inside] - basis @ scaled).max()

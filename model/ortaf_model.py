@@ -8,7 +8,9 @@ crossed, so they see -Y):
     C1 dX/dt = F1(Vin) + F4(-Y) - gX*X
     C2 dY/dt = F2(X)   + F3(-Y) - gY*Y - I_load
 
-    Fi(v) = Gi*(v - vos_i) + g3_i*(v - vos_i)^3 + g5_i*(v - vos_i)^5 + ...
+    Fi(v) = Gi*(v - vos_i) + g2_i*(v - vos_i)^2 + g3_i*(v - vos_i)^3 + ...
+
+The even terms come only with mismatch.
 
 Small signal, with each Gi(s) = Gi*exp(-s*tau_i) or Gi/(1 + s*tau_i), and the
 ADC load as a switch of resistance R into Cl, Yl(s) = s*Cl/(1 + s*R*Cl):
@@ -37,7 +39,7 @@ class ModelError(Exception):
 @dataclass
 class Stage:
     """One transconductor: static curve, offset, excess phase and input-referred noise."""
-    odd: tuple
+    coefficients: tuple
     vos: float = 0.0
     tau: float = 0.0
     form: str = "delay"
@@ -47,13 +49,13 @@ class Stage:
 
     @property
     def g(self):
-        return self.odd[0]
+        return self.coefficients[0]
 
     def current(self, v):
         u = np.asarray(v, dtype=float) - self.vos
         total = np.zeros_like(u)
-        for index, coefficient in enumerate(self.odd):
-            total = total + coefficient * u ** (2 * index + 1)
+        for index, coefficient in enumerate(self.coefficients):
+            total = total + coefficient * u ** (index + 1)
         return total
 
     def lag(self, s):
