@@ -101,3 +101,15 @@ These are the added tail current over K/4·(V1−V2)² at 0.25 V and 0.5 V, the 
 ## CMFB probe too large for some mismatch samples
 
 With the sweep from 10 mHz, two of the 20 mismatch samples of `make mc` (3 and 6) gave an X loop whose phase jumped by up to 180° from one point to the next above 30 kHz, and the post script refused them. The probe drove the source gates through 1 F and returned into copies of the gates through 1 F, whose admittance of about 6·10⁶ S at 1 MHz stood beside gate nodes of a few fF, so the AC solution lost its precision in some samples. The probe now uses 1 uF, still some seven orders of magnitude below the impedance of the gate nodes at 10 mHz, and every sample gives a smooth loop (63.4° to 75.7°, `signoff sim matrix/ortaf_mc.toml cmfb --corner tt --samples 20`). The nominal margins did not move (75.5° and 63.7° at tt).
+
+## Model's static curve past the pair's range
+
+The model bench first fitted one odd polynomial to the transconductor's DC sweep over ±0.7 V, the peak of the largest THD amplitude (1.4 Vppd). At tt the 9th order still departed from the sweep by 0.19 % of G·0.7 V, and at ff_cold the 11th order by 0.6 %, so the bench stopped (`signoff sim signoff/ortaf.toml model --corner ff_cold`). The incremental G at ff_cold is flat to 2 % up to 0.45 V but 4.8 times its small-signal value at 0.7 V, where the pair leaves its range and the cells go on adding tail current, and no single polynomial follows both. The small-signal G now comes from a fit over ±0.12 V, and each THD amplitude gets its own fit over 1.1 times its peak, of the lowest order that stays within 0.05 % of G times the span, or within 2 % of the curve's own departure from a straight line. An amplitude that no order up to 13 can follow is listed as not solved, and the 1 Vppd figure of the bench is an error exit instead.
+
+## Model's static curve with mismatch
+
+In the first mismatch run of the model bench (`signoff sim signoff/ortaf.toml model --corner tt --samples 2`), sample 2 stopped because the odd polynomial departed by 0.057 % over ±0.6 V. Mismatch between the pair and the cells makes the curve asymmetric about its offset (1.3 mV and 0.23 mV in the two samples), which odd terms can't follow. The fit now holds every power up to its order, so even terms appear with mismatch and stay near zero otherwise.
+
+## Model bench's DC sweep under signoff
+
+The block deck took 2.5 s when ngspice ran it alone and 35 s inside `signoff sim`, whose ngspice start-up file sets HSPICE compatibility. There every point of the 361-point DC sweep of the transconductor needed dynamic gmin stepping. G at tt came out at 57.04 µA/V both ways, so the sweep was kept. The whole model bench takes about 45 s a corner on one core.
