@@ -6,6 +6,7 @@ import os
 import re
 import subprocess
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -146,6 +147,7 @@ def fit_blocks(folder):
 
     # transconductance and excess phase, outputs at AC ground
     names_in = ["frequency", "i(vmgp)", "i(vmgn)", "i(vmip)", "i(vmin)", "v(inp)", "v(inn)",
+                "i(vop2)", "i(von2)", "v(inp2)", "v(inn2)",
                 "i(vmcxp)", "i(vmcxn)", "i(vmcyp)", "i(vmcyn)", "i(vmpxp)", "i(vmpxn)",
                 "i(vmpyp)", "i(vmpyn)", "i(vmlp)", "i(vmln)"]
     ac_in = one_plot(folder, "blocks_ac_in.raw", names_in)
@@ -154,7 +156,10 @@ def fit_blocks(folder):
     freq = ac_in.vector("frequency").real
     vin = differential(ac_in, "v(inp)", "v(inn)")
     transconductance = -differential(ac_in, "i(vmgp)", "i(vmgn)") / vin
-    g_ac = float(np.abs(transconductance[np.argmin(np.abs(freq - LOW))]))
+    low = np.argmin(np.abs(freq - LOW))
+    g_ac = float(np.abs(transconductance[low]))
+    second = differential(ac_in, "i(vop2)", "i(von2)") / differential(ac_in, "v(inp2)", "v(inn2)")
+    g_second = float(np.abs(second[low]))
     excess = fit.excess_phase(freq, transconductance, g_ac, PHASE_BAND)
     g_in, c_in = fit.admittance(freq, differential(ac_in, "i(vmip)", "i(vmin)") / vin, CAP_BAND, LOW)
 
@@ -181,7 +186,7 @@ def fit_blocks(folder):
     wires = fit.wire_loads(LOOPS, "ortaf_loops", ["xp", "outp"])
 
     params = {
-        "g": curve.g, "g_ac": g_ac, "curve": curve.as_dict(),
+        "g": curve.g, "g_ac": g_ac, "g_second": g_second, "curve": curve.as_dict(),
         "sweep": {"vd": vd.tolist(), "current": current.tolist()},
         "excess_form": excess.form, "tau": excess.tau, "excess_residual": excess.residual,
         "g_out": g_out, "c_out": c_out, "g_in": g_in, "c_in": c_in, "g_cmfb": g_cmfb, "c_cmfb": c_cmfb,
@@ -198,7 +203,7 @@ def check(params):
     for name, value in params.items():
         if isinstance(value, float) and not np.isfinite(value):
             raise BenchError(f"fitted {name} is {value}")
-    positive = ("g", "g_ac", "c_out", "c_in", "c_cmfb", "c_mim_x", "c_mim_y", "c_park_x", "c_park_y",
+    positive = ("g", "g_ac", "g_second", "c_out", "c_in", "c_cmfb", "c_mim_x", "c_mim_y", "c_park_x", "c_park_y",
                 "load_c", "noise_white", "g_out")
     for name in positive:
         if not params[name] > 0:
@@ -206,6 +211,9 @@ def check(params):
     if abs(params["g_ac"] / params["g"] - 1) > 0.01:
         raise BenchError(f"G from the AC run ({params['g_ac']:.5g}) and the DC sweep ({params['g']:.5g}) "
                          "differ by more than 1 %")
+    if abs(params["g_second"] / params["g_ac"] - 1) > 0.05:
+        raise BenchError(f"the second transconductor's G ({params['g_second']:.5g}) is more than 5 % "
+                         f"from the first's ({params['g_ac']:.5g})")
     if params["excess_residual"] > 0.01:
         raise BenchError(f"excess phase fit leaves {params['excess_residual']:.3g} of G")
 
@@ -242,22 +250,49 @@ def build(params, curve=None):
 def thd_curve(params, amplitudes_vppd, freq=THD_FREQ, strict=True):
     """Model THD against amplitude, each amplitude with its own static fit.
 
-    With strict False, an amplitude whose curve can't be fitted or whose nodes
-    swing past the fit gives None and its reason instead of an error.
+    Every amplitude is solved in one run, each with its own curve. With strict
+    False, an amplitude whose curve can't be fitted or whose nodes swing past
+    the fit gives None and its reason instead of an error.
     """
     vd = np.asarray(params["sweep"]["vd"])
     current = np.asarray(params["sweep"]["current"])
-    values, reasons = [], []
+    curves, reasons = [], []
     for amplitude in amplitudes_vppd:
         try:
-            curve = fit.static_curve(vd, current, span_for(amplitude))
-            values.append(float(build(params, curve).thd([amplitude], freq)[0]))
+            curves.append(fit.static_curve(vd, current, span_for(amplitude)))
             reasons.append("")
-        except (fit.FitError, ModelError) as error:
+        except fit.FitError as error:
             if strict:
                 raise
-            values.append(None)
+            curves.append(None)
             reasons.append(f"{amplitude:g} Vppd: {error}")
+
+    # solve the fitted amplitudes together
+    solved = [index for index, curve in enumerate(curves) if curve is not None]
+    values = [None] * len(curves)
+    if solved:
+        order = max(len(curves[index].coefficients) for index in solved)
+        table = np.zeros((len(solved), order))
+        for row, index in enumerate(solved):
+            table[row, :len(curves[index].coefficients)] = curves[index].coefficients
+        spans = np.array([curves[index].span for index in solved])
+        vos = curves[solved[0]].vos
+        base = build(params)
+        stage = replace(base.stages[0], coefficients=table, vos=vos, span=spans)
+        model = replace(base, stages=[stage] * 4)
+        amplitudes = [amplitudes_vppd[index] for index in solved]
+        try:
+            for index, value in zip(solved, model.thd(amplitudes, freq)):
+                values[index] = float(value)
+        except ModelError:
+            if strict:
+                raise
+            for index in solved:
+                single = replace(stage, coefficients=curves[index].coefficients, span=curves[index].span)
+                try:
+                    values[index] = float(replace(base, stages=[single] * 4).thd([amplitudes_vppd[index]], freq)[0])
+                except ModelError as error:
+                    reasons[index] = f"{amplitudes_vppd[index]:g} Vppd: {error}"
     return values if strict else (values, reasons)
 
 

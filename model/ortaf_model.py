@@ -49,13 +49,15 @@ class Stage:
 
     @property
     def g(self):
-        return self.coefficients[0]
+        return np.asarray(self.coefficients, dtype=float)[..., 0]
 
     def current(self, v):
+        """Output current; coefficients of shape (n, k) give one curve for each of n inputs."""
         u = np.asarray(v, dtype=float) - self.vos
-        total = np.zeros_like(u)
-        for index, coefficient in enumerate(self.coefficients):
-            total = total + coefficient * u ** (index + 1)
+        coefficients = np.atleast_2d(np.asarray(self.coefficients, dtype=float))
+        total = np.zeros(np.broadcast(u, coefficients[:, 0]).shape)
+        for index in range(coefficients.shape[1]):
+            total = total + coefficients[:, index] * u ** (index + 1)
         return total
 
     def lag(self, s):
@@ -82,7 +84,7 @@ class Filter:
             raise ModelError(f"the filter has four transconductors, not {len(self.stages)}")
         if not (self.c1 > 0 and self.c2 > 0):
             raise ModelError(f"C1 and C2 must be positive, not {self.c1} and {self.c2}")
-        if any(not stage.g > 0 for stage in self.stages):
+        if any(not np.all(stage.g > 0) for stage in self.stages):
             raise ModelError("every G must be positive")
 
     # transfer function
@@ -156,7 +158,7 @@ class Filter:
         keep = periods * points_per_period
         record = np.empty((keep + 1, amplitude.size))
         first = steps - keep
-        reach = 0.0
+        reach = amplitude.copy()
         for step in range(steps):
             t = step * h
             if step >= first:
@@ -168,14 +170,15 @@ class Filter:
             x = x + h / 6 * (k1x + 2 * k2x + 2 * k3x + k4x)
             y = y + h / 6 * (k1y + 2 * k2y + 2 * k3y + k4y)
             if step >= first:
-                reach = max(reach, float(np.abs(x).max()), float(np.abs(y).max()))
+                reach = np.maximum(reach, np.maximum(np.abs(x), np.abs(y)))
         record[keep] = y
         if not np.all(np.isfinite(record)):
             raise ModelError("the time-domain solution diverged")
-        reach = max(reach, float(amplitude.max()))
-        span = min(stage.span for stage in self.stages)
-        if reach > span:
-            raise ModelError(f"the nodes swing to {reach:.3f} V, beyond the static curves' +-{span:.3f} V")
+        span = np.min([np.broadcast_to(stage.span, amplitude.shape) for stage in self.stages], axis=0)
+        beyond = reach > span
+        if np.any(beyond):
+            raise ModelError(f"the nodes swing to {reach[beyond].max():.3f} V, beyond the static curves' "
+                             f"+-{span[beyond].min():.3f} V")
         time = (first + np.arange(keep + 1)) * h
         return time, record
 
@@ -236,19 +239,22 @@ def corner_frequency(response, level_db=-3.0, start=1e3, stop=1e8, grid_points=8
     return float(result[0]) if result.size == 1 else result
 
 
-def draw_yield(nominal, g_sigma, c1_sigma, c2_sigma, draws, seed, f0_limits, gain_limits):
-    """Monte Carlo of f0 and DC gain over independent G1..G4, C1 and C2.
+def draw_yield(nominal, g_sigma, c1_sigma, c2_sigma, draws, seed, f0_limits, gain_limits, g_common_sigma=0.0):
+    """Monte Carlo of f0 and DC gain over G1..G4, C1 and C2.
 
-    The sigmas are relative (sigma over mean). Returns the draws and the share
-    within each pair of limits, in percent.
+    Each Gi = G*(1 + common + own), with own drawn for every transconductor and
+    common once for all four (the bias block they share). The sigmas are
+    relative (sigma over mean). Returns the draws and the share within each
+    pair of limits, in percent.
     """
     if draws < 1:
         raise ModelError(f"draws must be at least 1, not {draws}")
-    for name, value in (("g", g_sigma), ("c1", c1_sigma), ("c2", c2_sigma)):
+    for name, value in (("g", g_sigma), ("c1", c1_sigma), ("c2", c2_sigma), ("common g", g_common_sigma)):
         if not (np.isfinite(value) and value >= 0):
             raise ModelError(f"the {name} sigma must be finite and not negative, not {value}")
     generator = np.random.default_rng(seed)
-    scale = {f"g{index}": 1 + g_sigma * generator.standard_normal((draws, 1)) for index in range(1, 5)}
+    common = g_common_sigma * generator.standard_normal((draws, 1))
+    scale = {f"g{index}": 1 + common + g_sigma * generator.standard_normal((draws, 1)) for index in range(1, 5)}
     scale["c1"] = 1 + c1_sigma * generator.standard_normal((draws, 1))
     scale["c2"] = 1 + c2_sigma * generator.standard_normal((draws, 1))
     sampled = replace(nominal, scale=scale)

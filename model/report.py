@@ -108,6 +108,10 @@ def mismatch(records):
     if len(corners) != 1:
         raise ReportError(f"the mismatch records come from several corners: {sorted(corners)}")
     g = [record["params"]["g"] for record in records]
+    first = np.array([record["params"]["g_ac"] for record in records])
+    second = np.array([record["params"]["g_second"] for record in records])
+    own = fit.sigma(2 * (first - second) / (first + second)) / np.sqrt(2)
+    common = np.sqrt(max(fit.relative_sigma(first) ** 2 - own ** 2, 0.0))
     c1 = [record["c1"] for record in records]
     c2 = [record["c2"] + record["params"]["load_c"] for record in records]
     vos = [record["params"]["curve"]["vos"] for record in records]
@@ -118,7 +122,9 @@ def mismatch(records):
         "corner": records[0]["corner"],
         "samples": len(records),
         "offset_sigma_mv": 1e3 * fit.sigma(vos),
-        "g_sigma_pct": 100 * fit.relative_sigma(g),
+        "g_sigma_pct": 100 * own,
+        "g_common_sigma_pct": 100 * common,
+        "g_fixture_sigma_pct": 100 * fit.relative_sigma(g),
         "c1_sigma_pct": 100 * fit.relative_sigma(c1),
         "c2_sigma_pct": 100 * fit.relative_sigma(c2),
         "c_sigma_pct": 100 * max(fit.relative_sigma(c1), fit.relative_sigma(c2)),
@@ -129,7 +135,8 @@ def mismatch(records):
 def yield_entry(record, spread):
     model = bench.build(record["params"])
     result = draw_yield(model, spread["g_sigma_pct"] / 100, spread["c1_sigma_pct"] / 100,
-                        spread["c2_sigma_pct"] / 100, DRAWS, SEED, F0_LIMITS, GAIN_LIMITS)
+                        spread["c2_sigma_pct"] / 100, DRAWS, SEED, F0_LIMITS, GAIN_LIMITS,
+                        g_common_sigma=spread["g_common_sigma_pct"] / 100)
     counts, edges = np.histogram(result["f0_hz"] / 1e3, bins=HISTOGRAM_BINS)
     return {
         "corner": record["corner"], "draws": DRAWS, "seed": SEED,
@@ -191,13 +198,15 @@ def markdown(entries, failed, spread, yields, command, date):
                   f"{spread['corner']}. Each sample fits one transconductor and its node loads.", "",
                   "| Figure | Sigma |", "|---|---|",
                   f"| input-referred offset of one transconductor | {spread['offset_sigma_mv']:.3f} mV |",
-                  f"| G | {spread['g_sigma_pct']:.3f} % |",
+                  f"| G of each transconductor, from two on one bias block | {spread['g_sigma_pct']:.3f} % |",
+                  f"| G of all four together, from the bias block | {spread['g_common_sigma_pct']:.3f} % |",
                   f"| C1 per side | {spread['c1_sigma_pct']:.4f} % |",
                   f"| C2 per side, with the load | {spread['c2_sigma_pct']:.4f} % |"]
     if yields:
         lines += ["", "## Yield", "",
-                  f"Each corner's yield takes {DRAWS} draws (seed {SEED}) of G1 to G4, C1 and C2, each independent "
-                  "and normal with the sigmas above about the corner's fitted values. The limits are the "
+                  f"Each corner's yield takes {DRAWS} draws (seed {SEED}) of G1 to G4, C1 and C2, normal with the "
+                  "sigmas above about the corner's fitted values. Each G has its own draw and one common draw for "
+                  "the bias block. The limits are the "
                   "specification's, f0 from 330 to 760 kHz and DC gain 0 ± 0.3 dB.", "",
                   "| Corner | f0 mean (kHz) | f0 sigma (kHz) | f0 yield (%) | DC gain mean (dB) | DC gain sigma (dB) "
                   "| DC gain yield (%) |", "|---|---|---|---|---|---|---|"]

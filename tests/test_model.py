@@ -271,7 +271,9 @@ def block_raws(folder, drop=None):
     load = s * KNOWN["load_c"] / (1 + s * KNOWN["load_r"] * KNOWN["load_c"])
     ac_in = [("frequency", "frequency", freq), ("i(vmgp)", "current", -gain * vin), ("i(vmgn)", "current", gain * vin),
              ("i(vmip)", "current", s * KNOWN["c_in"] * vin), ("i(vmin)", "current", -s * KNOWN["c_in"] * vin),
-             ("v(inp)", "voltage", vin), ("v(inn)", "voltage", -vin)]
+             ("v(inp)", "voltage", vin), ("v(inn)", "voltage", -vin),
+             ("i(vop2)", "current", 1.01 * gain * vin), ("i(von2)", "current", -1.01 * gain * vin),
+             ("v(inp2)", "voltage", vin), ("v(inn2)", "voltage", -vin)]
     for name, value in (("cx", s * KNOWN["c_mim_x"]), ("cy", s * KNOWN["c_mim_y"]), ("px", s * KNOWN["c_park"]),
                         ("py", s * KNOWN["c_park"]), ("l", load)):
         ac_in += [(f"i(vm{name}p)", "current", value * 0.5), (f"i(vm{name}n)", "current", -value * 0.5)]
@@ -297,6 +299,7 @@ def test_fit_blocks_known_answers(tmp_path):
     params = bench.fit_blocks(block_raws(tmp_path))
     assert params["g"] == pytest.approx(G, rel=1e-5)
     assert params["curve"]["g3"] == pytest.approx(KNOWN["g3"], rel=1e-3)
+    assert params["g_second"] == pytest.approx(1.01 * G, rel=1e-5)
     assert params["excess_form"] == "delay"
     assert params["tau"] == pytest.approx(TAU, rel=1e-3)
     for name in ("c_in", "c_out", "g_out", "c_cmfb", "c_mim_x", "c_mim_y", "load_r", "load_c"):
@@ -396,15 +399,17 @@ def test_worst_pick_refuses_empty_and_nan():
         report.worst([{"err": float("nan")}, {"err": 1.0}], "err", "abs")
 
 
-def mismatch_record(seed, g, c1, vos):
-    return {"corner": "tt", "seed": seed, "params": {"g": g, "load_c": 2e-12, "curve": {"vos": vos}},
-            "c1": c1, "c2": 10e-12, "f0_err_pct": 0.1}
+def mismatch_record(seed, g, c1, vos, second=None):
+    params = {"g": g, "g_ac": g, "g_second": g if second is None else second, "load_c": 2e-12, "curve": {"vos": vos}}
+    return {"corner": "tt", "seed": seed, "params": params, "c1": c1, "c2": 10e-12, "f0_err_pct": 0.1}
 
 
 def test_mismatch_sigmas():
     records = [mismatch_record(1, 50e-6, 27e-12, 1e-3), mismatch_record(2, 51e-6, 27.27e-12, -1e-3)]
     spread = report.mismatch(records)
-    assert spread["g_sigma_pct"] == pytest.approx(100 * np.std([50, 51], ddof=1) / 50.5)
+    assert spread["g_fixture_sigma_pct"] == pytest.approx(100 * np.std([50, 51], ddof=1) / 50.5)
+    assert spread["g_common_sigma_pct"] == pytest.approx(100 * np.std([50, 51], ddof=1) / 50.5)
+    assert spread["g_sigma_pct"] == 0.0
     assert spread["c1_sigma_pct"] == pytest.approx(100 * np.std([27, 27.27], ddof=1) / 27.135)
     assert spread["offset_sigma_mv"] == pytest.approx(np.std([1, -1], ddof=1))
     assert spread["c2_sigma_pct"] == 0.0
@@ -433,3 +438,21 @@ def test_static_fit_recovers_an_even_term():
     curve = fit.static_curve(vd, current, 0.6)
     assert curve.coefficients[1] == pytest.approx(3e-6, rel=1e-3)
     assert curve.coefficients[2] == pytest.approx(2e-6, rel=1e-3)
+
+
+def test_mismatch_splits_own_and_common_spread():
+    own = [1.0, -1.0, 0.5, -0.5]
+    records = [mismatch_record(index + 1, 50e-6 * (1 + 0.01 * value), 27e-12, 0, 50e-6 * (1 - 0.01 * value))
+               for index, value in enumerate(own)]
+    spread = report.mismatch(records)
+    differences = [2 * (0.01 * value - (-0.01 * value)) / 2 for value in own]
+    assert spread["g_sigma_pct"] == pytest.approx(100 * np.std(differences, ddof=1) / np.sqrt(2), rel=1e-3)
+    assert spread["g_common_sigma_pct"] < 0.2 * spread["g_sigma_pct"]
+
+
+def test_common_spread_cancels_in_dc_gain():
+    model = biquad(0.707)
+    common = draw_yield(model, 0.0, 0.0, 0.0, 500, 5, (0, 1e9), (-1, 1), g_common_sigma=0.02)
+    own = draw_yield(model, 0.02, 0.0, 0.0, 500, 5, (0, 1e9), (-1, 1))
+    assert common["dc_gain_db"].std() < 1e-6
+    assert own["dc_gain_db"].std() > 0.1

@@ -34,6 +34,18 @@ Vmgn hold_n outn 0
 Vmfp hold_p fp 0
 Vmfn hold_n fn 0
 
+* second transconductor on the same bias block, as the four in the filter share one
+* Its G against the first gives the spread between transconductors, apart from the bias.
+Vdiff2 inp2_src inn2_src DC 0 AC 1
+Rcp2 vcm inp2_src 1k
+Rcn2 vcm inn2_src 1k
+Rinp2 inp2_src inp2 1k
+Rinn2 inn2_src inn2 1k
+XDUT2 inp2 inn2 outp2 outn2 cmc2 vbcp vbn vbc vbp pd pdb vdda 0 ortaf_gm
+XF2 outp2 outn2 vcm cmc2 vbn vdda 0 ortaf_cmfb
+Vop2 outp2 0 1.65
+Von2 outn2 0 1.65
+
 * node loads, driven in antiphase about the common mode
 * MIM arrays, the bias block's park devices, and the ADC load gate into 2 pF
 Vnp node_p 0 DC 1.65 AC 0.5
@@ -86,10 +98,11 @@ write blocks_dc.raw i(vmgp) i(vmgn) v(inp) v(inn)
 * transconductance and input admittance, outputs at AC ground
 save all
 ac dec 20 1k 100meg
-write blocks_ac_in.raw i(vmgp) i(vmgn) i(vmip) i(vmin) v(inp) v(inn) i(vmcxp) i(vmcxn) i(vmcyp) i(vmcyn) i(vmpxp) i(vmpxn) i(vmpyp) i(vmpyn) i(vmlp) i(vmln)
+write blocks_ac_in.raw i(vmgp) i(vmgn) i(vmip) i(vmin) v(inp) v(inn) i(vop2) i(von2) v(inp2) v(inn2) i(vmcxp) i(vmcxn) i(vmcyp) i(vmcyn) i(vmpxp) i(vmpxn) i(vmpyp) i(vmpyn) i(vmlp) i(vmln)
 
 * output admittance of the transconductor and input admittance of the CMFB
 alter @vdiff[acmag] = 0
+alter @vdiff2[acmag] = 0
 alter @vop[acmag] = 0.5
 alter @von[acmag] = 0.5
 ac dec 20 1k 100meg
