@@ -113,3 +113,7 @@ In the first mismatch run of the model bench (`signoff sim signoff/ortaf.toml mo
 ## Model bench's DC sweep under signoff
 
 The block deck took 2.5 s when ngspice ran it alone and 35 s inside `signoff sim`, whose ngspice start-up file sets HSPICE compatibility. There every point of the 361-point DC sweep of the transconductor needed dynamic gmin stepping. G at tt came out at 57.04 µA/V both ways, so the sweep was kept. The whole model bench takes about 45 s a corner on one core.
+
+## Planted model fault that moved nothing
+
+The model's planted fault was first a pair of PMOS output cascodes drawn at L = 0.5 µm, meant to lower the output resistance until the model's DC gain left ±0.3 dB. On a patched copy at ff_cold (`signoff sim signoff/ortaf.toml model --corner ff_cold`), the fitted output conductance rose from 0.94 to 5.6 nS per side, and the model's DC gain moved only from −0.0002 to −0.0014 dB, because G is still over 6000 times the conductance on each node. The DC gain falls by 0.3 dB only at about 1 µS per side, which no single mis-sized device of the output stage gives while its cascodes still work. A level diode of the bias block drawn ten times too wide was tried next: it took the model's THD at ss_hot from −71.9 to −51.7 dBc, still within the −40 dBc limit, and changed nothing at ss_cold. The fault is now the vbn diode at L = 4 µm, which brings the model's f0 at ss_hot to 300.5 kHz (transistors 300.8 kHz), out of the 330 to 760 kHz window, and row model_f0_range catches it.
