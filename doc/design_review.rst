@@ -27,8 +27,8 @@ Figures below are from schematic runs of ``signoff sim signoff/ortaf.toml BENCH 
    * - DR-3
      - A model fed the netlist's nominal capacitors misses f0 by up to 15 % at the corners, and a model giving ω0 does not match the −3 dB point that the row measures.
      - serious
-     - Not built yet. The model must take C1 and C2 per corner from AC runs of the arrays, ortaf_gm and ortaf_cmfb at their operating point and the load gate, and compute the −3 dB point of H(s).
-     - Pending: row model_f0. The ac bench now prints Q and the natural frequency beside f0 for the model to fit.
+     - The model bench takes C1 and C2 at each corner from AC runs of the MIM array at the kit's cap corner, of ortaf_gm and ortaf_cmfb at their operating point, of the bias block's park devices and of the load gate with its 2 pF, adds the estimated wire loads of the filter level, and finds the −3 dB point of H(s) numerically.
+     - model bench, row model_f0 at every corner (−0.25 % at tt, at most 0.42 % over the 29 corners of ``make model``, at ss_cold_rclow). ``tests/test_model.py``: synthetic biquads at Q = 0.5, 0.707 and 1.2.
    * - DR-4
      - A switched-on nfet_g5v0d10v5 gate at Vds = 0 gives negative thermal noise in the kit, so .noise reads low or nan.
      - minor
@@ -48,7 +48,7 @@ Figures below are from schematic runs of ``signoff sim signoff/ortaf.toml BENCH 
      - With G·Rout = 100 the DC gain is −0.087 dB, which uses up the gain budget, and small tails leave σ(ΔG/G) near 0.65 %.
      - minor
      - Cascoded outputs give Rout near 920 MΩ per side and G·Rout above 40 000 (gm_ac bench). Tails are 1280 µm².
-     - ac bench, row dc_gain at every corner. The model's gain yield is pending with the model.
+     - ac bench, row dc_gain at every corner. The model's gain yield from ``make model``: DC gain σ 0.026 dB and 100 % within ±0.3 dB at every corner, over 1000 draws each.
    * - DR-8
      - With f0 at 500 kHz at tt the ff_cold end lands near 729 kHz, 4 % under the 760 kHz limit.
      - minor

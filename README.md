@@ -48,6 +48,40 @@ The power-down current is the largest of three states of the supply bench: power
 
 The corner matrix also runs the core's DC sweep gm_dc. The added tail current at V1−V2 = 0.5 V lies between 1.00 and 1.13 of K/4·(V1−V2)² over the 29 corners, and the linearity error over ±0.5 V between 0.19 and 1.89 %. The cells' sizes were set for the best worst-case THD, and the ratio at each corner is kept in doc/design_notes.md.
 
+## Model
+
+The Python model in model/ortaf_model.py holds the filter as two node pairs, X and Y, each written for the differential voltage with the capacitance and conductance of one side. Each transconductor is a polynomial static curve about its offset, with an excess phase (a delay or a pole, whichever fits its AC sweep) and an input-referred noise density. H(s) follows from the node admittances, and f0 is found numerically as the point 3 dB below the gain at 10 Hz, because Q moves off 0.707 at the corners. THD comes from a time-domain solution of the two nodes with the static curves, read by the project's own FFT in meas/spectrum.py.
+
+The model bench (`signoff sim signoff/ortaf.toml model --corner CORNER`) takes every parameter from block sweeps at its corner, through model/decks/blocks.sp and model/fit.py:
+
+| parameter | from |
+|---|---|
+| G, static curve, offset | DC sweep of one transconductor over ±0.9 V, loaded by its output stage and CMFB |
+| excess phase | its transconductance from 50 kHz to 5 MHz, outputs at AC ground |
+| output conductance and capacitance | its output admittance, inputs still |
+| C1 and C2 per side | AC runs of the MIM array at the kit's cap corner, the transconductor's input and output, the CMFB input and the bias block's park devices, plus the estimated wire loads of ortaf_loops in spice/ortaf.spice |
+| ADC load | the load gate into 2 pF, as a series R and C |
+| noise density | .noise of a second transconductor into noiseless 1 MΩ loads |
+| spread of G between transconductors | a third transconductor on the same bias block |
+
+The bench then runs benches/ac.sp on the same netlists and prints the model's figures beside the transistors' (f0_khz against f0_transistor_khz, and f0_err_pct, the magnitude of their difference in percent). Row model_f0 of the specification holds f0_err_pct within 3 %, and the project's own rows model_f0_range, model_dc_gain and model_thd hold the model's f0, DC gain and THD to the specification's limits. The planted fault tests/faults/vbn_diode_short.patch draws the bias block's vbn diode too short, and row model_f0_range catches it.
+
+`make model` ran on 2026-12-25 at the 29 corners of matrix/corners.toml and with 20 fixed-seed mismatch samples at tt, and wrote doc/model.md and doc/model.json. Every figure below comes from the model fitted with the extracted core and the other blocks as schematics, except the transistor column, which is the filter's own AC sweep on the same netlists.
+
+| figure | model | transistors |
+|---|---|---|
+| f0 at tt | 482.6 kHz | 483.8 kHz |
+| f0 error, largest over 29 corners | 0.42 % at ss_cold_rclow (row model_f0 allows 3 %) | |
+| f0 over 29 corners | 358.6 kHz at ss_hot to 695.4 kHz at ff_cold | 359.0 to 698.4 kHz |
+| Q at tt | 0.7095 | 0.7114 |
+| THD at 1 Vppd, 50 kHz, worst over 29 corners | −54.9 dBc at fs_3v6_cold | −57.0 dBc at fs_3v6_cold (doc/corners.md) |
+| output noise, 1 kHz to 1 MHz, at tt | 54.8 µV rms | 55.0 µV rms (noise bench) |
+| input-referred offset sigma of one transconductor | 1.73 mV (about 2.4 mV at the output for G1 against G4) | 2.30 mV at the output (offset bench) |
+| G sigma, own and common to the bias block | 0.20 % and 0.72 % | |
+| f0 and DC gain over 1000 draws at tt | σ 3.9 kHz and 0.026 dB, yield 100 % at every corner | σ 3.3 kHz and 0.024 dB over 20 samples |
+
+Above 1 Vppd the pair leaves its range and the model's THD rises quickly, to between −62 and −39 dBc at 1.2 Vppd and between −56 and −32 dBc at 1.4 Vppd. At fs_3v0_cold and fs_3v6_cold no polynomial follows the static curve over the span that 1.4 Vppd needs, so that point is listed as not solved.
+
 ## Drawn core
 
 The transconductor core (ortaf_gm_core) is drawn by scripts/draw_core.py. The devices come from the kit's Magic generators, and the script places, wires and labels them with klayout.db. `make core` writes build/core/ortaf_gm_core.gds, which is never committed. signoff/ortaf_gm_core.toml checks the core alone: DRC in the kit's KLayout deck and Magic's full rules, LVS with netgen, extraction of capacitance, and the f0 row with the extracted core in all four transconductors and the other blocks as schematics.
@@ -101,6 +135,7 @@ The subcircuit is `ortaf` in spice/ortaf.spice, with its pins in the order `inp 
 | `make check` | the test command: sets up a local Python environment, runs the tests, runs `signoff run` on each configuration in signoff/, and prints signoff/pending |
 | `make corners` | runs every filter bench and the core's DC sweep gm_dc over the 29 corners of matrix/ortaf_matrix.toml, and writes doc/corners.md. It stays out of CI. Set `JOBS` to the cores you may use (default `nproc`) |
 | `make mc SEEDS=20` | runs every filter bench with SEEDS fixed-seed mismatch samples at tt, and the AC sweep also at ss_hot and ff_cold, from matrix/ortaf_mc.toml, and writes doc/mismatch.md |
+| `make model` | runs the model bench at the 29 corners of matrix/corners.toml and with SEEDS mismatch samples at tt, and writes doc/model.md and doc/model.json from its records: the model against the transistors, THD against amplitude and the 1000-draw yield of f0 and DC gain. It stays out of CI |
 
 Any bench runs alone with `signoff sim signoff/ortaf.toml BENCH --corner CORNER`, with the extracted core, or on the schematic alone with `--schematic`. The block benches gm_dc (added tail current and G against V1−V2, the tool that sets the cells' ratios), gm_ac and cmfb_gm run the same way.
 
@@ -121,4 +156,4 @@ The integrating arrays are generated. After you change a unit count, run `python
 
 ## Status
 
-ORTAF is not signed off. `signoff run signoff/ortaf.toml` ends with SIGNOFF OPEN, and `signoff run signoff/ortaf_gm_core.toml` with SIGNOFF PASS, as in the run of .ci/run on a clean clone on 2026-12-25. Every row that transistors make is met with the extracted core at each corner that the row is judged at, both planted circuit faults and the layout fault are caught, and what stays open is the model, the logic and the datasheet, which are not built yet. What is not met or not built yet is listed, with its reason, in signoff/pending, which `make check` prints. The review findings and their coverage are in doc/design_review.rst, and the failures met while designing are in doc/design_notes.md.
+ORTAF is not signed off. `signoff run signoff/ortaf.toml` ends with SIGNOFF OPEN, and `signoff run signoff/ortaf_gm_core.toml` with SIGNOFF PASS, as in the run of .ci/run on a clean clone on 2026-12-25. Every row that transistors make is met with the extracted core at each corner that the row is judged at, both planted circuit faults and the layout fault are caught, and what stays open is the logic and the datasheet, which are not built yet. The model and its bench were added after that run (see Model). What is not met or not built yet is listed, with its reason, in signoff/pending, which `make check` prints. The review findings and their coverage are in doc/design_review.rst, and the failures met while designing are in doc/design_notes.md.
