@@ -64,7 +64,7 @@ The model bench (`signoff sim signoff/ortaf.toml model --corner CORNER`) takes e
 | noise density | .noise of a second transconductor into noiseless 1 MΩ loads |
 | spread of G between transconductors | a third transconductor on the same bias block |
 
-The bench then runs benches/ac.sp on the same netlists and prints the model's figures beside the transistors' (f0_khz against f0_transistor_khz, and f0_err_pct, the magnitude of their difference in percent). Row model_f0 of the specification holds f0_err_pct within 3 %, and the project's own rows model_f0_range, model_dc_gain and model_thd hold the model's f0, DC gain and THD to the specification's limits. The planted fault tests/faults/vbn_diode_short.patch draws the bias block's vbn diode too short, and row model_f0_range catches it.
+The bench then runs benches/ac.sp on the same netlists and prints the model's figures beside the transistors' (f0_khz against f0_transistor_khz, and f0_err_pct, the magnitude of their difference in percent). Row model_f0 of the specification holds f0_err_pct within 3 %, and the project's own rows model_f0_range, model_dc_gain and model_thd hold the model's f0, DC gain and THD to the specification's limits. The planted fault tests/faults/vbn_diode_short.patch draws the bias block's vbn diode too short, and row model_f0_range catches it: `signoff run signoff/ortaf.toml --only faults -j 2` on 2026-12-25 caught all three planted faults, this one with a model f0 of 300.5 kHz at ss_hot, and took 28 minutes.
 
 `make model` ran on 2026-12-25 at the 29 corners of matrix/corners.toml and with 20 fixed-seed mismatch samples at tt, and wrote doc/model.md and doc/model.json. Every figure below comes from the model fitted with the extracted core and the other blocks as schematics, except the transistor column, which is the filter's own AC sweep on the same netlists.
 
