@@ -105,3 +105,19 @@ With the sweep from 10 mHz, two of the 20 mismatch samples of `make mc` (3 and 6
 ## Wake bench slowed by the logic clock
 
 With ENA taken from ortaf_ctrl in d_cosim, the wake bench at tt took 125 s against 10 s with the former ENA source (`signoff sim signoff/ortaf.toml wake --corner tt`). Every clock edge is a breakpoint of its source and an event at the adc_bridge, so the 50 MHz clock set the time step over the whole 40 us run. The clock now stops low after 700 cycles (14 us), about 90 cycles after ready rises, and the run takes 45 s with the same figures (6.2216 us, 4.0184 us and 0.175 mV).
+
+## Model's static curve past the pair's range
+
+The model bench first fitted one odd polynomial to the transconductor's DC sweep over ±0.7 V, the peak of the largest THD amplitude (1.4 Vppd). At tt the 9th order still departed from the sweep by 0.19 % of G·0.7 V, and at ff_cold the 11th order by 0.6 %, so the bench stopped (`signoff sim signoff/ortaf.toml model --corner ff_cold`). The incremental G at ff_cold is flat to 2 % up to 0.45 V but 4.8 times its small-signal value at 0.7 V, where the pair leaves its range and the cells go on adding tail current, and no single polynomial follows both. The small-signal G now comes from a fit over ±0.12 V, and each THD amplitude gets its own fit over 1.1 times its peak, of the lowest order that stays within 0.05 % of G times the span, or within 2 % of the curve's own departure from a straight line. An amplitude that no order up to 13 can follow is listed as not solved, and the 1 Vppd figure of the bench is an error exit instead.
+
+## Model's static curve with mismatch
+
+In the first mismatch run of the model bench (`signoff sim signoff/ortaf.toml model --corner tt --samples 2`), sample 2 stopped because the odd polynomial departed by 0.057 % over ±0.6 V. Mismatch between the pair and the cells makes the curve asymmetric about its offset (1.3 mV and 0.23 mV in the two samples), which odd terms can't follow. The fit now holds every power up to its order, so even terms appear with mismatch and stay near zero otherwise.
+
+## Model bench's DC sweep under signoff
+
+The block deck took 2.5 s when ngspice ran it alone and 35 s inside `signoff sim`, whose ngspice start-up file sets HSPICE compatibility. There every point of the 361-point DC sweep of the transconductor needed dynamic gmin stepping. G at tt came out at 57.04 µA/V both ways, so the sweep was kept. The whole model bench takes about 45 s a corner on one core.
+
+## Planted model fault that moved nothing
+
+The model's planted fault was first a pair of PMOS output cascodes drawn at L = 0.5 µm, meant to lower the output resistance until the model's DC gain left ±0.3 dB. On a patched copy at ff_cold (`signoff sim signoff/ortaf.toml model --corner ff_cold`), the fitted output conductance rose from 0.94 to 5.6 nS per side, and the model's DC gain moved only from −0.0002 to −0.0014 dB, because G is still over 6000 times the conductance on each node. The DC gain falls by 0.3 dB only at about 1 µS per side, which no single mis-sized device of the output stage gives while its cascodes still work. A level diode of the bias block drawn ten times too wide was tried next: it took the model's THD at ss_hot from −71.9 to −51.7 dBc, still within the −40 dBc limit, and changed nothing at ss_cold. The fault is now the vbn diode at L = 4 µm, which brings the model's f0 at ss_hot to 300.5 kHz (transistors 300.8 kHz), out of the 330 to 760 kHz window, and row model_f0_range catches it.
