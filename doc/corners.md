@@ -52,13 +52,14 @@ In each cell, ✓ marks a figure that meets the row's limit and ✗ one that mis
 | f0: -3 dB corner of the differential output, with the extracted core | ≥ 330, ≤ 760 | kHz | 483.79 ✓ sch+ext | 522.88 ✓ sch+ext | 359.01 ✓ sch+ext | 698.38 ✓ sch+ext | 476.65 ✓ sch+ext | 599.24 ✓ sch+ext | 410.43 ✓ sch+ext | 605.45 ✓ sch+ext | 413.88 ✓ sch+ext | 528.62 ✓ sch+ext | 361.97 ✓ sch+ext | 691.05 ✓ sch+ext | 472.75 ✓ sch+ext | 602.1 ✓ sch+ext | 413.54 ✓ sch+ext | 608.32 ✓ sch+ext | 417.05 ✓ sch+ext | 594.88 ✓ sch+ext | 408.19 ✓ sch+ext | 601.11 ✓ sch+ext | 411.58 ✓ sch+ext | 678.37 ✓ sch+ext | 464.15 ✓ sch+ext | 685.64 ✓ sch+ext | 468.09 ✓ sch+ext | 538.46 ✓ sch+ext | 369.05 ✓ sch+ext | 532.98 ✓ sch+ext | 365.95 ✓ sch+ext | 359.01 | ss_hot | met at all 29 |
 | dc_gain | ≥ -0.3, ≤ 0.3 | dB | -0.00036354 ✓ sch+ext | -3.3162e-05 ✓ sch+ext | -0.0016818 ✓ sch+ext | -5.9098e-05 ✓ sch+ext | -0.0011077 ✓ sch+ext | -1.8158e-05 ✓ sch+ext | -0.0013142 ✓ sch+ext | -2.8089e-05 ✓ sch+ext | -0.0015544 ✓ sch+ext | -7.9814e-05 ✓ sch+ext | -0.0019713 ✓ sch+ext | -9.0794e-05 ✓ sch+ext | -0.00098262 ✓ sch+ext | -0.00015994 ✓ sch+ext | -0.00053568 ✓ sch+ext | -0.00010693 ✓ sch+ext | -0.00069348 ✓ sch+ext | -0.00023728 ✓ sch+ext | -0.0024146 ✓ sch+ext | -0.00033592 ✓ sch+ext | -0.0027979 ✓ sch+ext | 2.5206e-05 ✓ sch+ext | -0.0014694 ✓ sch+ext | 6.8656e-06 ✓ sch+ext | -0.0015529 ✓ sch+ext | -7.8515e-05 ✓ sch+ext | -0.0016143 ✓ sch+ext | -9.4914e-05 ✓ sch+ext | -0.001363 ✓ sch+ext | -0.0027979 | fs_3v6_hot | met at all 29 |
 | thd: 50 kHz, 1 Vppd input, with the extracted core | ≤ -40 | dBc | -62.862 ✓ sch+ext | -62.14 ✓ sch+ext | -66.032 ✓ sch+ext | -60.069 ✓ sch+ext | -65.549 ✓ sch+ext | -63.815 ✓ sch+ext | -66.089 ✓ sch+ext | -62.433 ✓ sch+ext | -65.717 ✓ sch+ext | -62.22 ✓ sch+ext | -66.471 ✓ sch+ext | -60.671 ✓ sch+ext | -65.775 ✓ sch+ext | -63.738 ✓ sch+ext | -66.039 ✓ sch+ext | -63.187 ✓ sch+ext | -67.917 ✓ sch+ext | -57.567 ✓ sch+ext | -64.188 ✓ sch+ext | -57.019 ✓ sch+ext | -64.156 ✓ sch+ext | -63.257 ✓ sch+ext | -68.046 ✓ sch+ext | -63.453 ✓ sch+ext | -68.41 ✓ sch+ext | -57.872 ✓ sch+ext | -64.497 ✓ sch+ext | -58.602 ✓ sch+ext | -65.674 ✓ sch+ext | -57.019 | fs_3v6_cold | met at all 29 |
-| wake: power-down released to within 1% of the final output, 100 mV DC input | ≤ 10 | us | 6.2274 ✓ sch+ext | 6.4182 ✓ sch+ext | 5.871 ✓ sch+ext | 5.798 ✓ sch+ext | 6.0854 ✓ sch+ext | 5.9685 ✓ sch+ext | 5.484 ✓ sch+ext | 6.206 ✓ sch+ext | 6.5031 ✓ sch+ext | 6.6684 ✓ sch+ext | 6.98 ✓ sch+ext | 5.5768 ✓ sch+ext | 5.1622 ✓ sch+ext | 6.0447 ✓ sch+ext | 5.569 ✓ sch+ext | 6.3088 ✓ sch+ext | 6.5393 ✓ sch+ext | 5.9113 ✓ sch+ext | 5.4176 ✓ sch+ext | 6.1181 ✓ sch+ext | 6.4771 ✓ sch+ext | 5.8388 ✓ sch+ext | 5.4401 ✓ sch+ext | 6.0535 ✓ sch+ext | 6.3041 ✓ sch+ext | 6.4198 ✓ sch+ext | 6.7717 ✓ sch+ext | 6.1669 ✓ sch+ext | 5.5742 ✓ sch+ext | 6.98 | ss_3v6_hot | met at all 29 |
+| wake: power-down released to within 1% of the final output, 100 mV DC input | ≤ 10 | us | 6.2216 ✓ sch+ext | 6.4113 ✓ sch+ext | 5.8647 ✓ sch+ext | 5.7926 ✓ sch+ext | 6.0802 ✓ sch+ext | 5.9621 ✓ sch+ext | 5.4774 ✓ sch+ext | 6.2002 ✓ sch+ext | 6.4977 ✓ sch+ext | 6.6624 ✓ sch+ext | 6.9742 ✓ sch+ext | 5.5702 ✓ sch+ext | 5.1563 ✓ sch+ext | 6.0389 ✓ sch+ext | 5.5629 ✓ sch+ext | 6.3041 ✓ sch+ext | 6.5345 ✓ sch+ext | 5.9045 ✓ sch+ext | 5.4108 ✓ sch+ext | 6.1114 ✓ sch+ext | 6.4713 ✓ sch+ext | 5.8321 ✓ sch+ext | 5.4335 ✓ sch+ext | 6.0476 ✓ sch+ext | 6.2984 ✓ sch+ext | 6.4143 ✓ sch+ext | 6.7666 ✓ sch+ext | 6.1605 ✓ sch+ext | 5.569 ✓ sch+ext | 6.9742 | ss_3v6_hot | met at all 29 |
 | ipd | ≤ 2 | uA | 0.0036866 ✓ sch+ext | 0.0024805 ✓ sch+ext | 0.0028043 ✓ sch+ext | 0.0030582 ✓ sch+ext | 0.0043895 ✓ sch+ext | 0.0027839 ✓ sch+ext | 0.0034835 ✓ sch+ext | 0.0029839 ✓ sch+ext | 0.0036076 ✓ sch+ext | 0.0028315 ✓ sch+ext | 0.0029097 ✓ sch+ext | 0.0029147 ✓ sch+ext | 0.004217 ✓ sch+ext | 0.0027608 ✓ sch+ext | 0.003469 ✓ sch+ext | 0.0030989 ✓ sch+ext | 0.0037666 ✓ sch+ext | 0.0026061 ✓ sch+ext | 0.003824 ✓ sch+ext | 0.0027426 ✓ sch+ext | 0.0039057 ✓ sch+ext | 0.0028673 ✓ sch+ext | 0.0028443 ✓ sch+ext | 0.0030892 ✓ sch+ext | 0.0029451 ✓ sch+ext | 0.0029159 ✓ sch+ext | 0.0043534 ✓ sch+ext | 0.0027093 ✓ sch+ext | 0.0041734 ✓ sch+ext | 0.0043895 | ff_hot | met at all 29 |
 | idd | ≤ 550 | uA | 316.7 ✓ sch+ext | 311.14 ✓ sch+ext | 312.42 ✓ sch+ext | 324.59 ✓ sch+ext | 327.27 ✓ sch+ext | 314.44 ✓ sch+ext | 316.75 ✓ sch+ext | 321.12 ✓ sch+ext | 322.1 ✓ sch+ext | 317.74 ✓ sch+ext | 317.69 ✓ sch+ext | 317.81 ✓ sch+ext | 321.85 ✓ sch+ext | 317.74 ✓ sch+ext | 325.02 ✓ sch+ext | 324.44 ✓ sch+ext | 330.36 ✓ sch+ext | 311.23 ✓ sch+ext | 311.64 ✓ sch+ext | 317.91 ✓ sch+ext | 316.99 ✓ sch+ext | 311.17 ✓ sch+ext | 312.38 ✓ sch+ext | 317.76 ✓ sch+ext | 317.65 ✓ sch+ext | 324.57 ✓ sch+ext | 327.34 ✓ sch+ext | 317.78 ✓ sch+ext | 321.91 ✓ sch+ext | 330.36 | sf_3v6_hot | met at all 29 |
 | thd_stretch | ≤ -50 | dBc | -62.862 ✓ sch+ext | -62.14 ✓ sch+ext | -66.032 ✓ sch+ext | -60.069 ✓ sch+ext | -65.549 ✓ sch+ext | -63.815 ✓ sch+ext | -66.089 ✓ sch+ext | -62.433 ✓ sch+ext | -65.717 ✓ sch+ext | -62.22 ✓ sch+ext | -66.471 ✓ sch+ext | -60.671 ✓ sch+ext | -65.775 ✓ sch+ext | -63.738 ✓ sch+ext | -66.039 ✓ sch+ext | -63.187 ✓ sch+ext | -67.917 ✓ sch+ext | -57.567 ✓ sch+ext | -64.188 ✓ sch+ext | -57.019 ✓ sch+ext | -64.156 ✓ sch+ext | -63.257 ✓ sch+ext | -68.046 ✓ sch+ext | -63.453 ✓ sch+ext | -68.41 ✓ sch+ext | -57.872 ✓ sch+ext | -64.497 ✓ sch+ext | -58.602 ✓ sch+ext | -65.674 ✓ sch+ext | -57.019 | fs_3v6_cold | met at all 29 (stretch) |
 | noise: integrated differential output noise, 1 kHz to 1 MHz, from .noise | ≤ 150 | uV | 54.991 ✓ sch+ext | 45.273 ✓ sch+ext | 59.991 ✓ sch+ext | 46.59 ✓ sch+ext | 63.554 ✓ sch+ext | 46.128 ✓ sch+ext | 61.844 ✓ sch+ext | 46.003 ✓ sch+ext | 61.795 ✓ sch+ext | 45.148 ✓ sch+ext | 59.952 ✓ sch+ext | 46.732 ✓ sch+ext | 63.618 ✓ sch+ext | 45.642 ✓ sch+ext | 61.062 ✓ sch+ext | 45.463 ✓ sch+ext | 61.009 ✓ sch+ext | 46.549 ✓ sch+ext | 62.608 ✓ sch+ext | 46.436 ✓ sch+ext | 62.557 ✓ sch+ext | 47.197 ✓ sch+ext | 64.306 ✓ sch+ext | 47.029 ✓ sch+ext | 64.235 ✓ sch+ext | 44.78 ✓ sch+ext | 59.366 ✓ sch+ext | 44.874 ✓ sch+ext | 59.4 ✓ sch+ext | 64.306 | ss_hot_rclow | met at all 29 (stretch) |
 | cmfb_margin: phase margin of every common-mode loop, with the filter at its operating point | ≥ 45 | deg | 63.643 ✓ sch+ext | 64.334 ✓ sch+ext | 68.179 ✓ sch+ext | 58.466 ✓ sch+ext | 63.475 ✓ sch+ext | 61.576 ✓ sch+ext | 65.901 ✓ sch+ext | 61.379 ✓ sch+ext | 65.761 ✓ sch+ext | 64.063 ✓ sch+ext | 68.037 ✓ sch+ext | 58.638 ✓ sch+ext | 63.655 ✓ sch+ext | 60.899 ✓ sch+ext | 65.365 ✓ sch+ext | 60.661 ✓ sch+ext | 65.139 ✓ sch+ext | 62.657 ✓ sch+ext | 66.793 ✓ sch+ext | 62.485 ✓ sch+ext | 66.719 ✓ sch+ext | 59.43 ✓ sch+ext | 64.35 ✓ sch+ext | 59.15 ✓ sch+ext | 64.139 ✓ sch+ext | 63.576 ✓ sch+ext | 67.585 ✓ sch+ext | 63.744 ✓ sch+ext | 67.722 ✓ sch+ext | 58.466 | ff_cold | met at all 29 |
-| startup: output common mode against VCM at the end of the wake-up run, from the parked state | ≤ 50 | mV | 0.17504 ✓ sch+ext | 0.9315 ✓ sch+ext | 2.401 ✓ sch+ext | 1.8369 ✓ sch+ext | 0.50541 ✓ sch+ext | 1.5487 ✓ sch+ext | 1.3502 ✓ sch+ext | 1.0863 ✓ sch+ext | 1.9801 ✓ sch+ext | 0.45493 ✓ sch+ext | 3.0407 ✓ sch+ext | 2.2956 ✓ sch+ext | 0.17994 ✓ sch+ext | 3.0453 ✓ sch+ext | 0.58991 ✓ sch+ext | 2.576 ✓ sch+ext | 0.050861 ✓ sch+ext | 0.055667 ✓ sch+ext | 3.6217 ✓ sch+ext | 0.525 ✓ sch+ext | 4.2863 ✓ sch+ext | 1.7591 ✓ sch+ext | 0.43781 ✓ sch+ext | 1.263 ✓ sch+ext | 1.2182 ✓ sch+ext | 1.0703 ✓ sch+ext | 2.0437 ✓ sch+ext | 1.5196 ✓ sch+ext | 1.4507 ✓ sch+ext | 4.2863 | fs_3v6_hot | met at all 29 |
+| startup: output common mode against VCM at the end of the wake-up run, from the parked state | ≤ 50 | mV | 0.17504 ✓ sch+ext | 0.9315 ✓ sch+ext | 2.401 ✓ sch+ext | 1.8369 ✓ sch+ext | 0.50541 ✓ sch+ext | 1.5487 ✓ sch+ext | 1.3502 ✓ sch+ext | 1.0863 ✓ sch+ext | 1.9801 ✓ sch+ext | 0.45493 ✓ sch+ext | 3.0407 ✓ sch+ext | 2.2956 ✓ sch+ext | 0.17994 ✓ sch+ext | 3.0453 ✓ sch+ext | 0.58991 ✓ sch+ext | 2.576 ✓ sch+ext | 0.050861 ✓ sch+ext | 0.055668 ✓ sch+ext | 3.6217 ✓ sch+ext | 0.525 ✓ sch+ext | 4.2863 ✓ sch+ext | 1.7591 ✓ sch+ext | 0.43781 ✓ sch+ext | 1.263 ✓ sch+ext | 1.2182 ✓ sch+ext | 1.0703 ✓ sch+ext | 2.0437 ✓ sch+ext | 1.5196 ✓ sch+ext | 1.4507 ✓ sch+ext | 4.2863 | fs_3v6_hot | met at all 29 |
+| ready_margin: ready rising edge after the output settles to 1 %, ENA from ortaf_ctrl in d_cosim | ≥ 0 | us | 4.0184 ✓ sch+ext | 3.8287 ✓ sch+ext | 4.3753 ✓ sch+ext | 4.4474 ✓ sch+ext | 4.1598 ✓ sch+ext | 4.2779 ✓ sch+ext | 4.7626 ✓ sch+ext | 4.0398 ✓ sch+ext | 3.7423 ✓ sch+ext | 3.5776 ✓ sch+ext | 3.2658 ✓ sch+ext | 4.6698 ✓ sch+ext | 5.0837 ✓ sch+ext | 4.2011 ✓ sch+ext | 4.6771 ✓ sch+ext | 3.9358 ✓ sch+ext | 3.7055 ✓ sch+ext | 4.3355 ✓ sch+ext | 4.8291 ✓ sch+ext | 4.1286 ✓ sch+ext | 3.7687 ✓ sch+ext | 4.4079 ✓ sch+ext | 4.8065 ✓ sch+ext | 4.1924 ✓ sch+ext | 3.9416 ✓ sch+ext | 3.8256 ✓ sch+ext | 3.4734 ✓ sch+ext | 4.0794 ✓ sch+ext | 4.671 ✓ sch+ext | 3.2658 | ss_3v6_hot | met at all 29 |
 | gm_lin: core linearity over +-0.5 V, largest departure from G0*(V1-V2) in percent of G0*0.5 V | ≤ 1 | % | 0.98838 ✓ sch+ext | 0.60985 ✓ sch+ext | 0.30444 ✓ sch+ext | 1.8854 ✗ sch+ext | 0.25467 ✓ sch+ext | 1.1639 ✗ sch+ext | 0.31266 ✓ sch+ext | 1.355 ✗ sch+ext | 0.36544 ✓ sch+ext | 0.85248 ✓ sch+ext | 0.35074 ✓ sch+ext | 1.7455 ✗ sch+ext | 0.19103 ✓ sch+ext | 0.83188 ✓ sch+ext | 0.69732 ✓ sch+ext | 1.1716 ✗ sch+ext | 0.60579 ✓ sch+ext | 1.6905 ✗ sch+ext | 0.76343 ✓ sch+ext | 1.8552 ✗ sch+ext | 0.79533 ✓ sch+ext | 0.60985 ✓ sch+ext | 0.30444 ✓ sch+ext | 0.85248 ✓ sch+ext | 0.35074 ✓ sch+ext | 1.8854 ✗ sch+ext | 0.25467 ✓ sch+ext | 1.7455 ✗ sch+ext | 0.19103 ✓ sch+ext | 1.8854 | ff_cold | missed at 9 of 29 (stretch) |
 | gm_add: added tail current over K/4*(V1-V2)^2, at V1-V2 = +0.5 V | ≥ 0.9, ≤ 1.1 | – | 1.1158 ✗ sch+ext | 1.05 ✓ sch+ext | 1.0772 ✓ sch+ext | 1.1297 ✗ sch+ext | 1.0962 ✓ sch+ext | 1.0836 ✓ sch+ext | 1.0894 ✓ sch+ext | 1.096 ✓ sch+ext | 1.0953 ✓ sch+ext | 1.0647 ✓ sch+ext | 1.0826 ✓ sch+ext | 1.1196 ✗ sch+ext | 1.0897 ✓ sch+ext | 1.0678 ✓ sch+ext | 1.0006 ✓ sch+ext | 1.0891 ✓ sch+ext | 1.0083 ✓ sch+ext | 1.1122 ✗ sch+ext | 1.1261 ✗ sch+ext | 1.1236 ✗ sch+ext | 1.1308 ✗ sch+ext | 1.05 ✓ sch+ext | 1.0772 ✓ sch+ext | 1.0647 ✓ sch+ext | 1.0826 ✓ sch+ext | 1.1297 ✗ sch+ext | 1.0962 ✓ sch+ext | 1.1196 ✗ sch+ext | 1.0897 ✓ sch+ext | 1.1308 | fs_3v6_hot | missed at 9 of 29 (stretch) |
 | gm_add_m50: added tail current over K/4*(V1-V2)^2, at V1-V2 = -0.5 V | ≥ 0.9, ≤ 1.1 | – | 1.1158 ✗ sch+ext | 1.05 ✓ sch+ext | 1.0772 ✓ sch+ext | 1.1297 ✗ sch+ext | 1.0962 ✓ sch+ext | 1.0836 ✓ sch+ext | 1.0894 ✓ sch+ext | 1.096 ✓ sch+ext | 1.0953 ✓ sch+ext | 1.0647 ✓ sch+ext | 1.0826 ✓ sch+ext | 1.1196 ✗ sch+ext | 1.0897 ✓ sch+ext | 1.0678 ✓ sch+ext | 1.0006 ✓ sch+ext | 1.0891 ✓ sch+ext | 1.0083 ✓ sch+ext | 1.1122 ✗ sch+ext | 1.1261 ✗ sch+ext | 1.1236 ✗ sch+ext | 1.1308 ✗ sch+ext | 1.05 ✓ sch+ext | 1.0772 ✓ sch+ext | 1.0647 ✓ sch+ext | 1.0826 ✓ sch+ext | 1.1297 ✗ sch+ext | 1.0962 ✓ sch+ext | 1.1196 ✗ sch+ext | 1.0897 ✓ sch+ext | 1.1308 | fs_3v6_hot | missed at 9 of 29 (stretch) |
