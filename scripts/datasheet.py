@@ -295,6 +295,34 @@ def series(record, keys, where, extra=0):
     return lists
 
 
+def solved_curve(curve, where):
+    """THD curve with its solved points only.
+
+    The model marks an amplitude that no static fit can follow with None and a
+    line in not_solved that starts with that amplitude. A None without that line
+    is an error.
+    """
+    require(curve, ("vppd", "thd_dbc"), where)
+    levels, values = curve["vppd"], curve["thd_dbc"]
+    if not isinstance(levels, list) or not isinstance(values, list) or len(levels) != len(values):
+        raise SheetError(f"{where}: vppd and thd_dbc are not lists of one length")
+    notes = curve.get("not_solved", [])
+    if not isinstance(notes, list) or not all(isinstance(note, str) for note in notes):
+        raise SheetError(f"{where}.not_solved is not a list of lines")
+    kept = {"vppd": [], "thd_dbc": []}
+    for level, value in zip(levels, values):
+        level = figure(level, f"{where}.vppd")
+        if value is None:
+            if not any(note.startswith(f"{level:g} Vppd:") for note in notes):
+                raise SheetError(f"{where}: {level:g} Vppd has no value and no not_solved line")
+            continue
+        kept["vppd"].append(level)
+        kept["thd_dbc"].append(figure(value, f"{where}.thd_dbc"))
+    series(kept, ("vppd", "thd_dbc"), where)
+    kept["not_solved"] = notes
+    return kept
+
+
 def read_model(path):
     """The model's records, every key that the datasheet uses checked."""
     path = Path(path)
@@ -320,7 +348,7 @@ def read_model(path):
         for key in MODEL_CORNER[1:8]:
             if key not in ("thd_curve", "response"):
                 figure(record[key], f"{where}.{key}")
-        series(record["thd_curve"], ("vppd", "thd_dbc"), f"{where}.thd_curve")
+        record["thd_curve"] = solved_curve(record["thd_curve"], f"{where}.thd_curve")
         series(record["response"], ("f_hz", "gain_db"), f"{where}.response")
         if record["corner"] in corners:
             raise SheetError(f"{where}: corner {record['corner']} appears twice")
@@ -445,6 +473,9 @@ class Sheet:
         wake = corner_spread(table, "wake")
         lines.append(self.spread_line("Wake-up time", f"to 1 % of the final output, 100 mV DC input, {over}", wake, 2,
                                       "µs", "≤ 10"))
+        ready = corner_spread(table, "ready_margin")
+        lines.append(self.spread_line("Ready after settling", f"ready of ortaf_ctrl at 50 MHz after the output is "
+                                      f"within 1 %, {over}", ready, 2, "µs", "≥ 0"))
         startup = corner_spread(table, "startup")
         lines.append(self.spread_line("Output common mode after wake-up", f"from VCM, {over}", startup, 2, "mV",
                                       "≤ 50"))
@@ -465,13 +496,23 @@ class Sheet:
 
         errors = {corner: abs(record["f0_err_pct"]) for corner, record in self.model_corners.items()}
         worst_error = max(errors, key=errors.get)
-        lines.append(["Model f0 against transistors", f"magnitude, at {', '.join(errors)}", "–",
+        lines.append(["Model f0 against transistors", f"magnitude, {len(errors)} corners", "–",
                       fixed(errors[TYPICAL], 2), at(errors[worst_error], worst_error, 2), "%", "≤ 3",
                       "model, against the extracted core", self.model_run()])
-        for record in self.model["yield"]:
-            for key, name in (("f0_yield_pct", "f0 yield"), ("gain_yield_pct", "DC gain yield")):
-                lines.append([f"Model {name}", f"{record['corner']}, {record['draws']} draws, seed {record['seed']}",
-                              "–", fixed(record[key], 1), "–", "%", "–", "model", self.model_run()])
+
+        # yield, least over the corners and at tt
+        records = {record["corner"]: record for record in self.model["yield"]}
+        if TYPICAL not in records:
+            raise SheetError(f"the model's yield has no {TYPICAL}")
+        draws = sorted({record["draws"] for record in records.values()})
+        seeds = sorted({record["seed"] for record in records.values()})
+        for key, name, limit in (("f0_yield_pct", "f0 yield", "f0 330 to 760 kHz"),
+                                 ("gain_yield_pct", "DC gain yield", "DC gain 0 ± 0.3 dB")):
+            least = min(records, key=lambda corner: records[corner][key])
+            lines.append([f"Model {name}", f"{limit}, {'/'.join(map(str, draws))} draws at each of "
+                          f"{len(records)} corners, seed {'/'.join(map(str, seeds))}",
+                          at(records[least][key], least, 1), fixed(records[TYPICAL][key], 1), "–", "%", "–", "model",
+                          self.model_run()])
         return lines
 
     def check_model(self):
@@ -489,8 +530,8 @@ class Sheet:
         """THD at 1 Vppd in the amplitude table must be the corner table's, and cover the model's corners."""
         thd = corner_cells(self.corners, "thd")
         points = read_amplitudes(self.amplitudes)
-        if missing := [corner for corner in self.model_corners if corner not in points]:
-            raise SheetError(f"{self.amplitudes.path} has no points at {', '.join(missing)}")
+        if missing := [corner for corner in points if corner not in self.model_corners]:
+            raise SheetError(f"{self.amplitudes.path} has corners {', '.join(missing)} that the model lacks")
         for corner, cells in points.items():
             if corner not in thd:
                 raise SheetError(f"{self.amplitudes.path}: corner {corner} is not in {self.corners.path}")
@@ -643,8 +684,9 @@ def write_sheet(sheet, plots, out, command, inputs):
         "",
         "## Model",
         "",
-        f"The behavioural model ({sheet.model['source']}) is fitted at each corner from block sweeps of the "
-        f"transistors. The records below were made by {sheet.model_run()}. The transistor columns come from the "
+        "The behavioural model is fitted at each corner from block sweeps of the transistors, with "
+        "ortaf_gm_core extracted and the other blocks as schematics, and every model figure below comes from it. "
+        f"The records were made by {sheet.model_run()}. The transistor columns come from the "
         "extracted core, the model's own AC run for f0 and "
         f"{sheet.corners.run} for THD.",
         "",
@@ -652,8 +694,10 @@ def write_sheet(sheet, plots, out, command, inputs):
                      "Model DC gain (dB)", "Model THD at 1 Vppd (dBc)", "Transistor THD at 1 Vppd (dBc)"],
                     model_lines),
         "",
-        f"The model's mismatch at {mismatch['corner']} comes from {mismatch['samples']} samples: an offset sigma "
-        f"of {fixed(mismatch['offset_sigma_mv'], 2)} mV (the transistors give {fixed(offset['sigma'], 2)} mV over "
+        f"The model's mismatch at {mismatch['corner']} comes from {mismatch['samples']} samples of the block "
+        f"sweeps: an input-referred offset sigma of {fixed(mismatch['offset_sigma_mv'], 2)} mV for one "
+        f"transconductor, so about {fixed(math.sqrt(2) * mismatch['offset_sigma_mv'], 2)} mV at the output, which "
+        f"carries the offsets of G1 and G4 (the transistors give {fixed(offset['sigma'], 2)} mV at the output over "
         f"{offset['samples']} samples, {sheet.mismatch.run}), a G sigma of {fixed(mismatch['g_sigma_pct'], 2)} % "
         f"and a C sigma of {fixed(mismatch['c_sigma_pct'], 2)} %.",
         "",
@@ -679,7 +723,8 @@ def write_sheet(sheet, plots, out, command, inputs):
 def plot_captions(sheet, step_run, wake_run):
     """The pictures of doc/ and their captions, each naming its run and source."""
     model = sheet.model_run()
-    corners = ", ".join(sheet.model_corners)
+    drawn = read_amplitudes(sheet.amplitudes)
+    corners = ", ".join(corner for corner in sheet.model_corners if corner in drawn)
     return [
         ("datasheet_response.png", "frequency response",
          f"Frequency response. Lines are the model at {corners} ({model}). Dots mark the transistor f0 at each "

@@ -150,10 +150,12 @@ def main(argv=None):
         f0 = datasheet.corner_cells(corners, "f0")
         gain = datasheet.corner_cells(corners, "dc_gain")
         points = datasheet.read_amplitudes(datasheet.read_table(args.amplitudes, "scripts/thd_table.py"))
-        if missing := [corner for corner in model_corners if corner not in f0]:
-            raise datasheet.SheetError(f"the model's corners {', '.join(missing)} are not in {args.corners}")
-        if missing := [corner for corner in model_corners if corner not in points]:
-            raise datasheet.SheetError(f"the model's corners {', '.join(missing)} are not in {args.amplitudes}")
+        # draw the corners of the amplitude run, which the model and the corner table must hold
+        if missing := [corner for corner in points if corner not in model_corners]:
+            raise datasheet.SheetError(f"the corners {', '.join(missing)} of {args.amplitudes} are not in {args.model}")
+        if missing := [corner for corner in points if corner not in f0]:
+            raise datasheet.SheetError(f"the corners {', '.join(missing)} of {args.amplitudes} are not in {args.corners}")
+        model_corners = {corner: model_corners[corner] for corner in points}
         thd_limits = [(config.rows[name].maximum, style) for name, style in (("thd", "--"), ("thd_stretch", ":"))]
         f0_limits = [config.rows["f0"].minimum, config.rows["f0"].maximum]
 
@@ -161,7 +163,7 @@ def main(argv=None):
         distortion(model_corners, points, thd_limits, args.out)
         step(args.step_raw, args.out)
         wake(args.wake_raw, args.out, args.wake_tail)
-        histogram(model["yield"], f0_limits, args.out)
+        histogram([record for record in model["yield"] if record["corner"] in model_corners], f0_limits, args.out)
     except (datasheet.SheetError, TableError, rawfile.RawFileError, settle.SettleError, KeyError) as error:
         print(f"plot_datasheet: {error}", file=sys.stderr)
         return 1

@@ -243,6 +243,31 @@ def test_bad_model_fails(tmp_path, case, edit, words):
     assert words in stderr, stderr
 
 
+def unsolved_top(model, note):
+    curve = model["corners"][1]["thd_curve"]
+    curve["thd_dbc"][-1] = None
+    curve["not_solved"] = [note] if note else []
+    return curve["vppd"][-1]
+
+
+def test_unsolved_point_with_its_note_is_left_out():
+    model = model_case()
+    level = unsolved_top(model, None)
+    model["corners"][1]["thd_curve"]["not_solved"] = [f"{level:g} Vppd: static curve: no fit"]
+    curve = datasheet.solved_curve(model["corners"][1]["thd_curve"], "case")
+    assert level not in curve["vppd"]
+    assert len(curve["vppd"]) == len(model["corners"][1]["thd_curve"]["vppd"]) - 1
+    assert None not in curve["thd_dbc"]
+
+
+@pytest.mark.parametrize("note", [None, "0.1 Vppd: static curve: no fit"])
+def test_unsolved_point_without_its_note_fails(tmp_path, note):
+    model = model_case()
+    unsolved_top(model, note)
+    code, _, stderr = run_sheet(tmp_path, records=model)
+    assert code == 1 and "no not_solved line" in stderr, stderr
+
+
 def test_missing_model_fails(tmp_path):
     code, _, stderr = run_sheet(tmp_path, model=tmp_path / "none.json")
     assert code == 1 and "none.json is missing" in stderr
@@ -283,6 +308,8 @@ def test_datasheet_known(tmp_path):
     x = next(line for key, line in lines.items() if key[0] == "CMFB phase margin, node X")
     y = next(line for key, line in lines.items() if key[0] == "CMFB phase margin, node Y")
     assert (x["Min"], x["Typ"], y["Min"]) == ("70.0 (ff_cold)", "75.5", "58.5 (ff_cold)")
+    ready = next(line for key, line in lines.items() if key[0] == "Ready after settling")
+    assert (ready["Min"], ready["Typ"], ready["Max"]) == ("3.30 (ff_cold)", "4.00", "4.40 (ss_hot)")
     assert x["Run"] == "`make margins`, 2026-01-05"
     model = next(line for key, line in lines.items() if key[0] == "Model f0 against transistors")
     assert (model["Typ"], model["Max"], model["Run"]) == ("0.42", "1.43 (ff_cold)", "`make model`, 2026-01-06")
@@ -318,9 +345,6 @@ def test_amplitudes_known():
     ("other design", lambda text: text.replace("| tt | 1 | -62 sch+ext |", "| tt | 1 | -61 sch+ext |"),
      "different designs"),
     ("no 1 Vppd", lambda text: text.replace("| tt | 1 | -62 sch+ext |\n", ""), "no point at 1 Vppd at tt"),
-    ("model corner missing", lambda text: "\n".join(line for line in text.splitlines()
-                                                     if not line.startswith("| ff_cold")) + "\n",
-     "no points at ff_cold"),
     ("twice", lambda text: text + "| tt | 2 | -45 sch+ext |\n", "twice"),
     ("garbled", lambda text: text.replace("-45 sch+ext", "-45 dBc"), "can't read the figure"),
 ])
@@ -382,7 +406,25 @@ def test_plots_fail_on_truncated_raw(tmp_path):
     assert result.returncode == 1 and "step.raw" in result.stderr, result.stderr
 
 
-def test_plots_fail_on_model_corner_not_in_table(tmp_path):
+def model_without(tmp_path, corner):
+    model = model_case()
+    model["corners"] = [record for record in model["corners"] if record["corner"] != corner]
+    path = tmp_path / "model.json"
+    path.write_text(json.dumps(model))
+    return path
+
+
+def test_amplitude_corner_missing_from_model_fails(tmp_path):
+    code, _, stderr = run_sheet(tmp_path, model=model_without(tmp_path, "ff_cold"))
+    assert code == 1 and "ff_cold that the model lacks" in stderr, stderr
+
+
+def test_plots_fail_on_amplitude_corner_not_in_model(tmp_path):
+    code, _, stderr = run_plots(tmp_path, model=model_without(tmp_path, "ss_hot"))
+    assert code == 1 and "ss_hot" in stderr, stderr
+
+
+def test_plots_leave_out_model_corners_beyond_the_amplitude_run(tmp_path):
     model = model_case()
     extra = copy.deepcopy(model["corners"][1])
     extra["corner"] = "ss_cold"
@@ -390,7 +432,7 @@ def test_plots_fail_on_model_corner_not_in_table(tmp_path):
     path = tmp_path / "model.json"
     path.write_text(json.dumps(model))
     code, _, stderr = run_plots(tmp_path, model=path)
-    assert code == 1 and "ss_cold" in stderr
+    assert code == 0, stderr
 
 
 # Number text

@@ -26,6 +26,7 @@ A hand-written test table in the generator's format, three corners.
 | noise: integrated differential output noise, 1 kHz to 1 MHz, from .noise | ≤ 150 | uV | 55 ✓ sch+ext | 60 ✓ sch+ext | 47 ✓ sch+ext | 60 | ss_hot | met at all 3 (stretch) |
 | cmfb_margin: phase margin of every common-mode loop, with the filter at its operating point | ≥ 45 | deg | 63.6 ✓ sch+ext | 68.2 ✓ sch+ext | 58.5 ✓ sch+ext | 58.5 | ff_cold | met at all 3 |
 | startup: output common mode against VCM at the end of the wake-up run, from the parked state | ≤ 50 | mV | 0.18 ✓ sch+ext | 2.4 ✓ sch+ext | 1.8 ✓ sch+ext | 2.4 | ss_hot | met at all 3 |
+| ready_margin: ready rising edge after the output settles to 1 %, ENA from ortaf_ctrl in d_cosim | ≥ 0 | us | 4.0 ✓ sch+ext | 4.4 ✓ sch+ext | 3.3 ✓ sch+ext | 3.3 | ff_cold | met at all 3 |
 | q: Q of the differential output, from the gain at the natural frequency | none | – | 0.711 sch+ext | 0.707 sch+ext | 0.716 sch+ext | 0.707 to 0.716 | ss_hot, ff_cold | recorded (stretch) |
 | function: 50 kHz passed over 4 MHz rejected, two equal tones through the whole filter in one transient | ≥ 25 | dB | 36.5 ✓ sch+ext | 41.6 ✓ sch+ext | 30.2 ✓ sch+ext | 30.2 | ff_cold | met at all 3 |
 | step_rise: 10 to 90 % rise of the differential output after an input step | none | ns | 694 sch+ext | 946 sch+ext | 470 sch+ext | 470 to 946 | ff_cold, ss_hot | recorded (stretch) |
