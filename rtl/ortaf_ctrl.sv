@@ -10,7 +10,7 @@ module ortaf_ctrl (
     output logic ready
 );
 
-  // The worst wake-up of the corner matrix is 6.98 us (ss_3v6_hot). 512 cycles are
+  // The worst wake-up of the corner matrix is 6.97 us (ss_3v6_hot). 512 cycles are
   // 10.24 us at 50 MHz, beyond the 10 us wake limit too, so ready holds for every part
   // that meets the specification. A slower clock only adds margin.
   localparam int unsigned WakeCycles = 512;

@@ -21,7 +21,7 @@ ortaf_ctrl (rtl/ortaf_ctrl.sv) turns the system's enable into the filter's ENA a
 | en falls | ENA and ready fall together on the third rising edge, counted from the first that samples en low, and the count restarts from zero |
 | rst_n falls | ENA, ready, the synchroniser and the count are cleared at once, without a clock |
 
-The worst wake-up to 1 % of the final output in the corner matrix of doc/corners.md is 6.98 us (ss_3v6_hot), and the specification allows 10 us. At 50 MHz the 512 cycles last 10.24 us, so ready holds for any part that meets the specification. A slower clock only lengthens the wait. Never run the block above 50 MHz, because the count would then end before a slow part has settled.
+The worst wake-up to 1 % of the final output in the corner matrix of doc/corners.md is 6.97 us (ss_3v6_hot), and the specification allows 10 us. At 50 MHz the 512 cycles last 10.24 us, so ready holds for any part that meets the specification. A slower clock only lengthens the wait. Never run the block above 50 MHz, because the count would then end before a slow part has settled.
 
 An en pulse that no rising edge samples is ignored. A pulse that some edges sample gives an ENA pulse of the same number of cycles, and ready rises only if ENA stays high for the whole count.
 
@@ -54,9 +54,10 @@ The wake bench (benches/wake.sp) runs ortaf_ctrl in ngspice's d_cosim from build
 
 scripts/wake_post.py takes the start of the wake-up from the ENA waveform at the pin, where it crosses half of its final level, and ready's edge the same way. ready_margin_us is the time from the output settling to within 1 % to the rising edge of ready, and the project's own row ready_margin holds it at 0 or more at every corner.
 
-| corner | wake_us | ready_margin_us | vcm_err_mv |
-|---|---|---|---|
-| tt | 6.22 | 4.02 | 0.18 |
-| ss_3v6_hot | 6.97 | 3.27 | 3.04 |
+The corner matrix (`make corners`, doc/corners.md, run on 2026-12-25) ran this bench at all 29 corners, with the extracted core in all four transconductors and the other blocks as schematics.
 
-Both rows come from `signoff sim signoff/ortaf.toml wake --corner tt` and `signoff sim matrix/corners.toml wake --corner ss_3v6_hot`, with the extracted core in all four transconductors and the other blocks as schematics. The other corners of the matrix were not run with this bench.
+| figure | tt | least | greatest |
+|---|---|---|---|
+| wake_us | 6.22 | 5.16 (ff_3v0_hot) | 6.97 (ss_3v6_hot) |
+| ready_margin_us | 4.02 | 3.27 (ss_3v6_hot) | 5.08 (ff_3v0_hot) |
+| vcm_err_mv | 0.18 | 0.05 (sf_3v6_hot) | 4.29 (fs_3v6_hot) |

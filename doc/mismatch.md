@@ -29,7 +29,7 @@ In each cell, ✓ marks a figure that meets the row's limit and ✗ one that mis
 | offset_mc: differential output offset, untrimmed, each sample | tt | none | mV | 20 | -2.66 | 4.5664 | 0.0855 | 2.2978 | – sch+ext | recorded (stretch) |
 | thd_mc: THD at 50 kHz, 1 Vppd input, each sample | tt | ≤ -40 | dBc | 20 | -62.437 | -53.094 | -59.292 | 2.7766 | -53.094 ✓ sch+ext, sample 20 | met by all 20 |
 | thd_stretch_mc: THD at 50 kHz against the stretch limit, each sample | tt | ≤ -50 | dBc | 20 | -62.437 | -53.094 | -59.292 | 2.7766 | -53.094 ✓ sch+ext, sample 20 | met by all 20 (stretch) |
-| wake_mc: wake-up to within 1 % of the final output, each sample | tt | ≤ 10 | us | 20 | 6.1096 | 6.341 | 6.2239 | 0.05185 | 6.341 ✓ sch+ext, sample 6 | met by all 20 |
+| wake_mc: wake-up to within 1 % of the final output, each sample | tt | ≤ 10 | us | 20 | 6.1038 | 6.3351 | 6.218 | 0.051873 | 6.3351 ✓ sch+ext, sample 6 | met by all 20 |
 | startup_mc: output common mode against VCM after wake-up, each sample | tt | ≤ 50 | mV | 20 | 0.015015 | 4.8162 | 1.4765 | 1.3042 | 4.8162 ✓ sch+ext, sample 11 | met by all 20 |
 | idd_mc: active supply current, each sample | tt | ≤ 550 | uA | 20 | 308.76 | 322.6 | 317 | 3.0739 | 322.6 ✓ sch+ext, sample 20 | met by all 20 |
 | ipd_mc: power-down supply current, each sample | tt | ≤ 2 | uA | 20 | 0.003666 | 0.003697 | 0.0036828 | 8.0996e-06 | 0.003697 ✓ sch+ext, sample 9 | met by all 20 |
