@@ -2,7 +2,6 @@
 """Input common-mode range table from signoff sim"""
 
 import argparse
-import csv
 import datetime
 import math
 import re
@@ -11,7 +10,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from matrix_table import HEADER, NETLISTS, TableError, extracted_cells, read_config  # noqa: E402
+from matrix_table import (TableError, checked_lines, extracted_cells, markdown, netlist_tag,  # noqa: E402
+                          read_config, values_text)
 
 BENCHES = ("thd", "ac")
 JUDGED = ("thd", "dc_gain")
@@ -21,30 +21,9 @@ NOMINAL = 1.65
 
 def read_sweep(path, config, corners, levels, parameter="vicm", benches=BENCHES, shown=SHOWN, unit="V"):
     """Values of one signoff sim over corners and levels of one parameter, keyed by (row, corner, level)."""
-    print(f"reading {path}")
-    try:
-        text = Path(path).read_text()
-    except FileNotFoundError:
-        raise TableError(f"{path} is missing: signoff sim wrote no table") from None
-    lines = list(csv.reader(text.splitlines()))
-    if not lines or lines[0] != HEADER:
-        raise TableError(f"{path} does not start with the header {','.join(HEADER)}")
-
+    text = values_text(path)
     found = {}
-    for number, words in enumerate(lines[1:], start=2):
-        place = f"{path} line {number}"
-        if len(words) != len(HEADER):
-            raise TableError(f"{place} has {len(words)} columns, not {len(HEADER)}")
-        name, where, value, unit, netlist = words
-        row = config.rows.get(name)
-        if row is None:
-            raise TableError(f"{place}: no row {name!r} in the configuration")
-        if row.bench not in benches:
-            raise TableError(f"{place}: row {name} belongs to bench {row.bench}, which this run did not run")
-        if unit != row.unit:
-            raise TableError(f"{place}: row {name} is in {unit!r}, the configuration says {row.unit!r}")
-        if netlist not in NETLISTS:
-            raise TableError(f"{place}: unknown netlist {netlist!r}")
+    for place, row, where, number_value, netlist in checked_lines(path, text, config, benches):
         match = re.fullmatch(rf"(\w+) {parameter}=([0-9.]+)", where)
         if not match:
             raise TableError(f"{place}: can't read where {where!r}")
@@ -53,16 +32,10 @@ def read_sweep(path, config, corners, levels, parameter="vicm", benches=BENCHES,
             raise TableError(f"{place}: corner {corner} was not asked of this run")
         if not any(math.isclose(level, asked, abs_tol=1e-9) for asked in levels):
             raise TableError(f"{place}: {parameter} = {level:g} {unit} was not asked of this run")
-        try:
-            number_value = float(value)
-        except ValueError:
-            raise TableError(f"{place}: value {value!r} is not a number") from None
-        if not math.isfinite(number_value):
-            raise TableError(f"{place}: value {value!r} is not finite")
         level = min(levels, key=lambda asked: abs(asked - level))
-        key = (name, corner, level)
+        key = (row.name, corner, level)
         if key in found:
-            raise TableError(f"{place}: row {name} at {corner}, {parameter} {level:g} {unit} is given twice")
+            raise TableError(f"{place}: row {row.name} at {corner}, {parameter} {level:g} {unit} is given twice")
         found[key] = (number_value, netlist)
 
     for name in shown:
@@ -105,19 +78,12 @@ def failure(config, found, corner, level):
     return f"{level:g} V ({', '.join(words)})"
 
 
-def tag(netlists, extracted):
-    kinds = {NETLISTS[netlist] for netlist in netlists}
-    if kinds == {"sch"} and extracted:
-        return "sch+ext"
-    return "/".join(sorted(kinds))
-
-
 def build(config, found, corners, levels, nominal, extracted):
     """Range lines and point lines of the table."""
     ranges, misses = [], []
     for corner in corners:
         low, high, below, above = corner_range(config, found, corner, levels, nominal)
-        label = tag({found[(name, corner, level)][1] for name in JUDGED for level in levels}, extracted)
+        label = netlist_tag({found[(name, corner, level)][1] for name in JUDGED for level in levels}, extracted)
         if low is None:
             ranges.append([corner, "none", below, "none", above, label, f"missed at {nominal:g} V"])
             misses.append(corner)
@@ -135,18 +101,9 @@ def build(config, found, corners, levels, nominal, extracted):
                 row = config.rows[name]
                 value, netlist = found[(name, corner, level)]
                 mark = (" ✓" if meets(row, value) else " ✗") if name in JUDGED else ""
-                cells.append(f"{value:.5g}{mark} {tag({netlist}, extracted)}")
+                cells.append(f"{value:.5g}{mark} {netlist_tag({netlist}, extracted)}")
             points.append(cells)
     return ranges, points, misses
-
-
-def markdown(head, lines):
-    out = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
-    for line in lines:
-        if len(line) != len(head) or any(cell == "" for cell in line):
-            raise TableError(f"table line for {line[0]} is incomplete")
-        out.append("| " + " | ".join(line) + " |")
-    return out
 
 
 def parse(argv):

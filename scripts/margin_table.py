@@ -2,7 +2,6 @@
 """Common-mode loop margins of X and Y from signoff sim"""
 
 import argparse
-import csv
 import datetime
 import math
 import re
@@ -11,7 +10,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from matrix_table import HEADER, NETLISTS, TableError, extracted_cells, read_config  # noqa: E402
+from matrix_table import (TableError, checked_lines, extracted_cells, markdown, netlist_tag,  # noqa: E402
+                          read_config, values_text)
 
 ROW = "cmfb_margin"
 NODES = ("x", "y")
@@ -56,41 +56,20 @@ def read_post(path, corner):
     return loops
 
 
-def read_margins(values, corners):
+def read_margins(values, config, corners):
     """The cmfb_margin values of values.csv, by corner, with their netlists."""
-    print(f"reading {values}")
-    try:
-        text = Path(values).read_text()
-    except FileNotFoundError:
-        raise TableError(f"{values} is missing: signoff sim wrote no table") from None
-    lines = list(csv.reader(text.splitlines()))
-    if not lines or lines[0] != HEADER:
-        raise TableError(f"{values} does not start with the header {','.join(HEADER)}")
+    text = values_text(values)
     found = {corner: [] for corner in corners}
-    for number, words in enumerate(lines[1:], start=2):
-        place = f"{values} line {number}"
-        if len(words) != len(HEADER):
-            raise TableError(f"{place} has {len(words)} columns, not {len(HEADER)}")
-        name, where, value, _, netlist = words
-        if name != ROW:
+    for place, row, where, value, netlist in checked_lines(values, text, config, ("cmfb",)):
+        if row.name != ROW:
             continue
         if where not in found:
             raise TableError(f"{place}: corner {where!r} was not asked of this run")
-        if netlist not in NETLISTS:
-            raise TableError(f"{place}: unknown netlist {netlist!r}")
-        try:
-            found[where].append((float(value), netlist))
-        except ValueError:
-            raise TableError(f"{place}: value {value!r} is not a number") from None
+        found[where].append((value, netlist))
     for corner, margins in found.items():
         if len(margins) != len(NODES):
             raise TableError(f"{values} has {len(margins)} values of {ROW} at {corner}, not {len(NODES)}")
     return found
-
-
-def tag(netlist, extracted):
-    kind = NETLISTS[netlist]
-    return "sch+ext" if kind == "sch" and extracted else kind
 
 
 def parse(argv):
@@ -118,7 +97,7 @@ def main(argv=None):
 
         run = Path(args.run)
         values = run / "spec" / "values.csv"
-        printed = read_margins(values, corners)
+        printed = read_margins(values, config, corners)
         extracted = extracted_cells(run / "netlists")
         date = datetime.datetime.fromtimestamp(values.stat().st_mtime, datetime.timezone.utc).date().isoformat()
 
@@ -133,7 +112,7 @@ def main(argv=None):
             netlists = {netlist for _, netlist in printed[corner]}
             if len(netlists) != 1:
                 raise TableError(f"at {corner} the two margins come from different netlists")
-            label = tag(netlists.pop(), extracted)
+            label = netlist_tag(netlists, extracted)
             cells = [corner]
             for node in NODES:
                 margin = loops[node]["pm"]
@@ -162,9 +141,7 @@ def main(argv=None):
             "",
             "## Margins",
             "",
-            "| " + " | ".join(head) + " |",
-            "|" + "---|" * len(head),
-            *("| " + " | ".join(cells) + " |" for cells in lines),
+            *markdown(head, lines),
         ]
         Path(args.out).write_text("\n".join(text) + "\n")
         print(f"wrote {args.out}")

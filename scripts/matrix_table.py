@@ -130,30 +130,29 @@ def merge(into, new, word, path):
         into[name] = item
 
 
-def read_values(run, config):
-    """Check every line of one values.csv against the configuration and the run."""
-    print(f"reading {run.path}")
+def values_text(path):
+    """Text of a values.csv that signoff sim wrote."""
+    print(f"reading {path}")
     try:
-        text = run.path.read_text()
+        return Path(path).read_text()
     except FileNotFoundError:
-        raise TableError(f"{run.path} is missing: signoff sim wrote no table") from None
-    if run.path.name != "values.csv" or run.path.parent.name != "spec":
-        raise TableError(f"{run.path} is not a spec/values.csv of signoff sim")
-    run.date = datetime.datetime.fromtimestamp(run.path.stat().st_mtime, datetime.timezone.utc).date().isoformat()
-    run.extracted = extracted_cells(run.path.parent.parent / "netlists")
+        raise TableError(f"{path} is missing: signoff sim wrote no table") from None
 
+
+def checked_lines(path, text, config, benches):
+    """(place, row, where, value, netlist) of each line of a values.csv, checked against the configuration."""
     lines = list(csv.reader(text.splitlines()))
     if not lines or lines[0] != HEADER:
-        raise TableError(f"{run.path} does not start with the header {','.join(HEADER)}")
+        raise TableError(f"{path} does not start with the header {','.join(HEADER)}")
     for number, words in enumerate(lines[1:], start=2):
-        place = f"{run.path} line {number}"
+        place = f"{path} line {number}"
         if len(words) != len(HEADER):
             raise TableError(f"{place} has {len(words)} columns, not {len(HEADER)}")
         name, where, value, unit, netlist = words
         row = config.rows.get(name)
         if row is None:
             raise TableError(f"{place}: no row {name!r} in the configuration")
-        if row.bench not in run.benches:
+        if row.bench not in benches:
             raise TableError(f"{place}: row {name} belongs to bench {row.bench}, which this run did not run")
         if unit != row.unit:
             raise TableError(f"{place}: row {name} is in {unit!r}, the configuration says {row.unit!r}")
@@ -165,13 +164,25 @@ def read_values(run, config):
             raise TableError(f"{place}: value {value!r} is not a number") from None
         if not math.isfinite(number_value):
             raise TableError(f"{place}: value {value!r} is not finite")
+        yield place, row, where, number_value, netlist
+
+
+def read_values(run, config):
+    """Check every line of one values.csv against the configuration and the run."""
+    text = values_text(run.path)
+    if run.path.name != "values.csv" or run.path.parent.name != "spec":
+        raise TableError(f"{run.path} is not a spec/values.csv of signoff sim")
+    run.date = datetime.datetime.fromtimestamp(run.path.stat().st_mtime, datetime.timezone.utc).date().isoformat()
+    run.extracted = extracted_cells(run.path.parent.parent / "netlists")
+
+    for place, row, where, number_value, netlist in checked_lines(run.path, text, config, run.benches):
         corner, sample, statistic = split_where(where, place)
         if corner not in run.corners:
             raise TableError(f"{place}: corner {corner} was not asked of this run")
         if row.samples and (sample, statistic) == (None, None) or not row.samples and corner != where:
-            raise TableError(f"{place}: {where!r} does not fit row {name}, with {row.samples} samples")
+            raise TableError(f"{place}: {where!r} does not fit row {row.name}, with {row.samples} samples")
         if statistic is not None and statistic[0] != row.statistic:
-            raise TableError(f"{place}: {where!r} is not the {row.statistic} that row {name} asks for")
+            raise TableError(f"{place}: {where!r} is not the {row.statistic} that row {row.name} asks for")
         run.lines.append(Line(row, corner, sample, statistic, Value(number_value, netlist)))
     print(f"  {len(run.lines)} values at {len({line.corner for line in run.lines})} corners")
 
@@ -223,11 +234,16 @@ def number(value):
     return f"{value:.5g}"
 
 
-def tag(values, run):
-    kinds = {NETLISTS[value.netlist] for value in values}
-    if kinds == {"sch"} and run.extracted:
+def netlist_tag(netlists, extracted):
+    """sch, ext, or sch+ext for schematic runs with an extracted cell."""
+    kinds = {NETLISTS[netlist] for netlist in netlists}
+    if kinds == {"sch"} and extracted:
         return "sch+ext"
     return "/".join(sorted(kinds))
+
+
+def tag(values, run):
+    return netlist_tag({value.netlist for value in values}, run.extracted)
 
 
 def mark(row, value):

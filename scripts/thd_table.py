@@ -9,8 +9,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from cmrange_table import markdown, read_sweep, tag  # noqa: E402
-from matrix_table import TableError, extracted_cells, read_config  # noqa: E402
+from cmrange_table import read_sweep  # noqa: E402
+from matrix_table import TableError, extracted_cells, markdown, netlist_tag, read_config  # noqa: E402
 
 ROW = "thd"
 
@@ -49,7 +49,7 @@ def main(argv=None):
         date = datetime.datetime.fromtimestamp(values.stat().st_mtime, datetime.timezone.utc).date().isoformat()
         unit = config.rows[ROW].unit
         lines = [[corner, f"{level:g}", f"{found[(ROW, corner, level)][0]:.5g} "
-                  f"{tag({found[(ROW, corner, level)][1]}, extracted)}"] for corner in corners for level in levels]
+                  f"{netlist_tag({found[(ROW, corner, level)][1]}, extracted)}"] for corner in corners for level in levels]
 
         source = (f"The runs simulated {', '.join(extracted)} from its extracted layout and the other blocks from "
                   "their schematics." if extracted else "The runs simulated every block from its schematic.")
