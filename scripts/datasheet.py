@@ -406,6 +406,13 @@ class Sheet:
                 fixed(spread.typical * scale, digits), at(spread.maximum * scale, spread.maximum_at, digits),
                 unit, limit, source_words(spread.netlist), run or self.corners.run]
 
+    def mismatch_line(self, parameter, name, digits, unit, limit):
+        """Least, mean and greatest of one row of the mismatch run at tt."""
+        row = mismatch_row(self.mismatch, name)
+        return [parameter, f"tt, {row['samples']} mismatch samples", fixed(row["least"], digits),
+                fixed(row["mean"], digits), fixed(row["greatest"], digits), unit, limit,
+                source_words(row["netlist"]), self.mismatch.run]
+
     def characteristics(self):
         table = self.corners
         count = len(corner_names(table))
@@ -414,18 +421,12 @@ class Sheet:
 
         f0 = corner_spread(table, "f0")
         lines.append(self.spread_line("f0, −3 dB", over, f0, 1, "kHz", "330 to 760"))
-        f0_mc = mismatch_row(self.mismatch, "f0_mc")
-        lines.append(["f0, −3 dB", f"tt, {f0_mc['samples']} mismatch samples", fixed(f0_mc["least"], 1),
-                      fixed(f0_mc["mean"], 1), fixed(f0_mc["greatest"], 1), "kHz", "330 to 760",
-                      source_words(f0_mc["netlist"]), self.mismatch.run])
+        lines.append(self.mismatch_line("f0, −3 dB", "f0_mc", 1, "kHz", "330 to 760"))
         q = corner_spread(table, "q")
         lines.append(self.spread_line("Q", over, q, 3, "–", "none (0.707 nominal)"))
         gain = corner_spread(table, "dc_gain")
         lines.append(self.spread_line("DC gain", over, gain, 4, "dB", "−0.3 to 0.3"))
-        gain_mc = mismatch_row(self.mismatch, "dc_gain_mc")
-        lines.append(["DC gain", f"tt, {gain_mc['samples']} mismatch samples", fixed(gain_mc["least"], 4),
-                      fixed(gain_mc["mean"], 4), fixed(gain_mc["greatest"], 4), "dB", "−0.3 to 0.3",
-                      source_words(gain_mc["netlist"]), self.mismatch.run])
+        lines.append(self.mismatch_line("DC gain", "dc_gain_mc", 4, "dB", "−0.3 to 0.3"))
         thd = corner_spread(table, "thd")
         lines.append(self.spread_line("THD", f"50 kHz, 1 Vppd, {over}", thd, 1, "dBc", "≤ −40 (stretch ≤ −50)"))
 
