@@ -7,12 +7,15 @@ CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: check venv test signoff pending tb core core-plot corners mc model cmrange cmrange-table trim-table margins thd-amplitude datasheet clean
+.PHONY: check venv test signoff pending tb sim layout core layout-plot corners mc model cmrange cmrange-table trim-table margins thd-amplitude datasheet clean
 
-# the drawn core and the compiled logic, which the benches simulate
-CORE_GDS := build/core/ortaf_gm_core.gds
+# the drawn blocks and the compiled logic, which the benches simulate
+LAYOUT := build/layout
+DRAWN := $(sort $(basename $(notdir $(wildcard layout/ortaf_*.py))))
+LAYOUT_GDS := $(DRAWN:%=$(LAYOUT)/%.gds)
+CORE_GDS := $(LAYOUT)/ortaf_gm_core.gds
 LOGIC_VVP := build/logic/ortaf_ctrl.vvp
-BUILT := $(CORE_GDS) $(LOGIC_VVP)
+BUILT := $(LAYOUT_GDS) $(LOGIC_VVP)
 
 check: venv
 	@status=0; \
@@ -46,20 +49,29 @@ pending:
 	@cat signoff/pending
 
 # the filter on transistors: a 50 kHz tone, a step and an AC sweep
-tb: venv $(CORE_GDS)
+tb: venv $(BUILT)
 	signoff sim signoff/ortaf.toml thd --corner $(CORNER)
 	signoff sim signoff/ortaf.toml step --corner $(CORNER)
 	signoff sim signoff/ortaf.toml ac --corner $(CORNER)
 
-# the drawn transconductor core, from the kit's device generators
+# one bench of the filter at one corner, for instance make sim BENCH=mode CORNER=ss_hot
+BENCH ?= ac
+sim: venv $(BUILT)
+	signoff sim signoff/ortaf.toml $(BENCH) --corner $(CORNER)
+
+# the drawn blocks, each from its own script and the kit's device generators
+layout: $(LAYOUT_GDS)
+
 core: $(CORE_GDS)
 
-$(CORE_GDS): scripts/draw_core.py spice/ortaf_gm_core.spice
-	$(PYTHON_EXE) scripts/draw_core.py --out $(@D)
+$(LAYOUT)/%.gds: layout/%.py layout/common.py spice/%.spice
+	$(PYTHON_EXE) layout/$*.py --out $(@D)
 
-# the layout picture in doc/
-core-plot: $(CORE_GDS)
-	$(PYTHON_EXE) scripts/plot_core.py --gds $(CORE_GDS) --png doc/ortaf_gm_core.png
+# the layout pictures in doc/
+layout-plot: $(LAYOUT_GDS)
+	@for cell in $(DRAWN); do \
+	  $(PYTHON_EXE) layout/plot.py --gds $(LAYOUT)/$$cell.gds --png doc/$$cell.png || exit 1; \
+	done
 
 # ortaf_ctrl for d_cosim in the wake bench, and its OpenROAD flow run
 .PHONY: logic-sim flow

@@ -2,6 +2,7 @@ ORTAF AC response: f0 and DC gain
 
 .option num_threads=1
 .include spice/ortaf_gm_core.spice
+.include spice/ortaf_gm_out.spice
 .include spice/ortaf_cmfb.spice
 .include spice/ortaf_bias.spice
 .include spice/ortaf_cint.spice

@@ -1,6 +1,11 @@
 ORTAF mode changes from power-down, 100 mV DC input, ENA, TRIM and RANGE from ortaf_ctrl
 
 .option num_threads=1
+.include spice/ortaf_gm_core.spice
+.include spice/ortaf_gm_out.spice
+.include spice/ortaf_cmfb.spice
+.include spice/ortaf_bias.spice
+.include spice/ortaf_cint.spice
 .include spice/ortaf_gm.spice
 .include spice/ortaf.spice
 .include benches/fixture.spice

@@ -1,6 +1,11 @@
 ORTAF step response, 0.5 V differential
 
 .option num_threads=1
+.include spice/ortaf_gm_core.spice
+.include spice/ortaf_gm_out.spice
+.include spice/ortaf_cmfb.spice
+.include spice/ortaf_bias.spice
+.include spice/ortaf_cint.spice
 .include spice/ortaf_gm.spice
 .include spice/ortaf.spice
 .include benches/fixture.spice

@@ -28,4 +28,4 @@ if ! (cd "$work" && make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/conf
 fi
 
 # read the figures
-python3 scripts/flow_figures.py --work "$work"
+python3 benches/scripts/flow_figures.py --work "$work"

@@ -78,8 +78,6 @@ def compose(deck, header, netlist, cells, params=None):
     if not lines:
         raise BenchError(f"{deck} is empty")
     body = [lines[0], ".option num_threads=1", f".include {header}", f".include {netlist}"]
-    if deck == BLOCKS_DECK:
-        body.append(f".include {ROOT / 'spice' / 'ortaf_gm.spice'}")
     for line in lines[1:]:
         words = line.split()
         if words and words[0].lower() == ".option" and "num_threads=1" in line:

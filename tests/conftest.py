@@ -87,7 +87,7 @@ def run_post(script, arguments, signoff_dir=None):
     env.pop("SIGNOFF_DIR", None)
     if signoff_dir is not None:
         env["SIGNOFF_DIR"] = str(signoff_dir)
-    result = subprocess.run([sys.executable, f"scripts/{script}.py", *arguments], cwd=ROOT,
+    result = subprocess.run([sys.executable, f"benches/scripts/{script}.py", *arguments], cwd=ROOT,
                             capture_output=True, text=True, timeout=120, env=env)
     figures = []
     for line in result.stdout.splitlines():

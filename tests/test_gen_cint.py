@@ -9,7 +9,7 @@ import pytest
 
 from conftest import ROOT
 
-SCRIPT = ROOT / "scripts" / "gen_cint.py"
+SCRIPT = ROOT / "spice" / "gen_cint.py"
 UNIT = re.compile(r"^Xc([12])_r(\d+)c(\d+) (\S+) (\S+) sky130_fd_pr__cap_mim_m3_1 ")
 
 

@@ -9,7 +9,7 @@ import pytest
 from conftest import ROOT
 from meas.trim import SearchError, find_code
 
-sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT / "benches" / "scripts"))
 import trim_bench  # noqa: E402
 from model.bench import BenchError  # noqa: E402
 
@@ -155,7 +155,7 @@ def test_deck_without_end_fails():
 
 def test_bench_outside_signoff_fails(tmp_path):
     env = {"PATH": "/usr/bin:/bin", "HOME": str(tmp_path)}
-    result = subprocess.run([sys.executable, str(ROOT / "scripts" / "trim_bench.py")], cwd=ROOT, env=env,
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "scripts" / "trim_bench.py")], cwd=ROOT, env=env,
                             capture_output=True, text=True, timeout=60)
     print(result.stderr)
     assert result.returncode != 0

@@ -1,6 +1,11 @@
 ORTAF transconductor: small-signal G, excess phase and output resistance
 
 .option num_threads=1
+.include spice/ortaf_gm_core.spice
+.include spice/ortaf_gm_out.spice
+.include spice/ortaf_cmfb.spice
+.include spice/ortaf_bias.spice
+.include spice/ortaf_cint.spice
 .include spice/ortaf_gm.spice
 
 * supply, bias and common mode

@@ -1,6 +1,11 @@
 ORTAF transconductor core: added tail current and linearity against V1-V2
 
 .option num_threads=1
+.include spice/ortaf_gm_core.spice
+.include spice/ortaf_gm_out.spice
+.include spice/ortaf_cmfb.spice
+.include spice/ortaf_bias.spice
+.include spice/ortaf_cint.spice
 .include spice/ortaf_gm.spice
 
 * supply and bias from the product's own bias block, enabled

@@ -1,7 +1,13 @@
 ORTAF model: block sweeps of one transconductor, its loads and the node capacitors
 
-* The model bench puts the kit header, the cells and spice/ortaf_gm.spice
-* ahead of this body.
+* The model bench puts the kit header and the cells ahead of this body, in
+* place of the includes of the cells that it lists.
+.include spice/ortaf_gm_core.spice
+.include spice/ortaf_gm_out.spice
+.include spice/ortaf_cmfb.spice
+.include spice/ortaf_bias.spice
+.include spice/ortaf_cint.spice
+.include spice/ortaf_gm.spice
 
 * supply, bias and common mode
 Vdda vdda 0 {vdd}

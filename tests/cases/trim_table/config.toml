@@ -33,7 +33,7 @@ at = {range = 1}
 
 [[bench]]
 name = "trim"
-command = "python3 scripts/trim_bench.py"
+command = "python3 benches/scripts/trim_bench.py"
 cell = ["ortaf_bias"]
 
 [[spec]]

@@ -1,4 +1,4 @@
-"""Core drawing script tests"""
+"""Core layout script tests"""
 
 import os
 import shutil
@@ -8,14 +8,15 @@ import pytest
 
 from conftest import ROOT
 
-SCRIPT = ROOT / "scripts" / "draw_core.py"
+SCRIPT = ROOT / "layout" / "ortaf_gm_core.py"
+COMMON = ROOT / "layout" / "common.py"
 
 
 @pytest.fixture(scope="module")
 def python():
     # the script needs klayout.db, which the test venv lacks
     path = os.environ.get("PYTHON_EXE") or shutil.which("python3")
-    assert path, "no Python to run scripts/draw_core.py"
+    assert path, "no Python to run the layout scripts"
     found = subprocess.run([path, "-c", "import klayout.db"], capture_output=True)
     assert found.returncode == 0, f"{path} has no klayout.db"
     return path
@@ -51,8 +52,9 @@ def test_fails_without_kit(python, tmp_path):
 def test_fails_on_a_wrong_floorplan(python, tmp_path, old, new, message):
     text = SCRIPT.read_text()
     assert old in text
-    script = tmp_path / "draw_core.py"
+    script = tmp_path / "ortaf_gm_core.py"
     script.write_text(text.replace(old, new, 1))
+    (tmp_path / "common.py").write_text(COMMON.read_text())
     result = draw(python, script, tmp_path / "core")
     assert result.returncode != 0
     assert message in result.stderr

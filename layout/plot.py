@@ -38,7 +38,7 @@ def main():
     box = view.active_cellview().cell.dbbox()
     height = int(args.width * box.height() / box.width()) + 1
     view.save_image(args.png, args.width, height)
-    print("plot_core: wrote %s, %d x %d pixels" % (args.png, args.width, height))
+    print("plot: wrote %s, %d x %d pixels" % (args.png, args.width, height))
 
 
 if __name__ == "__main__":

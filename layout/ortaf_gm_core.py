@@ -2,16 +2,11 @@
 # Draw the ORTAF transconductor core
 
 import argparse
-import os
-import shutil
-import subprocess
-import sys
 from pathlib import Path
 
-try:
-    import klayout.db as db
-except ImportError:
-    sys.exit("error: klayout.db is missing; run this script with $PYTHON_EXE")
+from common import (MET1, MET2, MET3, VIA1, VIA2, MET3_LABEL, VIA1_CUT, VIA1_PAD, VIA2_CUT,
+                    Device, Terminal, check_tools, db, fail, fresh_folder, label, mos_gencell,
+                    read_cell, run_magic, snap, square, well_gencell, write)
 
 # device sizes in um, equal to spice/ortaf_gm_core.spice
 DEVICES = {
@@ -69,15 +64,7 @@ ROWS = [
      "up": ["s1", "s2", "t", "icopy"]},
 ]
 
-# layers
-DIFF, MET1, MET2, MET3 = (65, 20), (68, 20), (69, 20), (70, 20)
-VIA1, VIA2 = (68, 44), (69, 44)
-MET3_LABEL = (70, 5)
-
 # rules and pitches, in nm
-GRID = 5
-VIA1_CUT, VIA1_PAD = 150, 320
-VIA2_CUT = 200
 STUB = 370
 TRACK, TRACK_PITCH = 500, 1000
 TRUNK_PITCH = 1000
@@ -87,20 +74,6 @@ WELL_MARGIN = 2500      # device to deep n-well edge, leaves 1.5 um to the n-wel
 WELL_GAP = 6500         # deep n-well spacing is 6.3 um
 CLEARANCE = 1500
 METAL2_SPACE = 140
-
-MAGICRC = "sky130A/libs.tech/magic/sky130A.magicrc"
-
-
-def fail(message):
-    sys.exit("error: " + message)
-
-
-def snap(value):
-    return int(round(value / GRID)) * GRID
-
-
-def square(x, y, size):
-    return db.Box(x - size // 2, y - size // 2, x + size // 2, y + size // 2)
 
 
 def split(slot):
@@ -138,63 +111,6 @@ def check_floorplan():
     for name, total in share.items():
         if abs(total - 1.0) > 1e-9:
             fail("%s is placed %.2f times, not once" % (name, total))
-
-
-def run_magic(folder, script_name, script):
-    (folder / script_name).write_text(script + 'puts "draw_core: magic done"\nquit -noprompt\n')
-    rcfile = Path(os.environ["PDK_ROOT"]) / MAGICRC
-    command = ["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), script_name]
-    result = subprocess.run(command, cwd=folder, stdin=subprocess.DEVNULL,
-                            capture_output=True, text=True, timeout=600)
-    log = folder / (script_name + ".log")
-    log.write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or "draw_core: magic done" not in result.stdout:
-        fail("magic stopped in %s, see %s" % (script_name, log))
-
-
-def read_cell(layout, path, name):
-    if not path.is_file():
-        fail("magic wrote no %s" % path)
-    source = db.Layout()
-    source.read(str(path))
-    if source.dbu != layout.dbu:
-        fail("%s has a database unit of %g um" % (path, source.dbu))
-    top = source.top_cell()
-    children = [source.cell(index) for index in top.each_child_cell()]
-    cell = layout.create_cell(name)
-    cell.copy_tree(children[0] if len(children) == 1 else top)
-    return cell
-
-
-def boxes(cell, layer):
-    index = cell.layout().layer(*layer)
-    return [shape.bbox() for shape in cell.shapes(index).each()]
-
-
-class Device:
-    """A generated device and where its terminals can be reached."""
-
-    def __init__(self, cell, fingers):
-        self.cell = cell
-        self.bbox = cell.bbox()
-        diff = db.Region(cell.shapes(cell.layout().layer(*DIFF))).bbox()
-        metal1 = boxes(cell, MET1)
-        self.ring = min(metal1, key=lambda b: b.bottom)
-        self.strips = sorted((b for b in metal1 if b.bottom >= diff.bottom and b.top <= diff.top),
-                             key=lambda b: b.left)
-        self.tops = sorted((b for b in metal1 if b.bottom > diff.top), key=lambda b: b.left)
-        self.bottoms = sorted((b for b in metal1 if b.top < diff.bottom and b != self.ring),
-                              key=lambda b: b.left)
-        self.middle = diff.center().y
-        if not (len(self.strips) == fingers + 1 and len(self.tops) == fingers
-                and len(self.bottoms) == fingers):
-            fail("cannot find the terminals of %s" % cell.name)
-        self.fingers = fingers
-
-
-class Terminal:
-    def __init__(self, net, x, y, pad, up):
-        self.net, self.x, self.y, self.pad, self.up = net, x, y, pad, up
 
 
 def terminals(device, x, y, nets, mirrored, up_nets, dummy):
@@ -241,13 +157,7 @@ def generate_devices(folder):
             variant = variant_of(*split(slot))
             variants[variant_name(variant)] = variant
 
-    # pass the width of one finger, which is what the generator takes
-    script = ""
-    for name, (kind, width, length, fingers) in sorted(variants.items()):
-        script += ("load %s\nbox 0 0 0 0\n"
-                   "magic::gencell sky130::sky130_fd_pr__%sfet_g5v0d10v5 %s_0 w %g l %g nf %d m 1 "
-                   "guard 1 full_metal 1 viagb 100\ngds write %s.gds\n"
-                   % (name, kind, name, width / fingers, length, fingers, name))
+    script = "".join(mos_gencell(name, *variant) for name, variant in sorted(variants.items()))
     run_magic(folder, "devices.tcl", script)
     return variants
 
@@ -330,31 +240,22 @@ def generate_wells(folder, rows):
         for (net, area), tie in zip(entry["wells"], entry["ties"]):
             width, height = area.width() / 1000, area.height() / 1000
             x = (tie.x - area.left) / 1000
-            script += ("load well_%s\nbox values 0um 0um %gum %gum\nsky130::mvdeep_nwell_draw\n"
-                       "box values %gum %gum %gum %gum\npaint mcon\ngds write well_%s.gds\n"
-                       % (net, width, height, x - 0.7, height - 0.1, x + 0.7, height + 0.16, net))
+            script += well_gencell("well_" + net, width, height, x)
     run_magic(folder, "wells.tcl", script)
 
 
 def main():
     parser = argparse.ArgumentParser(description="Draw the ORTAF transconductor core.")
-    parser.add_argument("--out", default="build/core", help="output folder")
+    parser.add_argument("--out", default="build/layout", help="output folder")
     args = parser.parse_args()
 
     # check the tools and the floorplan
-    if shutil.which("magic") is None:
-        fail("magic is not on PATH")
-    if "PDK_ROOT" not in os.environ or not (Path(os.environ["PDK_ROOT"]) / MAGICRC).is_file():
-        fail("PDK_ROOT does not hold %s" % MAGICRC)
+    check_tools()
     check_floorplan()
-    out = Path(args.out)
-    folder = out / "magic"
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
+    folder = fresh_folder(Path(args.out) / "magic" / "ortaf_gm_core")
 
     # generate the devices and read them back
-    print("draw_core: generating devices")
+    print("ortaf_gm_core: generating devices")
     variants = generate_devices(folder)
     layout = db.Layout()
     layout.dbu = 0.001
@@ -365,14 +266,14 @@ def main():
         devices[name] = Device(cell, variant[3])
 
     # lay out the rows, then the wells with their ties
-    print("draw_core: placing rows")
+    print("ortaf_gm_core: placing rows")
     rows = [lay_out_row(row, devices) for row in ROWS]
     for index, entry in enumerate(rows):
         above = [t for t in rows[index - 1]["terminals"] if not t.up] if index else []
         entry["ties"] = place_ties(entry, above) if entry["wells"] else []
         entry["terminals"] += entry["ties"]
     if any(entry["wells"] for entry in rows):
-        print("draw_core: generating isolated p-wells")
+        print("ortaf_gm_core: generating isolated p-wells")
         generate_wells(folder, rows)
 
     # gather the channels' terminals; channel k lies above row k, the last below the last row
@@ -426,7 +327,7 @@ def main():
         count[side] += 1
 
     # place the devices and the wells
-    print("draw_core: wiring")
+    print("ortaf_gm_core: wiring")
     layer = {key: layout.layer(*key) for key in (MET1, MET2, MET3, VIA1, VIA2, MET3_LABEL)}
     metal2 = {}
     for entry in rows:
@@ -484,14 +385,8 @@ def main():
     for net in PORTS:
         if net not in labels:
             fail("port %s has no wire" % net)
-        x, y = labels[net]
-        top.shapes(layer[MET3_LABEL]).insert(db.Text(net, db.Trans(x, y)))
-
-    out.mkdir(parents=True, exist_ok=True)
-    path = out / "ortaf_gm_core.gds"
-    layout.write(str(path))
-    size = top.dbbox()
-    print("draw_core: wrote %s, %.1f x %.1f um" % (path, size.width(), size.height()))
+        label(top, MET3_LABEL, net, *labels[net])
+    write(layout, top, args.out)
 
 
 if __name__ == "__main__":

@@ -197,7 +197,7 @@ The subcircuit is `ortaf` in spice/ortaf.spice, with its pins in the order `inp 
 
 Any bench runs alone with `signoff sim signoff/ortaf.toml BENCH --corner CORNER`, with the extracted core, or on the schematic alone with `--schematic`. The block benches gm_dc (added tail current and G against V1−V2, the tool that sets the cells' ratios), gm_ac and cmfb_gm run the same way.
 
-The integrating arrays are generated. After you change a unit count, run `python3 scripts/gen_cint.py --c1-units 126 --c2-units 45 --c1-switched 64 --c2-switched 33 --x-switch 20,0.5,2 --y-switch 10,0.5,1 --columns 16 --out spice/ortaf_cint.spice` with the new counts (the switched units are those that RANGE high opens; a switch is given as its W and L in µm and its number of fingers).
+The integrating arrays are generated. After you change a unit count, run `python3 spice/gen_cint.py --c1-units 126 --c2-units 45 --c1-switched 64 --c2-switched 33 --x-switch 20,0.5,2 --y-switch 10,0.5,1 --columns 16 --out spice/ortaf_cint.spice` with the new counts (the switched units are those that RANGE high opens; a switch is given as its W and L in µm and its number of fingers).
 
 ## Tools
 

@@ -144,7 +144,7 @@ The first range count of ortaf_ctrl was 300 cycles (6.0 us), from an estimate th
 
 ## Mode post script reading into the next segment
 
-In the first run of its tests, 8 of the 18 cases of scripts/mode_post.py failed with "record ends outside the band" on the wake. Each segment was cut at the next change and ended on a value interpolated there, which already belongs to the next segment when the output steps at the change. Each segment now ends on its last sample before the next change. The test signals also began their response at the start of the logic ramp, 0.5 ns before the half-level crossing that the script reads, and now begin at that crossing.
+In the first run of its tests, 8 of the 18 cases of benches/scripts/mode_post.py failed with "record ends outside the band" on the wake. Each segment was cut at the next change and ended on a value interpolated there, which already belongs to the next segment when the output steps at the change. Each segment now ends on its last sample before the next change. The test signals also began their response at the start of the logic ramp, 0.5 ns before the half-level crossing that the script reads, and now begin at that crossing.
 
 ## Slow drift read as settled
 

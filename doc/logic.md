@@ -55,7 +55,7 @@ A change of the taken code while ENA is high drops ready on the edge that takes 
 
 ## Verification
 
-The logic bench `signoff sim signoff/ortaf.toml logic --corner tt` runs scripts/logic_bench.py, which compiles both testbenches from source with `iverilog -g2012` and runs them with vvp. A missing tool, a compile or simulation error, or a log without its counts ends the bench with an error.
+The logic bench `signoff sim signoff/ortaf.toml logic --corner tt` runs benches/scripts/logic_bench.py, which compiles both testbenches from source with `iverilog -g2012` and runs them with vvp. A missing tool, a compile or simulation error, or a log without its counts ends the bench with an error.
 
 | testbench | what it checks | figure | result |
 |---|---|---|---|
@@ -71,7 +71,7 @@ The planted faults are applied to a copy of the project by signoff, and both mak
 
 ## Flow
 
-flow/run_flow.sh (also `make flow`) takes ortaf_ctrl through the stock OpenROAD flow in $FLOW_HOME on the sky130hd platform, in build/flow, with flow/config.mk and flow/constraint.sdc. It times two corners in one run: slow (sky130_fd_sc_hd__ss_100C_1v60) and fast (sky130_fd_sc_hd__ff_n40C_1v95), with a 20 ns clock and 5 % early and late derates. The SDC is read again after clock tree synthesis, so timing repair works on propagated clocks. en, trim_in and range_in are bounded to one period into their synchronisers and have no hold check. After the final report, flow/corner_slack.tcl writes the worst slack of each path group at each corner, and scripts/flow_figures.py reads it together with the flow's metrics. NUM_CORES sets the flow's threads (default 2), and the detailed router's seed is fixed.
+flow/run_flow.sh (also `make flow`) takes ortaf_ctrl through the stock OpenROAD flow in $FLOW_HOME on the sky130hd platform, in build/flow, with flow/config.mk and flow/constraint.sdc. It times two corners in one run: slow (sky130_fd_sc_hd__ss_100C_1v60) and fast (sky130_fd_sc_hd__ff_n40C_1v95), with a 20 ns clock and 5 % early and late derates. The SDC is read again after clock tree synthesis, so timing repair works on propagated clocks. en, trim_in and range_in are bounded to one period into their synchronisers and have no hold check. After the final report, flow/corner_slack.tcl writes the worst slack of each path group at each corner, and benches/scripts/flow_figures.py reads it together with the flow's metrics. NUM_CORES sets the flow's threads (default 2), and the detailed router's seed is fixed.
 
 | figure | slow | fast | row |
 |---|---|---|---|
@@ -85,7 +85,7 @@ The block holds 39 flops among 163 cells with the tap cells (1,868 um² in a 50 
 
 The wake and mode benches (benches/wake.sp, benches/mode.sp) run ortaf_ctrl in ngspice's d_cosim from build/logic/ortaf_ctrl.vvp, which `make logic-sim` compiles and `make check` builds before sign-off. clk (50 MHz), rst_n, en, trim_in and range_in come from sources at VCCD with 1 ns edges, each through 1 kΩ into an adc_bridge that switches at half of VCCD. ENA, TRIM, RANGE and ready leave through a dac_bridge at VCCD with 1 ns edges and reach their pins through 1 kΩ each (ENA through the fixture's), and ready reaches its own node. d_cosim takes the module's ports in their declared order, with vectors MSB first. Note that the adc_bridge and d_cosim each add their default 1 ns of delay. The clock stops once the last ready has risen, because its edges set the time step.
 
-The wake bench holds trim_in and range_in at the deck's `.param trim=16 range=0`, and bench wake_1m runs the same deck with its rows at range 1. scripts/wake_post.py takes the start of the wake-up from the ENA waveform at the pin, where it crosses half of its final level, and ready's edge the same way. ready_margin_us is the time from the output settling to within 1 % to the rising edge of ready. In wake_1m it also prints vcm_us_x and vcm_us_y, the time from ENA after which the common mode of X and of Y stays within 10 mV of VCM up to the rise of RANGE, and open_margin_us, the time from the later of the two to that rise.
+The wake bench holds trim_in and range_in at the deck's `.param trim=16 range=0`, and bench wake_1m runs the same deck with its rows at range 1. benches/scripts/wake_post.py takes the start of the wake-up from the ENA waveform at the pin, where it crosses half of its final level, and ready's edge the same way. ready_margin_us is the time from the output settling to within 1 % to the rising edge of ready. In wake_1m it also prints vcm_us_x and vcm_us_y, the time from ENA after which the common mode of X and of Y stays within 10 mV of VCM up to the rise of RANGE, and open_margin_us, the time from the later of the two to that rise.
 
 | figure | row | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -99,7 +99,7 @@ The wake bench holds trim_in and range_in at the deck's `.param trim=16 range=0`
 
 These come from `signoff sim signoff/ortaf.toml wake --corner C` and `signoff sim signoff/ortaf.toml wake_1m --corner C`, with the extracted core in all four transconductors and the other blocks as schematics. The wake_1m figures at ss_hot and ff_cold come from runs made before open_margin_us was added, whose raw files were read again by the present post script. The 500 kHz wake was not run at ss_cold and ff_hot with this deck. The TRIM and RANGE pins reach the bias block but do not act inside it yet, so both ranges give the same figures here. In the 1 MHz runs RANGE rose 7.00 us after ENA, as designed.
 
-The mode bench starts powered down with range_in high and trim_in at 0, sets range_in low at 14.2 us (2 us after ready) and trim_in to 31 at 26.5 us (2 us after the next ready), and stops at 38 us, 1 us after its clock. The change times are the deck's parameters range_at, trim_at and stop. scripts/mode_post.py takes each change where its pin crosses half of its swing (ENA rising, RANGE falling, TRIM0 rising). For each change it finds the later of the differential output within 1 % of its final value (the mean of the last 1 us before the next change) and the output common mode within 50 mV of VCM, and prints it as mode_us. mode_ready_margin_us is the time from that point to the last rise of ready before the next change, so a ready that stays high over a change gives a negative margin. A segment that ends outside its band, a ready that is low at the end of a segment, and a change vector without exactly one edge of its direction end the post script with an error.
+The mode bench starts powered down with range_in high and trim_in at 0, sets range_in low at 14.2 us (2 us after ready) and trim_in to 31 at 26.5 us (2 us after the next ready), and stops at 38 us, 1 us after its clock. The change times are the deck's parameters range_at, trim_at and stop. benches/scripts/mode_post.py takes each change where its pin crosses half of its swing (ENA rising, RANGE falling, TRIM0 rising). For each change it finds the later of the differential output within 1 % of its final value (the mean of the last 1 us before the next change) and the output common mode within 50 mV of VCM, and prints it as mode_us. mode_ready_margin_us is the time from that point to the last rise of ready before the next change, so a ready that stays high over a change gives a negative margin. A segment that ends outside its band, a ready that is low at the end of a segment, and a change vector without exactly one edge of its direction end the post script with an error.
 
 | change | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
