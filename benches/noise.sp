@@ -25,27 +25,14 @@ Vip inp_src 0 DC 1.65 AC 1
 Vin inn_src 0 DC 1.65
 
 * The range switches are fully on with no voltage across them in the 500 kHz
-* range, where the PDK gives them negative thermal noise as well. The figure
-* leaves their four contributions out, so it holds the rest of the filter alone.
-* Their real share is a few uV rms.
+* range, where the PDK gives them negative thermal noise as well. The post script
+* leaves out every device under the array cell's instance, which holds only the
+* switches, so the figure holds the rest of the filter alone. Their real share is
+* a few uV rms.
 .control
 set sqrnoise
 noise v(outp,outn) Vip dec 20 1k 1meg 1
 setplot noise2
-
-* subtract the range switches, in V^2
-let switches = onoise_total.m.xdut.xl.xc.xsxp.msky130_fd_pr__nfet_g5v0d10v5
-let switches = switches + onoise_total.m.xdut.xl.xc.xsxn.msky130_fd_pr__nfet_g5v0d10v5
-let switches = switches + onoise_total.m.xdut.xl.xc.xsyp.msky130_fd_pr__nfet_g5v0d10v5
-let switches = switches + onoise_total.m.xdut.xl.xc.xsyn.msky130_fd_pr__nfet_g5v0d10v5
-let rest = onoise_total - switches
-if rest <= 0
-  echo "error: no positive noise left without the range switches"
-  quit 1
-end
-let vn_uvrms = sqrt(rest)*1e6
-let switches_uv2 = switches*1e12
-echo "note: range switches as simulated $&switches_uv2 uV^2, left out"
-echo "vn_uvrms = $&vn_uvrms"
+write noise.raw
 .endc
 .end
