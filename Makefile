@@ -7,7 +7,7 @@ CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: check venv test signoff pending tb sim layout core layout-plot corners mc model cmrange cmrange-table trim-table margins thd-amplitude datasheet clean
+.PHONY: check venv test signoff pending tb sim layout core layout-plot layout-table corners mc model cmrange cmrange-table trim-table margins thd-amplitude datasheet clean
 
 # the drawn blocks and the compiled logic, which the benches simulate
 LAYOUT := build/layout
@@ -35,12 +35,27 @@ test: venv
 	@echo "== tests"
 	$(VENV)/bin/python -m pytest -q tests
 
-# run every configuration, and fail if any one fails
+# Run every configuration, and fail if any one fails. The drawn blocks' own
+# configurations run side by side with the filter's, one core each, and their
+# output follows the filter's.
+FILTER_CONFIG := signoff/ortaf.toml
+BLOCK_CONFIGS := $(filter-out $(FILTER_CONFIG),$(CONFIGS))
+
 signoff: venv $(BUILT)
-	@status=0; \
-	for config in $(CONFIGS); do \
+	@rm -rf build/check; mkdir -p build/check; status=0; pids=""; \
+	for config in $(BLOCK_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( signoff run -j 1 $$config > build/check/$$name.log 2>&1; echo $$? > build/check/$$name.status ) & \
+	  pids="$$pids $$!"; \
+	done; \
+	echo "== signoff run $(FILTER_CONFIG)"; \
+	signoff run $(FILTER_CONFIG) || status=1; \
+	wait $$pids; \
+	for config in $(BLOCK_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
 	  echo "== signoff run $$config"; \
-	  signoff run $$config || status=1; \
+	  cat build/check/$$name.log; \
+	  test "$$(cat build/check/$$name.status 2>/dev/null)" = 0 || status=1; \
 	done; \
 	exit $$status
 
@@ -123,6 +138,12 @@ mc: venv $(BUILT)
 	  --run ac ss_hot,ff_cold build/mc/ac/spec/values.csv \
 	  --command "make mc SEEDS=$(SEEDS)" --out doc/mismatch.md || status=1; \
 	exit $$status
+
+# what the drawn blocks moved: the corner table with only the core extracted against
+# the one with every block extracted
+layout-table:
+	python3 scripts/layout_table.py --before doc/corners_core.md --after doc/corners.md \
+	  --command "make layout-table" --out doc/layouts.md
 
 # input common-mode range, outside CI
 CMRANGE_CORNERS := tt,ss_cold,ff_hot,tt_3v0_cold,ff_3v0_cold,sf_3v0_cold,fs_3v0_cold
