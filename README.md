@@ -180,9 +180,11 @@ The subcircuit is `ortaf` in spice/ortaf.spice, with its pins in the order `inp 
 
 | command | what it does |
 |---|---|
-| `make core` | draws the transconductor core into build/core/ortaf_gm_core.gds |
-| `make core-plot` | redraws the layout picture doc/ortaf_gm_core.png |
+| `make layout` | draws every block that has a script in layout/ into build/layout/CELL.gds |
+| `make core` | draws the transconductor core alone into build/layout/ortaf_gm_core.gds |
+| `make layout-plot` | redraws the layout pictures doc/CELL.png |
 | `make tb CORNER=tt` | runs the whole filter on transistors with a 50 kHz tone, a step and an AC sweep, and prints what it measured |
+| `make sim BENCH=mode CORNER=ss_hot` | runs one bench of signoff/ortaf.toml at one corner, after drawing the blocks and compiling the logic that it needs |
 | `make check` | the test command: sets up a local Python environment, runs the tests, runs `signoff run` on each configuration in signoff/, and prints signoff/pending |
 | `make corners` | runs every filter bench and the core's DC sweep gm_dc over the 29 corners of matrix/ortaf_matrix.toml, and writes doc/corners.md. It stays out of CI. Set `JOBS` to the cores you may use (default `nproc`) |
 | `make mc SEEDS=20` | runs every filter bench with SEEDS fixed-seed mismatch samples at tt, and the AC sweep also at ss_hot and ff_cold, from matrix/ortaf_mc.toml, and writes doc/mismatch.md |
@@ -195,7 +197,7 @@ The subcircuit is `ortaf` in spice/ortaf.spice, with its pins in the order `inp 
 | `make datasheet` | runs the step and wake benches at tt, draws the plots in doc/ and writes doc/datasheet.md from the committed tables and the model records doc/model.json. It fails while doc/model.json is missing |
 | `make model` | runs the model bench at the 29 corners of matrix/corners.toml and with SEEDS mismatch samples at tt, and writes doc/model.md and doc/model.json from its records: the model against the transistors, THD against amplitude and the 1000-draw yield of f0 and DC gain. It stays out of CI |
 
-Any bench runs alone with `signoff sim signoff/ortaf.toml BENCH --corner CORNER`, with the extracted core, or on the schematic alone with `--schematic`. The block benches gm_dc (added tail current and G against V1−V2, the tool that sets the cells' ratios), gm_ac and cmfb_gm run the same way.
+Any bench runs alone with `make sim BENCH=NAME CORNER=CORNER`, which draws the layouts and compiles ortaf_ctrl first. Once they are built, `signoff sim signoff/ortaf.toml BENCH --corner CORNER` runs it the same way, with the drawn blocks extracted, or on the schematics alone with `--schematic`. The block benches gm_dc (added tail current and G against V1−V2, the tool that sets the cells' ratios), gm_ac and cmfb_gm run the same way.
 
 The integrating arrays are generated. After you change a unit count, run `python3 spice/gen_cint.py --c1-units 126 --c2-units 45 --c1-switched 64 --c2-switched 33 --x-switch 20,0.5,2 --y-switch 10,0.5,1 --columns 16 --out spice/ortaf_cint.spice` with the new counts (the switched units are those that RANGE high opens; a switch is given as its W and L in µm and its number of fingers).
 
@@ -207,11 +209,11 @@ The integrating arrays are generated. After you change a unit count, run `python
 | `signoff` | the project's sign-off. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing is in signoff/pending |
 | Python 3 with venv | measurement code and tests; `make check` installs numpy, scipy, matplotlib and pytest from requirements.txt |
 | make, patch | the targets above, and the planted faults that `signoff run` applies to a copy |
-| Magic, KLayout (klayout.db from $PYTHON_EXE) | the core's devices, its drawing and its picture; signoff also runs Magic, netgen and KLayout for DRC, LVS and extraction |
+| Magic, KLayout (klayout.db from $PYTHON_EXE) | the drawn blocks' devices, their drawing and their pictures; signoff also runs Magic, netgen and KLayout for DRC, LVS and extraction |
 | Icarus Verilog, Yosys, OpenROAD flow ($FLOW_HOME) | the logic benches, ortaf_ctrl in d_cosim, and its flow run |
 | sky130A | the process kit, found at $PDK_ROOT |
 
-.ci/run installs the system packages, checks that ngspice, signoff, Magic, netgen, KLayout, Icarus Verilog, Yosys and OpenROAD are on the PATH and that $FLOW_HOME and $PDK_ROOT exist, and runs the test command, `make check`. Every target that simulates the core depends on build/core/ortaf_gm_core.gds, which make draws again when the core's schematic or scripts/draw_core.py is newer, and the benches with ortaf_ctrl depend on its compiled bench, so on a fresh clone `make tb CORNER=tt` and `make check` need nothing run before them.
+.ci/run installs the system packages, checks that ngspice, signoff, Magic, netgen, KLayout, Icarus Verilog, Yosys and OpenROAD are on the PATH, that $FLOW_HOME and $PDK_ROOT exist and that $PYTHON_EXE holds the klayout module, and runs the test command, `make check`. Every target that simulates the filter depends on the drawn blocks' GDS files in build/layout/, which make draws again when a block's schematic, its script in layout/ or layout/common.py is newer, and on the compiled ortaf_ctrl, so on a fresh clone `make tb CORNER=tt` and `make check` need nothing run before them.
 
 ## Status
 
