@@ -28,8 +28,4 @@ XPSN sn cmc vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=8 nf=2 ad=5 as=5 pd=22
 XPCP outp vbcp sp vdda sky130_fd_pr__pfet_g5v0d10v5 w=160 l=4 nf=8 ad=10 as=10 pd=176 ps=176
 XPCN outn vbcp sn vdda sky130_fd_pr__pfet_g5v0d10v5 w=160 l=4 nf=8 ad=10 as=10 pd=176 ps=176
 
-* estimated wire loads
-Cw_sp sp vssa 5f
-Cw_sn sn vssa 5f
-
 .ends ortaf_gm_out
