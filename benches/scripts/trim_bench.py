@@ -14,7 +14,7 @@ from model.bench import BenchError, compose, environment, figures, netlist_cells
 
 AC_DECK = ROOT / "benches" / "ac.sp"
 THD_DECK = ROOT / "benches" / "thd.sp"
-THD_POST = ROOT / "scripts" / "thd_post.py"
+THD_POST = Path(__file__).resolve().parent / "thd_post.py"
 
 # trim conditions
 # The code is found as a microcontroller would store it, at room temperature
