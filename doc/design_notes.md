@@ -280,3 +280,15 @@ At ss_cold the higher code takes the added current past 1.1 of the square law an
 
 The DAC's fault was first meant to be the TRIM4 segment at half its width. That segment is worth about 0.305 of the untrimmed tail, so code 31 would give about 1.511 - 0.153 = 1.358, against the 1.410 that the ss part needs at 27 C (code 28), and f0 at code 31 would be about 517.04 x (1.358/1.511)^0.5 = 490.2 kHz, 2.0 % low. That is inside the +-3 % row, so the slip would go uncaught. This estimate was not simulated. The planted fault is therefore the DAC's largest segment, its always-on base, written with half its width.
 On a patched copy at ss_hot (`signoff sim signoff/ortaf.toml trim --corner ss_hot`), the search ends at code 31 with 461.45 kHz at 27 C, an f0 error of -7.71 %, and row trim_f0_err misses, where the clean design gives -0.03 % with code 28.
+
+## Output stage rows too close
+
+The first drawing of the output stage left 1 µm between the row of PMOS sources and the row of cascodes, which broke the n-well spacing (nwell.2a, 1.27 µm, and the HV rule nwell.8, 2.0 µm). The rows now abut, so their n-wells merge. The NMOS cascodes then sat under the end pieces of the source row, where their hvi came within 0.19 µm of the row above (hvi.2a asks 0.7 µm) and their p-tap within 0.76 µm of the MV diffusion in its n-well (Magic's diff/tap.20). layout/ortaf_gm_out.py lowers the NMOS cascodes by 0.52 µm (NFET_DROP), which costs about 0.3 µm of height.
+
+## Drawn arrays' own capacitance
+
+With the arrays drawn and extracted, f0 at tt fell from 486.9 to 473.6 kHz and f0_1m at ss_hot from 718.3 to 656.5 kHz, under the 660 kHz of its row (`signoff run signoff/ortaf_cint.toml`). Each side of X carries about 400 fF of wiring to VSSA and Y about 120 fF, and in the 1 MHz range the floating bottom plates keep theirs: about 380 fF to VSSA and 220 fF to the other side's plates on X, 190 and 110 fF on Y. Each of these hangs on the node in series with the opened MIM units, so the 1 MHz range lost more than the 500 kHz range. The review had estimated about 3 fF per floating unit.
+
+The first drawing was lower still (452.8 kHz at tt), because Magic extracts about 9.5 fF of metal4 over metal3 between the plates of every unit drawn with the generator's full top-plate contact. layout/ortaf_cint.py contacts each top plate along one 1.45 µm strip on the side of its wire (the generator's ccov), which brings that term to 2.65 fF per unit and the coupling between P and N from 217 to 47 fF. Metal2 bottom-plate lines under the plates put about 1 pF on each switched X net, so they now run in the gaps between the plates.
+
+The unit counts were then set again from the ac bench at tt with the core, the output stage, the CMFB and the arrays extracted, for the former f0 at tt in the 500 kHz range, twice that in the 1 MHz range and the same Q. 122 units per side on X and 43 on Y, of which 68 and 35 are switched, give 485.9 kHz with Q 0.711 and 974.4 kHz with Q 0.714 (`signoff sim signoff/ortaf.toml ac ac_1m --corner tt` on a copy with these counts). At ss_hot and ff_cold they give 363.1 and 697.7 kHz, and 732.2 and 1391.8 kHz in the 1 MHz range.
