@@ -43,7 +43,8 @@ XRK r1 pd vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd
 * rlow drives the gates of the four array switches and eight CMFB tail switches.
 XR1P rhigh rsel vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=3 ps=3
 XR1N rhigh rsel vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
-XR2P rlow rhigh vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=4 as=4 pd=9 ps=9
+* XR2P is drawn in two fingers, no taller than the small devices beside it.
+XR2P rlow rhigh vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=4 as=4 pd=10 ps=10
 XR2N rlow rhigh vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=5 ps=5
 
 * reference diode, 10 uA from IREF
@@ -53,7 +54,9 @@ XN0 iref iref vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=40 l=4 nf=2 ad=20 as=20 p
 
 * vbp diode, 20 uA at code 16, from the trim DAC
 * Four times the first cut's 5 uA, because vbp slewed for 1.3 us at wake.
-XP0 vbp vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=320 l=4 nf=8 ad=160 as=160 pd=328 ps=328
+* Drawn as 16 fingers of 20 um, because 40 um fingers left p-diffusion more than
+* 15 um from an n-tap (latch-up rule LU.3), and so is XP1.
+XP0 vbp vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=320 l=4 nf=16 ad=160 as=160 pd=336 ps=336
 
 * trim DAC
 * It sinks the vbp diode's current, so vbn, the tails, the CMFB tails and the
@@ -94,7 +97,8 @@ XU2 vbp iref u2 vssa sky130_fd_pr__nfet_g5v0d10v5 w=5.56 l=4 ad=2.78 as=2.78 pd=
 XWU2 u2 trim2 h4 vssa sky130_fd_pr__nfet_g5v0d10v5 w=48 l=0.5 nf=4 ad=24 as=24 pd=52 ps=52
 XU3 vbp iref u3 vssa sky130_fd_pr__nfet_g5v0d10v5 w=10.7 l=4 ad=5.35 as=5.35 pd=11.7 ps=11.7
 XWU3 u3 trim3 h4 vssa sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 nf=8 ad=50 as=50 pd=108 ps=108
-XWH4 h4 trim4 vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=184 l=0.5 nf=8 ad=92 as=92 pd=192 ps=192
+* 12 fingers, so that the switch is no taller than XW4 beside it
+XWH4 h4 trim4 vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=184 l=0.5 nf=12 ad=92 as=92 pd=196 ps=196
 
 * segments on with TRIM3 too, 0.0069, 0.0137 and 0.0274
 * They steepen the second and fourth groups of eight codes, on h3 as above.
@@ -125,22 +129,24 @@ XSH3 h3 pd vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 p
 * vbn diode, 20 uA at code 16
 * The line carries some 20 pF of tail gates, so its diode runs at 8 times the unit
 * current to slew and settle within the wake-up budget.
-XP1 vbn vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=320 l=4 nf=8 ad=160 as=160 pd=328 ps=328
+XP1 vbn vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=320 l=4 nf=16 ad=160 as=160 pd=336 ps=336
 XNB vbn vbn vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=160 l=8 nf=8 ad=80 as=80 pd=168 ps=168
 
 * fixed line for vbc, 10 uA
 * vbc and vbcp keep their currents at every code, because the vbcp drop is an
 * I*R that sets the output sources' headroom.
 XN4 vbf iref vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=40 l=4 nf=2 ad=20 as=20 pd=42 ps=42
-XP4 vbf vbf vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 ad=20 as=20 pd=41 ps=41
+* XP4, XP2, XC2 and XC3 are drawn in 20 um fingers, the height of the mirror rows
+* that they share.
+XP4 vbf vbf vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 nf=2 ad=20 as=20 pd=42 ps=42
 
 * vbc, cascode replica on a level diode, 20 uA
 * The level diode runs near its zero-temperature-coefficient point, so the cascode
 * sources stay at 1.2 V over process and temperature without a resistor. Twice the
 * first cut's current and widths, because at 10 uA vbc took 1.7 us to charge the
 * cascode gates at wake.
-XP2 vbc vbf vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=80 l=2 nf=2 ad=40 as=40 pd=82 ps=82
-XC2 vbc vbc lev vssa sky130_fd_pr__nfet_g5v0d10v5 w=160 l=2 nf=4 ad=80 as=80 pd=164 ps=164
+XP2 vbc vbf vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=80 l=2 nf=4 ad=40 as=40 pd=84 ps=84
+XC2 vbc vbc lev vssa sky130_fd_pr__nfet_g5v0d10v5 w=160 l=2 nf=8 ad=80 as=80 pd=168 ps=168
 XC1 lev lev vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=22 l=8 nf=2 ad=11 as=11 pd=24 ps=24
 
 * vbcp, cascode replica under a 0.7 V drop, 15 uA
@@ -148,7 +154,7 @@ XC1 lev lev vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=22 l=8 nf=2 ad=11 as=11 pd=
 * 3.6 V (0.09 V to spare), and the cascodes with high resistors at 3.0 V.
 XR1 vdda rm vssa sky130_fd_pr__res_high_po w=0.69 l=50
 XR2 rm sp vssa sky130_fd_pr__res_high_po w=0.69 l=50
-XC3 vbcp vbcp sp vdda sky130_fd_pr__pfet_g5v0d10v5 w=240 l=2 nf=6 ad=120 as=120 pd=246 ps=246
+XC3 vbcp vbcp sp vdda sky130_fd_pr__pfet_g5v0d10v5 w=240 l=2 nf=12 ad=120 as=120 pd=252 ps=252
 * from iref, so that vbcp falls while vbp and vbn come up rather than after them
 XN3 vbcp iref vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=60 l=4 nf=3 ad=30 as=30 pd=63 ps=63
 

@@ -1,0 +1,62 @@
+"""Bias block layout script tests"""
+
+import os
+import shutil
+import subprocess
+
+import pytest
+
+from conftest import ROOT
+
+SCRIPT = ROOT / "layout" / "ortaf_bias.py"
+COMMON = ROOT / "layout" / "common.py"
+
+
+@pytest.fixture(scope="module")
+def python():
+    # the script needs klayout.db, which the test venv lacks
+    path = os.environ.get("PYTHON_EXE") or shutil.which("python3")
+    assert path, "no Python to run the layout scripts"
+    found = subprocess.run([path, "-c", "import klayout.db"], capture_output=True)
+    assert found.returncode == 0, f"{path} has no klayout.db"
+    return path
+
+
+def draw(python, script, out, **env_changes):
+    env = dict(os.environ, **env_changes)
+    print(f"drawing {script.name} into {out}")
+    return subprocess.run([python, str(script), "--out", str(out)], cwd=ROOT, env=env,
+                          capture_output=True, text=True, timeout=120)
+
+
+def test_fails_without_magic(python, tmp_path):
+    empty = tmp_path / "bin"
+    empty.mkdir()
+    result = draw(python, SCRIPT, tmp_path / "bias", PATH=str(empty))
+    assert result.returncode != 0
+    assert "magic is not on PATH" in result.stderr
+    assert not (tmp_path / "bias" / "ortaf_bias.gds").exists()
+
+
+def test_fails_without_kit(python, tmp_path):
+    result = draw(python, SCRIPT, tmp_path / "bias", PDK_ROOT=str(tmp_path / "nokit"))
+    assert result.returncode != 0
+    assert "PDK_ROOT does not hold" in result.stderr
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('"XEN", "XCD"', '"XEN", "XEN", "XCD"', "XEN is placed 2.00 times"),
+    ('"XEN", "XCD"', '"XCD"', "XEN is placed 0.00 times"),
+    ('"XD3", "XDB/2"', '"XD3", "XDB/3"', "XDB is placed"),
+    ('"XEN", "XCD"', '"XEN", "XCX"', "XCX, which is not in the device table"),
+    ('"dummy": "XD2"', '"dummy": "XD9"', "XD9, which is not in the device table"),
+])
+def test_fails_on_a_wrong_floorplan(python, tmp_path, old, new, message):
+    text = SCRIPT.read_text()
+    assert text.count(old) == 1
+    script = tmp_path / "ortaf_bias.py"
+    script.write_text(text.replace(old, new))
+    (tmp_path / "common.py").write_text(COMMON.read_text())
+    result = draw(python, script, tmp_path / "bias")
+    assert result.returncode != 0
+    assert message in result.stderr
