@@ -505,3 +505,41 @@ def test_common_spread_cancels_in_dc_gain():
     own = draw_yield(model, 0.02, 0.0, 0.0, 500, 5, (0, 1e9), (-1, 1))
     assert common["dc_gain_db"].std() < 1e-6
     assert own["dc_gain_db"].std() > 0.1
+
+
+# Netlist words of the model report
+
+def netlist_run(folder, extracted, schematic):
+    netlists = folder / "netlists"
+    netlists.mkdir(parents=True)
+    for cell in extracted:
+        (netlists / f"{cell}.spice").write_text(f"* {cell} extracted by signoff\n")
+    for cell in schematic:
+        (netlists / f"{cell}.schematic.spice").write_text(f"* {cell}\n")
+    return folder
+
+
+def test_netlist_words(tmp_path):
+    every = netlist_run(tmp_path / "every", report.LEAVES, [])
+    core = netlist_run(tmp_path / "core", ["ortaf_gm_core"], report.LEAVES[1:])
+    none = netlist_run(tmp_path / "none", [], report.LEAVES)
+    assert report.netlist_words([every, every]) == "with every leaf block extracted"
+    assert report.netlist_words([core]) == "with the extracted ortaf_gm_core and the other blocks as schematics"
+    assert report.netlist_words([none]) == "with every block as a schematic"
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_netlist_words_mixed_runs_fail(tmp_path, order):
+    runs = [netlist_run(tmp_path / "every", report.LEAVES, []),
+            netlist_run(tmp_path / "core", ["ortaf_gm_core"], report.LEAVES[1:])]
+    with pytest.raises(report.ReportError, match="unlike the other runs"):
+        report.netlist_words(runs if order == 0 else runs[::-1])
+
+
+def test_netlist_words_missing_or_garbled(tmp_path):
+    with pytest.raises(report.ReportError, match="is missing"):
+        report.netlist_words([tmp_path / "absent"])
+    garbled = netlist_run(tmp_path / "garbled", [], report.LEAVES)
+    (garbled / "netlists" / "ortaf_cint.spice").write_text(".subckt ortaf_cint xp xn\n")
+    with pytest.raises(report.ReportError, match="neither a schematic nor an extraction"):
+        report.netlist_words([garbled])
