@@ -288,7 +288,7 @@ def main(argv=None):
         yields.append(yield_entry(found[entry["corner"]], spread))
 
     document = {
-        "generator": GENERATOR, "command": args.command, "date": date, "source": SOURCE.format(netlists=netlists),
+        "generator": GENERATOR, "command": args.command, "date": date, "source": SOURCE.format(netlists=netlists), "netlists": netlists,
         "corners": entries, "failed": [{"corner": corner, "reason": reason} for corner, reason in failed],
         "mismatch": spread, "yield": yields,
     }

@@ -12,10 +12,13 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 TYPICAL = "tt"
-NETLIST_WORDS = {"sch+ext": "extracted core", "ext": "extracted layout", "sch": "schematic"}
+NETLIST_WORDS = {"sch+ext": "extracted core", "ext": "extracted blocks", "sch": "schematic"}
+# the drawn blocks, pictured in the layout section
+DRAWN = [("ortaf_gm_core", "transconductor core"), ("ortaf_gm_out", "output stage"), ("ortaf_cmfb", "CMFB amplifier"),
+         ("ortaf_bias", "bias block"), ("ortaf_cint", "integrating capacitor arrays")]
 CELL = re.compile(r"(-?\d+(?:\.\d*)?(?:e[+-]?\d+)?)(?: ([✓✗]))? (sch\+ext|sch|ext)")
 MADE = re.compile(r"<!-- Made by `([^`]+)`, run on (\d{4}-\d\d-\d\d(?:, \d{4}-\d\d-\d\d)*)\. -->")
-MODEL_TOP = ("generator", "command", "date", "source", "corners", "mismatch", "yield")
+MODEL_TOP = ("generator", "command", "date", "source", "netlists", "corners", "mismatch", "yield")
 MODEL_CORNER = ("corner", "f0_khz", "q", "dc_gain_db", "f0_transistor_khz", "f0_err_pct", "thd_1vppd_dbc",
                 "thd_curve", "response", "params")
 MODEL_MISMATCH = ("corner", "samples", "offset_sigma_mv", "g_sigma_pct", "c_sigma_pct")
@@ -786,10 +789,11 @@ def write_sheet(sheet, plots, out, command, inputs):
         f"Min and max are taken over the {corner_count} corners of the corner matrix, which cover process "
         f"{sheet.corner_cover()} and the kit's passive corners. The corner where each "
         "end falls is given in parentheses. Typ is the tt corner at 3.3 V and 27 °C. A row with other conditions "
-        "says so. Every figure is from a simulation in ngspice. Extracted core means that the transconductor core "
-        "(ortaf_gm_core) was simulated from its extracted layout in all four transconductors, with the CMFB, bias "
-        "and capacitor blocks from their schematics. The Run column gives the command that made the figure's table "
-        "and the date of its run.",
+        "says so. Every figure is from a simulation in ngspice. Extracted blocks means that every leaf block "
+        "(ortaf_gm_core, ortaf_gm_out, ortaf_cmfb, ortaf_bias and ortaf_cint) was simulated from its extracted "
+        "layout in every position, with estimated wire loads only between the blocks. Extracted core means that "
+        "only the transconductor core was, in all four transconductors, with the other blocks from their "
+        "schematics. The Run column gives the command that made the figure's table and the date of its run.",
         "",
         *table_text(head, characteristics),
         "",
@@ -822,7 +826,8 @@ def write_sheet(sheet, plots, out, command, inputs):
                      "Least step (%)", "Largest step (%)"], sheet.trim_span()),
         "",
         "Every code, with the step of a code taken over the code below (sch+ext: the extracted core and the "
-        f"other blocks from their schematics), from {sheet.trim.run}:",
+        "other blocks from their schematics, ext: every block extracted), from "
+        f"{sheet.trim.run}:",
         "",
         *table_text(["TRIM", "f0, 500 kHz range (kHz)", "Step (%)", "f0, 1 MHz range (kHz)", "Step (%)"],
                     sheet.trim_codes()),
@@ -842,10 +847,10 @@ def write_sheet(sheet, plots, out, command, inputs):
         "",
         "## Model",
         "",
-        "The behavioural model is fitted at each corner from block sweeps of the transistors, with "
-        "ortaf_gm_core extracted and the other blocks as schematics, and every model figure below comes from it. "
-        f"The records were made by {sheet.model_run()}. The transistor columns come from the "
-        "extracted core, the model's own AC run for f0 and "
+        "The behavioural model is fitted at each corner from block sweeps of the transistors, "
+        f"{sheet.model['netlists']}, and every model figure below comes from it. "
+        f"The records were made by {sheet.model_run()}. The transistor columns come from the same "
+        "netlists, the model's own AC run for f0 and "
         f"{sheet.corners.run} for THD.",
         "",
         *table_text(["Corner", "Model f0 (kHz)", "Transistor f0 (kHz)", "f0 error (%)", "Model Q",
@@ -867,13 +872,16 @@ def write_sheet(sheet, plots, out, command, inputs):
     text += [
         "## Layout",
         "",
-        "The transconductor core is drawn and extracted. The pair and both square-law cells sit in one "
-        "common-centroid group over deep n-well, with dummies at both ends.",
+        "Every leaf block is drawn from the kit's device generators by its own script in layout/ and extracted. "
+        "The pair and both square-law cells of the core sit in one common-centroid group over deep n-well, the "
+        "output sources and the copy mirror are interdigitated in one row, each CMFB part senses through a "
+        "common-centroid quad, the DAC segments sit in one row by weight, and one ring of dummy units surrounds "
+        "both capacitor arrays. `make layout` draws them and `make layout-plot` pictures them.",
         "",
-        "![ortaf_gm_core layout](ortaf_gm_core.png)",
-        "",
-        "Layout of ortaf_gm_core, drawn by `make core` and pictured by `make core-plot`.",
     ]
+    for cell, title in DRAWN:
+        text += [f"![{cell} layout]({cell}.png)", "", f"Layout of {cell}, the {title}.", ""]
+    text = text[:-1]
     Path(out).write_text("\n".join(text) + "\n")
     print(f"wrote {out}")
 
@@ -883,19 +891,24 @@ def plot_captions(sheet, step_run, wake_run):
     model = sheet.model_run()
     drawn = read_amplitudes(sheet.amplitudes)
     corners = ", ".join(corner for corner in sheet.model_corners if corner in drawn)
+    filter_words = source_words(corner_spread(sheet.corners, "f0").netlist)
+    amplitude_netlists = {cell.netlist for cells in drawn.values() for cell in cells.values()}
+    if len(amplitude_netlists) != 1:
+        raise SheetError(f"{sheet.amplitudes.path} mixes netlists ({', '.join(sorted(amplitude_netlists))})")
+    amplitude_words = source_words(amplitude_netlists.pop())
     return [
         ("datasheet_response.png", "frequency response",
          f"Frequency response. Lines are the model at {corners} ({model}). Dots mark the transistor f0 at each "
-         f"corner, from the extracted core ({sheet.corners.run})."),
+         f"corner, from the {filter_words} ({sheet.corners.run})."),
         ("datasheet_thd.png", "THD against amplitude",
          f"THD at 50 kHz against input amplitude. Lines are the model ({model}). Dots are the transistors, "
-         f"from the extracted core ({sheet.amplitudes.run}). Dashed and dotted lines are the limit and the "
+         f"from the {amplitude_words} ({sheet.amplitudes.run}). Dashed and dotted lines are the limit and the "
          "stretch limit, which hold at 1 Vppd."),
         ("datasheet_step.png", "step response",
-         f"Step response to a 0.5 V differential input step at tt, from the extracted core "
+         f"Step response to a 0.5 V differential input step at tt, from the {filter_words} "
          f"(`signoff sim signoff/ortaf.toml step --corner tt`, {step_run})."),
         ("datasheet_wake.png", "wake-up",
-         f"Wake-up from power-down with a 100 mV DC input at tt, from the extracted core "
+         f"Wake-up from power-down with a 100 mV DC input at tt, from the {filter_words} "
          f"(`signoff sim signoff/ortaf.toml wake --corner tt`, {wake_run})."),
         ("datasheet_yield.png", "f0 distribution",
          f"Distribution of f0 over the model's draws ({model})."),
