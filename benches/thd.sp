@@ -24,8 +24,10 @@ Vena ena_src 0 PWL(0 0 1u 0 1.01u {vccd})
 Vip inp_src 0 SIN({vicm} {vppd/4} {freq})
 Vin inn_src 0 SIN({vicm} {-vppd/4} {freq})
 
+* A 20 ns step gave the THD of a 5 ns step within 0.003 dB at 50 and 100 kHz, at
+* tt, ss_cold and ff_cold, in under half the time.
 .save v(outp) v(outn)
-.tran 5n 102u 21u
+.tran 20n 102u 21u
 
 .control
 run

@@ -89,6 +89,7 @@ class Run:
     path: Path
     lines: list = field(default_factory=list)
     extracted: list = field(default_factory=list)
+    schematics: list = field(default_factory=list)
     date: str = ""
 
 
@@ -174,6 +175,7 @@ def read_values(run, config):
         raise TableError(f"{run.path} is not a spec/values.csv of signoff sim")
     run.date = datetime.datetime.fromtimestamp(run.path.stat().st_mtime, datetime.timezone.utc).date().isoformat()
     run.extracted = extracted_cells(run.path.parent.parent / "netlists")
+    run.schematics = schematic_cells(run.path.parent.parent / "netlists")
 
     for place, row, where, number_value, netlist in checked_lines(run.path, text, config, run.benches):
         corner, sample, statistic = split_where(where, place)
@@ -218,6 +220,31 @@ def extracted_cells(folder):
             raise TableError(f"{path} is neither a schematic nor an extraction: {first!r}")
         found.append(path.name.removesuffix(".spice"))
     return found
+
+
+def schematic_cells(folder):
+    """Cells that the run simulated from their schematics, by the netlists that signoff wrote."""
+    if not folder.is_dir():
+        raise TableError(f"{folder} is missing, so the netlists of the run are unknown")
+    return [path.name.removesuffix(".schematic.spice") for path in sorted(folder.glob("*.schematic.spice"))]
+
+
+def netlist_sentence(extracted, schematics):
+    """What the runs simulated from an extraction and what from a schematic."""
+    if extracted and not schematics:
+        return (f"The runs simulated every leaf block ({', '.join(extracted)}) from its extracted layout, with "
+                "estimated wire loads only between the blocks.")
+    if extracted:
+        return (f"The runs simulated {', '.join(extracted)} from its extracted layout and the other blocks from "
+                "their schematics.")
+    return "The runs simulated every block from its schematic."
+
+
+def folders_sentence(folders):
+    """netlist_sentence for the netlists folders of several runs."""
+    extracted = sorted({cell for folder in folders for cell in extracted_cells(folder)})
+    schematics = sorted({cell for folder in folders for cell in schematic_cells(folder)})
+    return netlist_sentence(extracted, schematics)
 
 
 def worst(row, values):
@@ -420,17 +447,16 @@ def corner_list(config, corners):
 
 def legend(runs, extra=""):
     extracted = sorted({cell for run in runs for cell in run.extracted})
-    if extracted:
-        source = (f"The runs simulated {', '.join(extracted)} from its extracted layout and the other blocks from their "
-                  "schematics, which signoff's values.csv records as schematic.")
-    else:
-        source = "The runs simulated every block from its schematic, and no extracted layout."
+    schematics = sorted({cell for run in runs for cell in run.schematics})
+    source = netlist_sentence(extracted, schematics)
+    if extracted and schematics:
+        source = source[:-1] + ", which signoff's values.csv records as schematic."
     return [
         source,
         "",
         "In each cell, ✓ marks a figure that meets the row's limit and ✗ one that misses it. "
         "sch marks a figure from the schematic, sch+ext one with the extracted core and the other blocks from their "
-        "schematics, and ext one with every block extracted. A row printed more than once in one run (ipd, the CMFB "
+        "schematics, and ext one with every leaf block extracted. A row printed more than once in one run (ipd, the CMFB "
         "margin of X and Y) shows its worst value. A row with no limit is recorded and gates nothing. "
         "A stretch row gates nothing either." + extra,
     ]

@@ -317,3 +317,16 @@ def test_mismatch_missing_run_fails(tmp_path):
     code, _, stderr = make_table("mc", MISMATCH, runs, tmp_path / "table.md", samples=3)
     assert code == 1 and "missing" in stderr
     assert not (tmp_path / "table.md").exists()
+
+
+def test_every_block_extracted_is_said(tmp_path):
+    values = copy_run("corners", tmp_path, lambda lines: [line.replace("schematic", "configured") for line in lines])
+    netlists = values.parent.parent / "netlists"
+    for path in netlists.glob("*.schematic.spice"):
+        path.unlink()
+    for cell in ("core", "arrays"):
+        (netlists / f"{cell}.spice").write_text(f"* {cell}, extracted by Magic\n")
+    code, _, stderr = make_table("corners", MATRIX, corner_run(values), tmp_path / "table.md")
+    assert code == 0, stderr
+    assert read_rows(tmp_path / "table.md")[("gain", "")]["ss_cold"] == "9.5 ✗ ext"
+    assert "every leaf block (arrays, core) from its extracted layout" in (tmp_path / "table.md").read_text()

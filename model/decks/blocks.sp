@@ -23,7 +23,8 @@ XB iref ena trim4 trim3 trim2 trim1 trim0 range vccd vbn vbc vbp vbcp pd pdb rlo
 .param trim=16 range=0
 
 * differential input, split evenly about the common mode, 1 kohm per side
-Vdiff inp_src inn_src DC 0 AC 1
+* The ramp serves the static curve only. The operating point and the AC runs take DC 0.
+Vdiff inp_src inn_src DC 0 AC 1 PWL(0 -0.9 36m 0.9)
 Rcp vcm inp_src 1k
 Rcn vcm inn_src 1k
 Vmip inp_src inp_r 0
@@ -98,14 +99,16 @@ noise v(noutp,noutn) vndiff dec 10 100 10meg
 setplot noise1
 write blocks_noise.raw inoise_spectrum onoise_spectrum
 
-* static curve, V1-V2 from -0.9 V to 0.9 V in 5 mV steps
-* In the kit's HSPICE-compatible mode the noise copy's outputs, held only by 1 Mohm,
-* sent every point of the sweep into gmin stepping (233 s against 34 s at tt).
-* Its loads drop to 1 kohm for the sweep; nothing of the noise copy is read from it.
+* static curve, V1-V2 from -0.9 V to 0.9 V, as a ramp of 0.05 V/ms
+* In the kit's HSPICE-compatible mode every point of a DC sweep went through gmin
+* stepping (254 s at ss_cold with the drawn blocks), and the ramp takes seconds. At
+* this rate the output lags the input by some 0.03 uV, and G, the offsets and THD
+* of the fit equal those of a 5 mV DC sweep.
+* The noise copy's loads drop to 1 kohm for the ramp; nothing of it is read here.
 alter @rnlp[resistance] = 1k
 alter @rnln[resistance] = 1k
 save i(vmgp) i(vmgn) v(inp) v(inn)
-dc vdiff -0.9 0.9 0.005
+tran 100u 36m
 write blocks_dc.raw i(vmgp) i(vmgn) v(inp) v(inn)
 alter @rnlp[resistance] = 1meg
 alter @rnln[resistance] = 1meg

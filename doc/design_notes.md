@@ -292,3 +292,9 @@ With the arrays drawn and extracted, f0 at tt fell from 486.9 to 473.6 kHz and f
 The first drawing was lower still (452.8 kHz at tt), because Magic extracts about 9.5 fF of metal4 over metal3 between the plates of every unit drawn with the generator's full top-plate contact. layout/ortaf_cint.py contacts each top plate along one 1.45 µm strip on the side of its wire (the generator's ccov), which brings that term to 2.65 fF per unit and the coupling between P and N from 217 to 47 fF. Metal2 bottom-plate lines under the plates put about 1 pF on each switched X net, so they now run in the gaps between the plates.
 
 The unit counts were then set again from the ac bench at tt with the core, the output stage, the CMFB and the arrays extracted, for the former f0 at tt in the 500 kHz range, twice that in the 1 MHz range and the same Q. 122 units per side on X and 43 on Y, of which 68 and 35 are switched, give 485.9 kHz with Q 0.711 and 974.4 kHz with Q 0.714 (`signoff sim signoff/ortaf.toml ac ac_1m --corner tt` on a copy with these counts). At ss_hot and ff_cold they give 363.1 and 697.7 kHz, and 732.2 and 1391.8 kHz in the 1 MHz range.
+
+## Model bench's static curve as a ramp
+
+With every block extracted, the 361-point DC sweep of the model bench took 254 s at ss_cold on an idle core (ngspice on a copy of the deck with signoff's start-up lines), and the planted fault vbn_diode_short, which reruns the model bench at five corners, took 801 s of the faults check. Every point went through dynamic gmin stepping whatever its step: 181 points at 10 mV took 88 s and 1 mV steps ran past 590 s. Taking parts out of the deck (the arrays, the noise copy, the second transconductor, the load gate) did not stop it, and neither did rshunt. A 10 mV step alone also failed, because the static-curve fit then no longer covered ±0.12 V about the offset.
+
+The static curve now comes from a transient ramp of V1−V2 from −0.9 to 0.9 V over 36 ms, while the operating point and the AC runs still take Vdiff at DC 0. At tt, ss_cold and ff_cold the model's f0 error moved by at most 0.0013 %, THD by at most 0.02 dB and G not at all, and over three mismatch samples at tt the offsets (−1034 to 3205 µV) and G were the same to the digit (`signoff sim signoff/ortaf.toml model --corner tt --samples 3` with each deck). The three corners took 28 s together.
