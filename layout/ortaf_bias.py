@@ -4,9 +4,11 @@
 import argparse
 from pathlib import Path
 
-from common import (MET1, MET2, MET3, VIA1, VIA2, MET3_LABEL, VIA1_CUT, VIA1_PAD, VIA2_CUT,
-                    Device, Terminal, boxes, check_tools, db, fail, fresh_folder, gencell, label,
-                    mos_gencell, read_cell, run_magic, snap, square, write)
+from common import (MET1, MET2, MET3_LABEL, METAL2_SPACE, STUB, VIA1_PAD, VIA2_CUT, Terminal,
+                    boxes, check_placed, check_tools, db, draw_nets, draw_tracks, fail,
+                    fresh_folder, gather_channels, gencell, generate_devices, label_ports,
+                    new_layout, read_cell, run_stub, side_trunks, snap, split, square, terminals,
+                    variant_name, variant_of, write)
 
 # device sizes in um, equal to spice/ortaf_bias.spice
 DEVICES = {
@@ -159,7 +161,6 @@ ROWS = [
 ]
 
 # rules and pitches, in nm
-STUB = 370
 TRACK, TRACK_PITCH = 400, 700
 TRUNK_PITCH = 800
 TRACK_END, TRACK_SPACE = 300, 400
@@ -167,27 +168,9 @@ CLEARANCE = 300
 ROW_GAP = 1500
 GAP = {("n", "n"): 800, ("p", "p"): 0, ("n", "p"): 1500, ("p", "n"): 1500, ("r", "n"): 800,
        ("n", "r"): 800, ("r", "p"): 1500, ("p", "r"): 1500}
-METAL2_SPACE = 140
 VIA2_SPACE = 200
 BODY_OFFSET = 600
 RING_METAL = 230
-
-
-def split(slot):
-    name, _, count = slot.partition("/")
-    return name, int(count or 1)
-
-
-def variant_of(name, count):
-    kind, width, length, fingers = DEVICES[name][:4]
-    fingers_piece = fingers // count if fingers % count == 0 else 1
-    return kind, width / count, length, max(1, fingers_piece)
-
-
-def variant_name(variant):
-    kind, width, length, fingers = variant
-    text = "%sfet_w%g_l%g_nf%d" % (kind, width, length, fingers)
-    return text.replace(".", "p")
 
 
 def row_items(row):
@@ -200,57 +183,22 @@ def row_items(row):
 
 
 def check_floorplan():
-    share = {name: 0.0 for name in list(DEVICES) + list(RESISTORS)}
+    slots = []
+    for row in ROWS:
+        for slot in row["pieces"]:
+            slots += list(RESISTORS) if slot == RESISTOR_SLOT else slot.split("^")
+    check_placed(list(DEVICES) + list(RESISTORS), slots)
+
+    # take the dummies from a listed device, and stack only like devices
     for row in ROWS:
         if "dummy" in row and row["dummy"] not in DEVICES:
             fail("floorplan takes its dummies from %s, which is not in the device table" % row["dummy"])
         for slot in row["pieces"]:
             if slot == RESISTOR_SLOT:
-                for name in RESISTORS:
-                    share[name] += 1.0
                 continue
-            for piece in slot.split("^"):
-                name, count = split(piece)
-                if name not in DEVICES:
-                    fail("floorplan names %s, which is not in the device table" % name)
-                share[name] += 1.0 / count
             kinds = {DEVICES[split(piece)[0]][0] for piece in slot.split("^")}
             if len(kinds) > 1:
                 fail("%s stacks an nfet and a pfet" % slot)
-    for name, total in share.items():
-        if abs(total - 1.0) > 1e-9:
-            fail("%s is placed %.2f times, not once" % (name, total))
-
-
-def terminals(device, x, y, nets, mirrored, leaves_up):
-    """Via pads of one placed piece: every strip, every gate bar and the body ring.
-
-    leaves_up(role, net) tells whether a strip, gate or body stub runs upwards.
-    """
-    drain, gate, source, body = nets
-    found = []
-    half = VIA1_PAD // 2
-
-    # reach every drain and source strip
-    for index, strip in enumerate(device.strips):
-        order = device.fingers - index if mirrored else index
-        net = source if order % 2 == 0 else drain
-        sx, sy = snap(x + strip.center().x), snap(y + device.middle)
-        found.append(Terminal(net, sx, sy, square(sx, sy, VIA1_PAD), leaves_up("strip", net)))
-
-    # take the gates from the top bars, or from the bottom ones for a gate led down
-    gate_up = leaves_up("gate", gate)
-    for bar in (device.tops if gate_up else device.bottoms):
-        gx = snap(x + bar.center().x)
-        gy = snap(y + (bar.bottom + half if gate_up else bar.top - half))
-        found.append(Terminal(gate, gx, gy, square(gx, gy, VIA1_PAD), gate_up))
-
-    # tap the body ring beside the first strip, since a body stub between the strips
-    # would pass a 0.5 um device's gate stub
-    bx = snap(x + device.strips[0].center().x - BODY_OFFSET)
-    by = snap(y + device.ring.top - half)
-    found.append(Terminal(body, bx, by, square(bx, by, VIA1_PAD), leaves_up("body", body)))
-    return found
 
 
 class Resistor:
@@ -307,25 +255,6 @@ class Stack:
         self.bbox = lower.bbox + upper.bbox.moved(0, self.lift)
 
 
-def generate_devices(folder):
-    """Run the kit's generator once for every distinct piece, and once for the resistors."""
-    variants = {}
-    for row in ROWS:
-        for slot, _ in row_items(row):
-            if slot != RESISTOR_SLOT:
-                for name in slot.split("^"):
-                    variant = variant_of(*split(name))
-                    variants[variant_name(variant)] = variant
-
-    script = "".join(mos_gencell(name, *variant) for name, variant in sorted(variants.items()))
-    # a dummy strip on each side of the pair
-    script += gencell("resistors", "sky130_fd_pr__res_high_po_0p69", w="%g" % RESISTOR_WIDTH,
-                      l="%g" % RESISTOR_LENGTH, nx=2 + len(RESISTORS), m=1, guard=1, full_metal=1,
-                      viagb=100, viagt=100, viagl=100, viagr=100)
-    run_magic(folder, "devices.tcl", script)
-    return variants
-
-
 def kind_of(slot):
     return "r" if slot == RESISTOR_SLOT else DEVICES[split(slot.split("^")[0])[0]][0]
 
@@ -340,7 +269,7 @@ def lay_out_row(row, devices, resistor):
         if slot == RESISTOR_SLOT:
             part = resistor
         else:
-            parts = [devices[variant_name(variant_of(*split(name)))] for name in slot.split("^")]
+            parts = [devices[variant_name(variant_of(DEVICES, name))] for name in slot.split("^")]
             part = Stack(*parts) if len(parts) == 2 else parts[0]
         x = snap(x - part.bbox.left)
         placed.append((slot, dummy, part, x))
@@ -355,19 +284,23 @@ def lay_out_row(row, devices, resistor):
     def usual(role, net):
         return net not in down if role == "gate" else net in up
 
+    # tap every body ring beside the first strip, since a body stub between the strips
+    # would pass a 0.5 um device's gate stub
     found = []
     for slot, dummy, part, x in pieces:
         if slot == RESISTOR_SLOT:
             found += part.terminals(x, up)
         elif dummy:
-            found += terminals(part, x, 0, (dummy,) * 4, x > 0, lambda role, net: False)
+            found += terminals(part, x, 0, (dummy,) * 4, x > 0, lambda role, net: False,
+                               BODY_OFFSET)
         elif isinstance(part, Stack):
             lower, upper = (split(name)[0] for name in slot.split("^"))
-            found += terminals(part.lower, x, 0, DEVICES[lower][4:], x > 0, lambda role, net: False)
-            found += terminals(part.upper, x, part.lift, DEVICES[upper][4:], x > 0,
-                               lambda role, net: True)
+            found += terminals(part.lower, x, 0, DEVICES[lower][4:], x > 0, lambda role, net: False,
+                               BODY_OFFSET)
+            found += terminals(part.upper, x, part.lift, DEVICES[upper][4:], x > 0, None,
+                               BODY_OFFSET)
         else:
-            found += terminals(part, x, 0, DEVICES[split(slot)[0]][4:], x > 0, usual)
+            found += terminals(part, x, 0, DEVICES[split(slot)[0]][4:], x > 0, usual, BODY_OFFSET)
 
     low = min(part.bbox.bottom for _, _, part, _ in pieces)
     high = max(part.bbox.top for _, _, part, _ in pieces)
@@ -448,46 +381,27 @@ def main():
     check_floorplan()
     folder = fresh_folder(Path(args.out) / "magic" / "ortaf_bias")
 
-    # generate the devices and read them back
+    # generate the devices, with a dummy strip on each side of the resistor pair
     print("ortaf_bias: generating devices")
-    variants = generate_devices(folder)
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell("ortaf_bias")
-    devices = {}
-    for name, variant in variants.items():
-        cell = read_cell(layout, folder / (name + ".gds"), "ortaf_bias_" + name)
-        devices[name] = Device(cell, variant[3])
+    layout, top = new_layout("ortaf_bias")
+    slots = [name for row in ROWS for slot, _ in row_items(row) if slot != RESISTOR_SLOT
+             for name in slot.split("^")]
+    resistors = gencell("resistors", "sky130_fd_pr__res_high_po_0p69", w="%g" % RESISTOR_WIDTH,
+                        l="%g" % RESISTOR_LENGTH, nx=2 + len(RESISTORS), m=1, guard=1, full_metal=1,
+                        viagb=100, viagt=100, viagl=100, viagr=100)
+    devices = generate_devices(layout, folder, "ortaf_bias", DEVICES, slots, resistors)
     resistor = Resistor(layout, read_cell(layout, folder / "resistors.gds", "ortaf_bias_res_high_po"))
 
     # lay out the rows
     print("ortaf_bias: placing rows")
     rows = [lay_out_row(row, devices, resistor) for row in ROWS]
 
-    # gather the channels' terminals; channel k lies above row k, the last below the last row
-    channels = []
-    for index in range(len(rows) + 1):
-        below = [t for t in rows[index]["terminals"] if t.up] if index < len(rows) else []
-        above = [t for t in rows[index - 1]["terminals"] if not t.up] if index else []
-        channels.append({"below": below, "above": above})
-
-    # join a net's tracks in several channels by a trunk at the side
-    present = {}
-    for index, channel in enumerate(channels):
-        for t in channel["below"] + channel["above"]:
-            present.setdefault(t.net, set()).add(index)
+    # gather the channels' terminals, and join a net's tracks in several channels by a
+    # trunk at the side
+    channels = gather_channels(rows)
     sides = [abs(x + part.bbox.left) for entry in rows for _, _, part, x in entry["pieces"]]
     sides += [abs(x + part.bbox.right) for entry in rows for _, _, part, x in entry["pieces"]]
-    edge = max(sides)
-    trunks, count = {}, {-1: 0, 1: 0}
-    all_terminals = [t for entry in rows for t in entry["terminals"]]
-    for net in sorted(present):
-        if len(present[net]) < 2:
-            continue
-        xs = [t.x for t in all_terminals if t.net == net]
-        side = -1 if sum(xs) < 0 else 1
-        trunks[net] = side * (edge + CLEARANCE + TRUNK_PITCH * count[side])
-        count[side] += 1
+    trunks = side_trunks(channels, max(sides) + CLEARANCE, TRUNK_PITCH)
 
     # order each channel's tracks and find how far along the channel each runs
     # Where stubs from both sides would cross whatever the order, a net with a trunk
@@ -520,16 +434,10 @@ def main():
             rows[index - 1]["y"] = floor - rows[index - 1]["low"]
     for entry in rows:
         for t in entry["terminals"]:
-            t.y += entry["y"]
-            t.pad = t.pad.moved(0, entry["y"])
-    spans = {}
-    for channel in channels:
-        for name, track in channel["tracks"].items():
-            spans.setdefault(name.split("/")[0], []).append(track)
+            t.lift(entry["y"])
 
     # place the devices
     print("ortaf_bias: wiring")
-    layer = {key: layout.layer(*key) for key in (MET1, MET2, MET3, VIA1, VIA2, MET3_LABEL)}
     metal2 = {}
     for entry in rows:
         for slot, _, part, x in entry["pieces"]:
@@ -548,55 +456,20 @@ def main():
     for index, channel in enumerate(channels):
         for t, from_below in ([(t, True) for t in channel["below"]] + [(t, False) for t in channel["above"]]):
             name = track_of(channel, t, from_below)
-            track = channel["tracks"][name]
-            top.shapes(layer[MET1]).insert(t.pad)
-            top.shapes(layer[VIA1]).insert(square(t.x, t.y, VIA1_CUT))
-            stub = db.Box(t.x - STUB // 2, min(t.y, track) - STUB // 2,
-                          t.x + STUB // 2, max(t.y, track) + STUB // 2)
-            metal2.setdefault(t.net, db.Region()).insert(stub)
             # one via where stubs of a net land on a track side by side
             xs = extent.setdefault((index, name), [])
-            if all(abs(t.x - other) >= VIA2_CUT + VIA2_SPACE for other in xs):
-                top.shapes(layer[VIA2]).insert(square(t.x, track, VIA2_CUT))
+            via2 = all(abs(t.x - other) >= VIA2_CUT + VIA2_SPACE for other in xs)
+            run_stub(top, t, channel["tracks"][name], metal2, via2)
             xs.append(t.x)
 
     # draw the tracks and the trunks
-    labels = {}
-    for (index, name), xs in sorted(extent.items()):
-        track = channels[index]["tracks"][name]
-        net = name.split("/")[0]
-        if net in trunks:
-            xs = xs + [trunks[net]]
-            top.shapes(layer[VIA2]).insert(square(trunks[net], track, VIA2_CUT))
-        top.shapes(layer[MET3]).insert(db.Box(min(xs) - TRACK_END, track - TRACK // 2,
-                                              max(xs) + TRACK_END, track + TRACK // 2))
-        labels.setdefault(net, (sum(xs) // len(xs), track))
-    for net, x in trunks.items():
-        ys = spans[net]
-        metal2.setdefault(net, db.Region()).insert(
-            db.Box(x - STUB // 2, min(ys) - STUB // 2, x + STUB // 2, max(ys) + STUB // 2))
+    labels = draw_tracks(top, channels, extent, trunks, metal2, TRACK, TRACK_END)
 
-    # close gaps between stubs of one net, then keep stubs of different nets apart
-    # Stubs from both sides of a channel can land on one track less than the spacing
-    # apart, which the rule counts as a violation even on one net.
-    for net, region in metal2.items():
-        region.merge()
-        metal2[net] = region.sized(METAL2_SPACE // 2).sized(-(METAL2_SPACE // 2))
-        top.shapes(layer[MET2]).insert(metal2[net])
-    names = sorted(metal2)
-    for i, first in enumerate(names):
-        grown = metal2[first].sized(METAL2_SPACE)
-        for second in names[i + 1:]:
-            clash = grown & metal2[second]
-            if not clash.is_empty():
-                where = clash.bbox().to_dtype(layout.dbu)
-                fail("metal2 of %s and %s come too close at %s" % (first, second, where))
+    # draw the stubs and keep nets apart
+    draw_nets(top, MET2, "metal2", metal2, METAL2_SPACE, close=True)
 
     # label the ports on metal3
-    for net in PORTS:
-        if net not in labels:
-            fail("port %s has no wire" % net)
-        label(top, MET3_LABEL, net, *labels[net])
+    label_ports(top, MET3_LABEL, PORTS, labels)
     for index, channel in enumerate(channels):
         levels = len(set(channel["tracks"].values()))
         print("ortaf_bias: channel %d holds %d tracks on %d levels" % (index, len(channel["nets"]), levels))

@@ -4,9 +4,10 @@
 import argparse
 from pathlib import Path
 
-from common import (MET1, MET2, MET3, VIA1, VIA2, MET3_LABEL, VIA1_CUT, VIA1_PAD, VIA2_CUT,
-                    Device, Terminal, check_tools, db, fail, fresh_folder, label, mos_gencell,
-                    read_cell, run_magic, snap, square, write)
+from common import (MET2, MET3, VIA2, MET3_LABEL, METAL2_SPACE, METAL3_SPACE, VIA2_CUT,
+                    check_placed, check_tools, db, draw_nets, fail, fresh_folder, generate_devices,
+                    label_ports, new_layout, run_stub, snap, split, square, stub, terminals,
+                    track_box, variant_name, variant_of, write)
 
 CELL = "ortaf_cmfb"
 
@@ -117,107 +118,27 @@ LINKS = [
 # rules and pitches, in nm
 PSDM = (94, 20)
 PSDM_SPACE = 380
-STUB = 370
-TRACK = 500
-METAL2_SPACE = 140
-METAL3_SPACE = 300
+TRACK, TRACK_END = 500, 300
 
 
 def nm(value):
     return snap(value * 1000)
 
 
-def split(slot):
-    name, _, count = slot.partition("/")
-    return name, int(count or 1)
-
-
-def variant_of(name, count):
-    kind, width, length, fingers = DEVICES[name][:4]
-    fingers_piece = fingers // count if fingers % count == 0 else 1
-    return kind, width / count, length, max(1, fingers_piece)
-
-
-def variant_name(variant):
-    kind, width, length, fingers = variant
-    text = "%sfet_w%g_l%g_nf%d" % (kind, width, length, fingers)
-    return text.replace(".", "p")
-
-
 def check_floorplan():
-    share = {name: 0.0 for name in DEVICES}
+    check_placed(DEVICES, [slot for band in BANDS for slot, _, _ in band["pieces"]])
+
+    # give every net of a band a track in it, and every link a net
     for band in BANDS:
         for slot, _, _ in band["pieces"]:
-            name, count = split(slot)
-            if name not in DEVICES:
-                fail("floorplan names %s, which is not in the device table" % name)
-            share[name] += 1.0 / count
+            name, _ = split(slot)
             for net in DEVICES[name][4:]:
                 if net not in band["tracks"]:
                     fail("net %s of %s has no track in band %s" % (net, name, band["name"]))
-    for name, total in share.items():
-        if abs(total - 1.0) > 1e-9:
-            fail("%s is placed %.2f times, not once" % (name, total))
     nets = {net for entry in DEVICES.values() for net in entry[4:]}
     for net, _, _ in LINKS:
         if net not in nets:
             fail("link of %s, which no device uses" % net)
-
-
-def generate_devices(folder):
-    """Run the kit's generator once for every distinct piece."""
-    variants = {}
-    for band in BANDS:
-        for slot, _, _ in band["pieces"]:
-            variant = variant_of(*split(slot))
-            variants[variant_name(variant)] = variant
-
-    script = "".join(mos_gencell(name, *variant) for name, variant in sorted(variants.items()))
-    run_magic(folder, "devices.tcl", script)
-    return variants
-
-
-def terminals(device, x, y, nets, flipped):
-    """Via pads of one placed piece: every strip, every top gate bar and the body ring."""
-    drain, gate, source, body = nets
-    found = []
-    half = VIA1_PAD // 2
-
-    # reach every drain and source strip
-    for index, strip in enumerate(device.strips):
-        order = device.fingers - index if flipped else index
-        net = source if order % 2 == 0 else drain
-        sx, sy = x + strip.center().x, y + device.middle
-        found.append(Terminal(net, sx, sy, square(sx, sy, VIA1_PAD), None))
-
-    # take every gate from its top bar
-    for bar in device.tops:
-        gx, gy = x + bar.center().x, y + bar.bottom + half
-        found.append(Terminal(gate, gx, gy, square(gx, gy, VIA1_PAD), None))
-
-    # tap the body ring under a source strip, or else under the middle gate
-    if body == source:
-        bx = next(t.x for t in found if t.net == source)
-    else:
-        bx = x + device.tops[device.fingers // 2].center().x
-    by = y + device.ring.top - half
-    found.append(Terminal(body, bx, by, square(bx, by, VIA1_PAD), None))
-    return found
-
-
-def stub(x, y_from, y_to):
-    return db.Box(x - STUB // 2, min(y_from, y_to) - STUB // 2, x + STUB // 2, max(y_from, y_to) + STUB // 2)
-
-
-def clashes(regions, space):
-    names = sorted(regions)
-    for i, first in enumerate(names):
-        grown = regions[first].sized(space)
-        for second in names[i + 1:]:
-            clash = grown & regions[second]
-            if not clash.is_empty():
-                return first, second, next(clash.each()).bbox()
-    return None
 
 
 def main():
@@ -232,24 +153,18 @@ def main():
 
     # generate the devices and read them back
     print("%s: generating devices" % CELL)
-    variants = generate_devices(folder)
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell(CELL)
-    devices = {}
-    for name, variant in variants.items():
-        cell = read_cell(layout, folder / (name + ".gds"), "%s_%s" % (CELL, name))
-        devices[name] = Device(cell, variant[3])
+    layout, top = new_layout(CELL)
+    slots = [slot for band in BANDS for slot, _, _ in band["pieces"]]
+    devices = generate_devices(layout, folder, CELL, DEVICES, slots)
 
     # place the pieces and list their terminals
     print("%s: placing %d bands" % (CELL, len(BANDS)))
-    layer = {key: layout.layer(*key) for key in (MET1, MET2, MET3, VIA1, VIA2, MET3_LABEL)}
     found = []
     for band in BANDS:
         y = nm(band["y"])
         for slot, x, flipped in band["pieces"]:
-            name, count = split(slot)
-            device = devices[variant_name(variant_of(name, count))]
+            name, _ = split(slot)
+            device = devices[variant_name(variant_of(DEVICES, slot))]
             x = nm(x)
             top.insert(db.CellInstArray(device.cell.cell_index(), db.Trans(x, y)))
             for t in terminals(device, x, y, DEVICES[name][4:], flipped):
@@ -266,13 +181,11 @@ def main():
     print("%s: wiring" % CELL)
     metal2, tracks = {}, {}
     for t, track in found:
-        top.shapes(layer[MET1]).insert(t.pad)
-        top.shapes(layer[VIA1]).insert(square(t.x, t.y, VIA1_CUT))
-        metal2.setdefault(t.net, db.Region()).insert(stub(t.x, t.y, track))
-        top.shapes(layer[VIA2]).insert(square(t.x, track, VIA2_CUT))
+        run_stub(top, t, track, metal2)
         tracks.setdefault((t.net, track), []).append(t.x)
 
     # join the tracks of a net by metal2 links
+    via2 = layout.layer(*VIA2)
     for net, x, heights in LINKS:
         x, met = nm(x), [nm(y) for y in heights]
         for y in met:
@@ -280,36 +193,21 @@ def main():
                 fail("the link of %s at x = %g um meets no track of it at y = %g um" % (net, x / 1000, y / 1000))
         metal2[net].insert(stub(x, min(met), max(met)))
         for y in met:
-            top.shapes(layer[VIA2]).insert(square(x, y, VIA2_CUT))
+            top.shapes(via2).insert(square(x, y, VIA2_CUT))
             tracks[(net, y)].append(x)
 
     # draw the tracks
     metal3, labels = {}, {}
     for (net, y), xs in sorted(tracks.items()):
-        box = db.Box(min(xs) - 300, y - TRACK // 2, max(xs) + 300, y + TRACK // 2)
-        metal3.setdefault(net, db.Region()).insert(box)
+        metal3.setdefault(net, db.Region()).insert(track_box(xs, y, TRACK, TRACK_END))
         labels.setdefault(net, (snap(sum(xs) / len(xs)), y))
 
-    # close gaps between stubs of one net, then keep nets apart on metal2 and metal3
-    # Stubs a little less than the spacing apart count as a violation even on one net.
-    for net, region in metal2.items():
-        region.merge()
-        metal2[net] = region.sized(METAL2_SPACE // 2).sized(-(METAL2_SPACE // 2))
-        top.shapes(layer[MET2]).insert(metal2[net])
-    for net, region in metal3.items():
-        region.merge()
-        top.shapes(layer[MET3]).insert(region)
-    for name, regions, space in (("metal2", metal2, METAL2_SPACE), ("metal3", metal3, METAL3_SPACE)):
-        clash = clashes(regions, space)
-        if clash:
-            first, second, where = clash
-            fail("%s of %s and %s come too close at %s" % (name, first, second, where.to_dtype(layout.dbu)))
+    # draw the stubs and tracks and keep nets apart
+    draw_nets(top, MET2, "metal2", metal2, METAL2_SPACE, close=True)
+    draw_nets(top, MET3, "metal3", metal3, METAL3_SPACE)
 
     # label the ports on metal3
-    for net in PORTS:
-        if net not in labels:
-            fail("port %s has no wire" % net)
-        label(top, MET3_LABEL, net, *labels[net])
+    label_ports(top, MET3_LABEL, PORTS, labels)
     write(layout, top, args.out)
 
 

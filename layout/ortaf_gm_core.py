@@ -4,9 +4,11 @@
 import argparse
 from pathlib import Path
 
-from common import (MET1, MET2, MET3, VIA1, VIA2, MET3_LABEL, VIA1_CUT, VIA1_PAD, VIA2_CUT,
-                    Device, Terminal, check_tools, db, fail, fresh_folder, label, mos_gencell,
-                    read_cell, run_magic, snap, square, well_gencell, write)
+from common import (MET2, MET3_LABEL, METAL2_SPACE, VIA1_PAD, Terminal, check_placed, check_tools,
+                    db, draw_nets, draw_tracks, fail, fresh_folder, gather_channels,
+                    generate_devices, label_ports, new_layout, read_cell, run_magic, run_stub,
+                    side_trunks, snap, split, square, terminals, variant_name, variant_of,
+                    well_gencell, write)
 
 # device sizes in um, equal to spice/ortaf_gm_core.spice
 DEVICES = {
@@ -65,32 +67,14 @@ ROWS = [
 ]
 
 # rules and pitches, in nm
-STUB = 370
 TRACK, TRACK_PITCH = 500, 1000
+TRACK_END = 300
 TRUNK_PITCH = 1000
 GAP_NFET = 800          # abutted rings would leave 0.12 um between p+ implants; hvi spacing is 0.7 um
 GAP_PFET = 0            # pfets abut, so their n-wells merge
 WELL_MARGIN = 2500      # device to deep n-well edge, leaves 1.5 um to the n-well ring
 WELL_GAP = 6500         # deep n-well spacing is 6.3 um
 CLEARANCE = 1500
-METAL2_SPACE = 140
-
-
-def split(slot):
-    name, _, count = slot.partition("/")
-    return name, int(count or 1)
-
-
-def variant_of(name, count):
-    kind, width, length, fingers = DEVICES[name][:4]
-    fingers_piece = fingers // count if fingers % count == 0 else 1
-    return kind, width / count, length, max(1, fingers_piece)
-
-
-def variant_name(variant):
-    kind, width, length, fingers = variant
-    text = "%sfet_w%g_l%g_nf%d" % (kind, width, length, fingers)
-    return text.replace(".", "p")
 
 
 def row_slots(row):
@@ -98,68 +82,6 @@ def row_slots(row):
     for _, well_slots in row.get("wells", []):
         slots += well_slots
     return slots
-
-
-def check_floorplan():
-    share = {name: 0.0 for name in DEVICES}
-    for row in ROWS:
-        for slot in row_slots(row):
-            name, count = split(slot)
-            if name not in DEVICES:
-                fail("floorplan names %s, which is not in the device table" % name)
-            share[name] += 1.0 / count
-    for name, total in share.items():
-        if abs(total - 1.0) > 1e-9:
-            fail("%s is placed %.2f times, not once" % (name, total))
-
-
-def terminals(device, x, y, nets, mirrored, up_nets, dummy):
-    """Via pads of one placed piece: every strip, every gate bar and the body ring."""
-    drain, gate, source, body = nets
-    found = []
-    half = VIA1_PAD // 2
-
-    # reach every drain and source strip
-    for index, strip in enumerate(device.strips):
-        order = device.fingers - index if mirrored else index
-        net = source if order % 2 == 0 else drain
-        sx, sy = x + strip.center().x, y + device.middle
-        found.append(Terminal(net, sx, sy, square(sx, sy, VIA1_PAD), dummy is None and net in up_nets))
-
-    # take the gates from the top bars, or from the bottom ones for a dummy
-    bars = device.bottoms if dummy else device.tops
-    for bar in bars:
-        gx = x + bar.center().x
-        if dummy:
-            gy = y + bar.top - half
-        else:
-            gy = y + bar.bottom + half
-        found.append(Terminal(gate, gx, gy, square(gx, gy, VIA1_PAD), not dummy))
-
-    # tap the body ring below the source strip when the body sits at the source
-    # Every stub runs straight down or up, so a body stub at the gate's x would run into
-    # the drain stub of a 0.5 um device.
-    if body == source:
-        bx = next(t.x for t in found if t.net == source)
-    else:
-        bar = device.tops[device.fingers // 2]
-        bx = x + bar.center().x
-    by = y + device.ring.top - half
-    found.append(Terminal(body, bx, by, square(bx, by, VIA1_PAD), dummy is None and body in up_nets))
-    return found
-
-
-def generate_devices(folder):
-    """Run the kit's generator once for every distinct piece."""
-    variants = {}
-    for row in ROWS:
-        for slot in row_slots(row):
-            variant = variant_of(*split(slot))
-            variants[variant_name(variant)] = variant
-
-    script = "".join(mos_gencell(name, *variant) for name, variant in sorted(variants.items()))
-    run_magic(folder, "devices.tcl", script)
-    return variants
 
 
 def lay_out_row(row, devices):
@@ -181,7 +103,7 @@ def lay_out_row(row, devices):
         gap = GAP_PFET if kinds == {"p"} else GAP_NFET
         placed, x = [], 0
         for slot, dummy in items:
-            device = devices[variant_name(variant_of(*split(slot)))]
+            device = devices[variant_name(variant_of(DEVICES, slot))]
             x -= device.bbox.left
             placed.append((slot, dummy, device, x))
             x += device.bbox.right + gap
@@ -203,11 +125,16 @@ def lay_out_row(row, devices):
 
     # list the terminals; pieces right of the axis take mirrored drain and source strips
     up = set(row["up"])
+
+    def usual(role, net):
+        return role == "gate" or net in up
+
     found = []
     for slot, dummy, device, x in pieces:
-        name, _ = split(slot)
-        nets = DEVICES[name][4:] if dummy is None else (dummy,) * 4
-        found += terminals(device, x, 0, nets, x > 0, up, dummy)
+        if dummy:
+            found += terminals(device, x, 0, (dummy,) * 4, x > 0, lambda role, net: False)
+        else:
+            found += terminals(device, x, 0, DEVICES[split(slot)[0]][4:], x > 0, usual)
 
     # allow for the n-well ring, which reaches 0.55 um outside the deep n-well
     ring = 550 if wells else 0
@@ -251,19 +178,14 @@ def main():
 
     # check the tools and the floorplan
     check_tools()
-    check_floorplan()
+    slots = [slot for row in ROWS for slot in row_slots(row)]
+    check_placed(DEVICES, slots)
     folder = fresh_folder(Path(args.out) / "magic" / "ortaf_gm_core")
 
     # generate the devices and read them back
     print("ortaf_gm_core: generating devices")
-    variants = generate_devices(folder)
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell("ortaf_gm_core")
-    devices = {}
-    for name, variant in variants.items():
-        cell = read_cell(layout, folder / (name + ".gds"), "ortaf_gm_core_" + name)
-        devices[name] = Device(cell, variant[3])
+    layout, top = new_layout("ortaf_gm_core")
+    devices = generate_devices(layout, folder, "ortaf_gm_core", DEVICES, slots)
 
     # lay out the rows, then the wells with their ties
     print("ortaf_gm_core: placing rows")
@@ -276,12 +198,8 @@ def main():
         print("ortaf_gm_core: generating isolated p-wells")
         generate_wells(folder, rows)
 
-    # gather the channels' terminals; channel k lies above row k, the last below the last row
-    channels = []
-    for index in range(len(rows) + 1):
-        below = [t for t in rows[index]["terminals"] if t.up] if index < len(rows) else []
-        above = [t for t in rows[index - 1]["terminals"] if not t.up] if index else []
-        channels.append({"below": below, "above": above})
+    # gather the channels' terminals
+    channels = gather_channels(rows)
     for channel in channels:
         nets = {}
         for t in channel["below"]:
@@ -304,31 +222,16 @@ def main():
             y = rows[index]["y"] + rows[index]["low"]
     for entry in rows:
         for t in entry["terminals"]:
-            t.y += entry["y"]
-            t.pad = t.pad.moved(0, entry["y"])
+            t.lift(entry["y"])
 
     # join a net's tracks in several channels by a trunk at the side
-    spans = {}
-    for channel in channels:
-        for net, track in channel["tracks"].items():
-            spans.setdefault(net, []).append(track)
     sides = [abs(x + device.bbox.left) for entry in rows for _, _, device, x in entry["pieces"]]
     sides += [abs(x + device.bbox.right) for entry in rows for _, _, device, x in entry["pieces"]]
     sides += [max(abs(area.left), abs(area.right)) + 550 for entry in rows for _, area in entry["wells"]]
-    edge = max(sides)
-    trunks, count = {}, {-1: 0, 1: 0}
-    all_terminals = [t for entry in rows for t in entry["terminals"]]
-    for net in sorted(spans):
-        if len(spans[net]) < 2:
-            continue
-        xs = [t.x for t in all_terminals if t.net == net]
-        side = -1 if sum(xs) < 0 else 1
-        trunks[net] = side * (edge + 2000 + TRUNK_PITCH * count[side])
-        count[side] += 1
+    trunks = side_trunks(channels, max(sides) + 2000, TRUNK_PITCH)
 
     # place the devices and the wells
     print("ortaf_gm_core: wiring")
-    layer = {key: layout.layer(*key) for key in (MET1, MET2, MET3, VIA1, VIA2, MET3_LABEL)}
     metal2 = {}
     for entry in rows:
         for _, _, device, x in entry["pieces"]:
@@ -341,51 +244,17 @@ def main():
     extent = {}
     for index, channel in enumerate(channels):
         for t in channel["below"] + channel["above"]:
-            track = channel["tracks"][t.net]
-            top.shapes(layer[MET1]).insert(t.pad)
-            top.shapes(layer[VIA1]).insert(square(t.x, t.y, VIA1_CUT))
-            stub = db.Box(t.x - STUB // 2, min(t.y, track) - STUB // 2,
-                          t.x + STUB // 2, max(t.y, track) + STUB // 2)
-            metal2.setdefault(t.net, db.Region()).insert(stub)
-            top.shapes(layer[VIA2]).insert(square(t.x, track, VIA2_CUT))
+            run_stub(top, t, channel["tracks"][t.net], metal2)
             extent.setdefault((index, t.net), []).append(t.x)
 
     # draw the tracks and the trunks
-    labels = {}
-    for (index, net), xs in extent.items():
-        track = channels[index]["tracks"][net]
-        if net in trunks:
-            xs = xs + [trunks[net]]
-            top.shapes(layer[VIA2]).insert(square(trunks[net], track, VIA2_CUT))
-        top.shapes(layer[MET3]).insert(db.Box(min(xs) - 300, track - TRACK // 2,
-                                              max(xs) + 300, track + TRACK // 2))
-        labels.setdefault(net, (sum(xs) // len(xs), track))
-    for net, x in trunks.items():
-        ys = spans[net]
-        metal2.setdefault(net, db.Region()).insert(
-            db.Box(x - STUB // 2, min(ys) - STUB // 2, x + STUB // 2, max(ys) + STUB // 2))
+    labels = draw_tracks(top, channels, extent, trunks, metal2, TRACK, TRACK_END)
 
-    # close gaps between stubs of one net, then keep stubs of different nets apart
-    # Stubs from both sides of a channel can land on one track less than the spacing
-    # apart, which the rule counts as a violation even on one net.
-    for net, region in metal2.items():
-        region.merge()
-        metal2[net] = region.sized(METAL2_SPACE // 2).sized(-(METAL2_SPACE // 2))
-        top.shapes(layer[MET2]).insert(metal2[net])
-    names = sorted(metal2)
-    for i, first in enumerate(names):
-        grown = metal2[first].sized(METAL2_SPACE)
-        for second in names[i + 1:]:
-            clash = grown & metal2[second]
-            if not clash.is_empty():
-                where = clash.bbox().to_dtype(layout.dbu)
-                fail("metal2 of %s and %s come too close at %s" % (first, second, where))
+    # draw the stubs and keep nets apart
+    draw_nets(top, MET2, "metal2", metal2, METAL2_SPACE, close=True)
 
     # label the ports on metal3
-    for net in PORTS:
-        if net not in labels:
-            fail("port %s has no wire" % net)
-        label(top, MET3_LABEL, net, *labels[net])
+    label_ports(top, MET3_LABEL, PORTS, labels)
     write(layout, top, args.out)
 
 

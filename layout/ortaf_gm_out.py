@@ -4,9 +4,10 @@
 import argparse
 from pathlib import Path
 
-from common import (MET1, MET2, MET3, VIA1, VIA2, MET3_LABEL, VIA1_CUT, VIA1_PAD, VIA2_CUT,
-                    Device, Terminal, check_tools, db, fail, fresh_folder, label, mos_gencell,
-                    read_cell, run_magic, snap, square, write)
+from common import (MET2, MET3, VIA2, MET3_LABEL, METAL2_SPACE, METAL3_SPACE, VIA2_CUT,
+                    check_placed, check_tools, db, draw_nets, fail, fresh_folder, generate_devices,
+                    label_ports, new_layout, run_stub, snap, split, square, stub, terminals,
+                    track_box, variant_name, variant_of, write)
 
 CELL = "ortaf_gm_out"
 
@@ -56,31 +57,11 @@ ROWS = [
 ]
 
 # rules and pitches, in nm
-STUB = 370
-TRACK = 500
+TRACK, TRACK_END = 500, 300
 GAP_SAME = 0            # pieces of one type abut, so the pfets' n-wells merge
 GAP_MIXED = 1000        # n-well to the nfet's p-tap ring
 ROW_GAP = 0             # the cascode pfets' n-wells merge with the row above
-METAL2_SPACE = 140
-METAL3_SPACE = 300
 LINK_STEP = 50
-
-
-def split(slot):
-    name, _, count = slot.partition("/")
-    return name, int(count or 1)
-
-
-def variant_of(name, count):
-    kind, width, length, fingers = DEVICES[name][:4]
-    fingers_piece = fingers // count if fingers % count == 0 else 1
-    return kind, width / count, length, max(1, fingers_piece)
-
-
-def variant_name(variant):
-    kind, width, length, fingers = variant
-    text = "%sfet_w%g_l%g_nf%d" % (kind, width, length, fingers)
-    return text.replace(".", "p")
 
 
 def row_tracks(row):
@@ -92,64 +73,18 @@ def row_tracks(row):
 
 
 def check_floorplan():
-    share = {name: 0.0 for name in DEVICES}
+    check_placed(DEVICES, [slot for row in ROWS for slot in row["pieces"]])
+
+    # give every net of a row a track in it
     for index, row in enumerate(ROWS):
         tracks = row_tracks(row)
         for slot in row["pieces"]:
-            name, count = split(slot)
-            if name not in DEVICES:
-                fail("floorplan names %s, which is not in the device table" % name)
-            share[name] += 1.0 / count
+            name, _ = split(slot)
             for net in DEVICES[name][4:]:
                 if net not in tracks:
                     fail("net %s of %s has no track in row %d" % (net, name, index + 1))
         if row.get("dummy") and row["dummy"] not in tracks:
             fail("the dummy net %s has no track in row %d" % (row["dummy"], index + 1))
-    for name, total in share.items():
-        if abs(total - 1.0) > 1e-9:
-            fail("%s is placed %.2f times, not once" % (name, total))
-
-
-def generate_devices(folder):
-    """Run the kit's generator once for every distinct piece."""
-    variants = {}
-    for row in ROWS:
-        for slot in row["pieces"]:
-            variant = variant_of(*split(slot))
-            variants[variant_name(variant)] = variant
-
-    script = "".join(mos_gencell(name, *variant) for name, variant in sorted(variants.items()))
-    run_magic(folder, "devices.tcl", script)
-    return variants
-
-
-def terminals(device, x, y, nets, mirrored):
-    """Via pads of one placed piece: every strip, every top gate bar and the body ring."""
-    drain, gate, source, body = nets
-    found = []
-    half = VIA1_PAD // 2
-
-    # reach every drain and source strip
-    for index, strip in enumerate(device.strips):
-        order = device.fingers - index if mirrored else index
-        net = source if order % 2 == 0 else drain
-        sx, sy = x + strip.center().x, y + device.middle
-        found.append(Terminal(net, sx, sy, square(sx, sy, VIA1_PAD), None))
-
-    # take every gate from its top bar
-    for bar in device.tops:
-        gx, gy = x + bar.center().x, y + bar.bottom + half
-        found.append(Terminal(gate, gx, gy, square(gx, gy, VIA1_PAD), None))
-
-    # tap the body ring under a source strip, or else under the middle gate
-    # A body stub under a strip of another net would run into that strip's pad.
-    if body == source:
-        bx = next(t.x for t in found if t.net == source)
-    else:
-        bx = x + device.tops[device.fingers // 2].center().x
-    by = y + device.ring.top - half
-    found.append(Terminal(body, bx, by, square(bx, by, VIA1_PAD), None))
-    return found
 
 
 def lay_out_row(row, devices):
@@ -161,8 +96,8 @@ def lay_out_row(row, devices):
     # line the pieces up from left to right, nfets and pfets apart
     placed, x, last = [], 0, None
     for slot, dummy in slots:
-        name, count = split(slot)
-        device = devices[variant_name(variant_of(name, count))]
+        name, _ = split(slot)
+        device = devices[variant_name(variant_of(DEVICES, slot))]
         kind = DEVICES[name][0]
         if last is not None:
             x += GAP_SAME if kind == last else GAP_MIXED
@@ -182,21 +117,6 @@ def lay_out_row(row, devices):
     low = min(device.bbox.bottom + dy for _, _, device, _, dy in pieces)
     high = max(device.bbox.top + dy for _, _, device, _, dy in pieces)
     return {"pieces": pieces, "terminals": found, "tracks": row_tracks(row), "low": low, "high": high}
-
-
-def stub(x, y_from, y_to):
-    return db.Box(x - STUB // 2, min(y_from, y_to) - STUB // 2, x + STUB // 2, max(y_from, y_to) + STUB // 2)
-
-
-def clashes(regions, space):
-    names = sorted(regions)
-    for i, first in enumerate(names):
-        grown = regions[first].sized(space)
-        for second in names[i + 1:]:
-            clash = grown & regions[second]
-            if not clash.is_empty():
-                return first, second, clash.bbox()
-    return None
 
 
 def find_link(net, x_range, y_low, y_high, metal2):
@@ -229,14 +149,9 @@ def main():
 
     # generate the devices and read them back
     print("%s: generating devices" % CELL)
-    variants = generate_devices(folder)
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell(CELL)
-    devices = {}
-    for name, variant in variants.items():
-        cell = read_cell(layout, folder / (name + ".gds"), "%s_%s" % (CELL, name))
-        devices[name] = Device(cell, variant[3])
+    layout, top = new_layout(CELL)
+    slots = [slot for row in ROWS for slot in row["pieces"]]
+    devices = generate_devices(layout, folder, CELL, DEVICES, slots)
 
     # stack the rows from the top down
     print("%s: placing rows" % CELL)
@@ -247,12 +162,10 @@ def main():
         y = entry["y"] + entry["low"] - ROW_GAP
     for entry in rows:
         for t in entry["terminals"]:
-            t.y += entry["y"]
-            t.pad = t.pad.moved(0, entry["y"])
+            t.lift(entry["y"])
         entry["tracks"] = {net: entry["y"] + ty for net, ty in entry["tracks"].items()}
 
     # place the devices
-    layer = {key: layout.layer(*key) for key in (MET1, MET2, MET3, VIA1, VIA2, MET3_LABEL)}
     for entry in rows:
         for _, _, device, x, dy in entry["pieces"]:
             top.insert(db.CellInstArray(device.cell.cell_index(), db.Trans(x, entry["y"] + dy)))
@@ -262,14 +175,11 @@ def main():
     metal2, extent = {}, {}
     for index, entry in enumerate(rows):
         for t in entry["terminals"]:
-            track = entry["tracks"][t.net]
-            top.shapes(layer[MET1]).insert(t.pad)
-            top.shapes(layer[VIA1]).insert(square(t.x, t.y, VIA1_CUT))
-            metal2.setdefault(t.net, db.Region()).insert(stub(t.x, t.y, track))
-            top.shapes(layer[VIA2]).insert(square(t.x, track, VIA2_CUT))
+            run_stub(top, t, entry["tracks"][t.net], metal2)
             extent.setdefault((index, t.net), []).append(t.x)
 
     # join a net's tracks in neighbouring rows by a metal2 link
+    via2 = layout.layer(*VIA2)
     for index in range(len(rows) - 1):
         upper, lower = rows[index], rows[index + 1]
         for net in sorted(set(upper["tracks"]) & set(lower["tracks"])):
@@ -283,37 +193,22 @@ def main():
             x = find_link(net, x_range, y_low, y_high, metal2)
             metal2[net].insert(stub(x, y_low, y_high))
             for row_index, track in ((index, y_high), (index + 1, y_low)):
-                top.shapes(layer[VIA2]).insert(square(x, track, VIA2_CUT))
+                top.shapes(via2).insert(square(x, track, VIA2_CUT))
                 extent[(row_index, net)].append(x)
 
     # draw the tracks
     metal3, labels = {}, {}
     for (index, net), xs in extent.items():
         track = rows[index]["tracks"][net]
-        box = db.Box(min(xs) - 300, track - TRACK // 2, max(xs) + 300, track + TRACK // 2)
-        metal3.setdefault(net, db.Region()).insert(box)
+        metal3.setdefault(net, db.Region()).insert(track_box(xs, track, TRACK, TRACK_END))
         labels.setdefault(net, (snap(sum(xs) / len(xs)), track))
 
-    # close gaps between stubs of one net, then keep nets apart on metal2 and metal3
-    # Stubs a little less than the spacing apart count as a violation even on one net.
-    for net, region in metal2.items():
-        region.merge()
-        metal2[net] = region.sized(METAL2_SPACE // 2).sized(-(METAL2_SPACE // 2))
-        top.shapes(layer[MET2]).insert(metal2[net])
-    for net, region in metal3.items():
-        region.merge()
-        top.shapes(layer[MET3]).insert(region)
-    for name, regions, space in (("metal2", metal2, METAL2_SPACE), ("metal3", metal3, METAL3_SPACE)):
-        clash = clashes(regions, space)
-        if clash:
-            first, second, where = clash
-            fail("%s of %s and %s come too close at %s" % (name, first, second, where.to_dtype(layout.dbu)))
+    # draw the stubs and tracks and keep nets apart
+    draw_nets(top, MET2, "metal2", metal2, METAL2_SPACE, close=True)
+    draw_nets(top, MET3, "metal3", metal3, METAL3_SPACE)
 
     # label the ports on metal3
-    for net in PORTS:
-        if net not in labels:
-            fail("port %s has no wire" % net)
-        label(top, MET3_LABEL, net, *labels[net])
+    label_ports(top, MET3_LABEL, PORTS, labels)
     write(layout, top, args.out)
 
 
