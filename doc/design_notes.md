@@ -298,3 +298,19 @@ The unit counts were then set again from the ac bench at tt with the core, the o
 With every block extracted, the 361-point DC sweep of the model bench took 254 s at ss_cold on an idle core (ngspice on a copy of the deck with signoff's start-up lines), and the planted fault vbn_diode_short, which reruns the model bench at five corners, took 801 s of the faults check. Every point went through dynamic gmin stepping whatever its step: 181 points at 10 mV took 88 s and 1 mV steps ran past 590 s. Taking parts out of the deck (the arrays, the noise copy, the second transconductor, the load gate) did not stop it, and neither did rshunt. A 10 mV step alone also failed, because the static-curve fit then no longer covered ±0.12 V about the offset.
 
 The static curve now comes from a transient ramp of V1−V2 from −0.9 to 0.9 V over 36 ms, while the operating point and the AC runs still take Vdiff at DC 0. At tt, ss_cold and ff_cold the model's f0 error moved by at most 0.0013 %, THD by at most 0.02 dB and G not at all, and over three mismatch samples at tt the offsets (−1034 to 3205 µV) and G were the same to the digit (`signoff sim signoff/ortaf.toml model --corner tt --samples 3` with each deck). The three corners took 28 s together.
+
+## CMFB implant spacing between abutted rings
+
+The CMFB's nfets abut, which leaves the p-implants of their guard rings 0.12 µm apart against the 0.38 µm of psdm.1. The kit's KLayout deck reported 33 violations while Magic's rules passed. layout/ortaf_cmfb.py fills p-implant gaps under 0.38 µm between the rings instead of spacing the devices apart. Magic ignores a bare p-implant, so LVS and the extraction are unchanged. A first table of metal2 links joined every track of a net between two heights, which pulled the quads' cmc tracks across the block, and the script's own metal3 check stopped on it. Each link now names the track heights that it joins.
+
+## Bias block drawing
+
+Drawn in 40 µm fingers, XP0 and XP1 left p-diffusion more than 15 µm from an n-tap, which Magic reports as latch-up rule LU.3. Both are drawn in 16 fingers of 20 µm, and the schematic gives the same finger count. The res_high_po generator with vias on all four sides leaves notched metal1 at the ring's corners (met1.1), so the script lays a square metal1 frame over each resistor's ring. Stubs of one net that landed side by side on a track merged their via2 cuts into one too long, and pad centres fell on half-nanometre positions. The script now puts one via where stubs of a net are less than 0.4 µm apart, and snaps every terminal and piece to the 5 nm grid.
+
+The copy patched with vbn_diode_short did not draw at first. The narrower vbn diode shifted its row until stubs from above and below crossed in every track order. A net with a side trunk now takes one track for each side, joined by the trunk.
+
+The block is 23,730 µm² against the plan's 15,000 µm². The DAC in one row beside the vbp diode is at least 185 µm wide, and the devices with their own guard rings come to about 11,500 µm² in rows 89 µm tall. The first drawing took 44,000 µm². Shared tracks, tracks sunk between tall devices, stacked pull-up chains and more fingers on XC3, XP2, XP4, XC2, XWH4 and XR2P brought it to the present area.
+
+## Range switches of the arrays left open
+
+The first drawing of the arrays placed each range switch as if the generated device had its origin at its lower left, but the device cell is centred, so LVS found the switches' drains open. The script now places each switch from its measured strips.
