@@ -36,7 +36,8 @@ test: venv
 	$(VENV)/bin/python -m pytest -q tests
 
 # Run every configuration, and fail if any one fails. The drawn blocks' own
-# configurations run side by side with the filter's, one core each, and their
+# configurations run side by side with the filter's, one core each and at a lower
+# priority, so that they take the cores that the filter's faults leave idle. Their
 # output follows the filter's.
 FILTER_CONFIG := signoff/ortaf.toml
 BLOCK_CONFIGS := $(filter-out $(FILTER_CONFIG),$(CONFIGS))
@@ -45,7 +46,7 @@ signoff: venv $(BUILT)
 	@rm -rf build/check; mkdir -p build/check; status=0; pids=""; \
 	for config in $(BLOCK_CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  ( signoff run -j 1 $$config > build/check/$$name.log 2>&1; echo $$? > build/check/$$name.status ) & \
+	  ( nice -n 10 signoff run -j 1 $$config > build/check/$$name.log 2>&1; echo $$? > build/check/$$name.status ) & \
 	  pids="$$pids $$!"; \
 	done; \
 	echo "== signoff run $(FILTER_CONFIG)"; \

@@ -1,7 +1,7 @@
 ORTAF design review
 ===================
 
-This table holds the findings of the plan's review (DR-1 to DR-8), of the second review of the plan (R2-1), of the review of the first cut on transistors (R3-1 to R3-3), of the review of the changed plan (R3-4, R3-5), of the review of the finished brief (R4-1 to R4-4), of the review of the modes plan (R5-1 to R5-4) and of the faults met while the modes were built (R6-1, R6-2), with the case that fails, its severity, the fix in the design, and the bench, row or test that covers it. A part that is not built yet is named as pending, and its row in ``signoff/pending`` says why.
+This table holds the findings of the plan's review (DR-1 to DR-8), of the second review of the plan (R2-1), of the review of the first cut on transistors (R3-1 to R3-3), of the review of the changed plan (R3-4, R3-5), of the review of the finished brief (R4-1 to R4-4), of the review of the modes plan (R5-1 to R5-4), of the faults met while the modes were built (R6-1, R6-2), of the review of the built modes (R7-1 to R7-3) and of the review of the drawing plan (R8-1 to R8-5), with the case that fails, its severity, the fix in the design, and the bench, row or test that covers it. A part that is not built yet is named as pending, and its row in ``signoff/pending`` says why.
 
 Figures below are from schematic runs of ``signoff sim signoff/ortaf.toml BENCH --corner tt`` on 2026-12-24, unless a row says otherwise.
 
@@ -134,3 +134,43 @@ Figures below are from schematic runs of ``signoff sim signoff/ortaf.toml BENCH 
      - serious
      - ortaf_ctrl opens the plates after a count of its own, 350 cycles, shorter than the 512 of ready. The count holds for a clock of 35 MHz or more. A slower clock opens them later, which stays safe for the plates but moves the 1 MHz wake past 10 µs.
      - Rows wake_1m and range_open_1m at every locked corner.
+   * - R7-1
+     - .ci/run without PYTHON_EXE passed its own checks, then six tests errored and ``make check`` stopped on "klayout.db is missing".
+     - minor
+     - .ci/run checks that PYTHON_EXE names a Python with the klayout module, beside FLOW_HOME and PDK_ROOT, and stops with its reason before ``make check``.
+     - .ci/run on a clean clone.
+   * - R7-2
+     - The README said that any bench runs alone with ``signoff sim``, but on a fresh clone the mode bench stopped on the missing build/logic/ortaf_ctrl.vvp.
+     - minor
+     - ``make sim BENCH=NAME CORNER=CORNER`` draws the layouts and compiles ortaf_ctrl before it runs the bench, and the README names it.
+     - ``make sim BENCH=mode CORNER=ss_hot`` on a fresh clone.
+   * - R7-3
+     - In the mode bench at ss_cold the output common mode rises to about 2.8 V from about 1.5 to 3.5 µs after ENA, and the differential output moves only 2.5 µs after ENA, then overshoots by 35 to 50 %.
+     - minor
+     - None in this work. The wake meets its 10 µs with margin, and the case is kept for the work on the wake.
+     - Rows wake and startup.
+   * - R8-1
+     - Only the ac deck included every leaf block's schematic, so a configuration that lists one block alone stopped on an unknown subcircuit, and moving ortaf_gm_out into a file of its own broke the ac deck, the model's block deck and the command benches.
+     - serious
+     - ortaf_gm_out has its own schematic, spice/ortaf_gm_out.spice. Every filter deck and the model's block deck include all five leaf schematics, and the command benches model, trim and trim_thd list all five leaf blocks in cell.
+     - The row of each single-block configuration (thd, cmfb_margin, wake, f0) at the five locked corners.
+   * - R8-2
+     - vbn_diode_short and dac_msb_half patched spice/ortaf_bias.spice alone, so once the bias block is drawn the filter benches simulate the unchanged layout and neither fault is caught.
+     - serious
+     - Both patches change layout/ortaf_bias.py and the schematic alike, and their entries rebuild the bias block (``make -B build/layout/ortaf_bias.gds``), as the core's park fault rebuilds the core.
+     - The faults check of signoff/ortaf.toml, with the bias block drawn: 7 of 7 caught, vbn_diode_short with a model f0 of 306.3 kHz at ss_hot and dac_msb_half with an f0 error of −7.94 % at ss_cold.
+   * - R8-3
+     - The kit's MIM unit and its 1.34 µm from unrelated metal3 give a pitch of about 13.0 × 11.5 µm in the checkerboard, so the arrays cannot fit 60,000 µm².
+     - serious
+     - One ring of dummy units surrounds both arrays together, 24 × 18 places at 13.0 × 11.54 µm, and the area target is 70,000 µm².
+     - ortaf_cint.area_um2, 68,545 µm², in signoff/ortaf_cint.toml.
+   * - R8-4
+     - The noise bench subtracted the range switches by their schematic device names, which extraction changes, so every noise run with the arrays drawn would give no value.
+     - minor
+     - The noise deck writes its integrated summary, and a post script leaves out every device under the array cell's instance (xdut.xl.xc), which holds only the range switches. It fails when it finds none.
+     - Stretch row noise. ``tests/test_noise_post.py``.
+   * - R8-5
+     - Four more configurations run one after another and the filter with every block extracted would take CI to 30 to 35 minutes.
+     - minor
+     - The single-block configurations run beside the filter's in ``make check``. Two benches were made cheaper with their figures unchanged: THD at a 20 ns step and the model's static curve from a ramp (design notes).
+     - The clean-clone CI time in the README.
