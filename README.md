@@ -131,13 +131,33 @@ The bench then runs benches/ac.sp on the same netlists and prints the model's fi
 
 Above 1 Vppd the pair leaves its range and the model's THD rises quickly, to between −71 and −47 dBc at 1.2 Vppd, and to between −60 and −44 dBc at 1.4 Vppd at the 17 corners where it is solved. At the other 12, the cold ones, no polynomial follows the static curve over the span that 1.4 Vppd needs (at fs_3v0_cold and fs_3v6_cold not over that of 1.3 Vppd either), so those points are listed as not solved.
 
-## Drawn core
+## Drawn blocks
 
-The transconductor core (ortaf_gm_core) is drawn by scripts/draw_core.py. The devices come from the kit's Magic generators, and the script places, wires and labels them with klayout.db. `make core` writes build/core/ortaf_gm_core.gds, which is never committed. signoff/ortaf_gm_core.toml checks the core alone: DRC in the kit's KLayout deck and Magic's full rules, LVS with netgen, extraction of capacitance, and the f0 row with the extracted core in all four transconductors and the other blocks as schematics.
+Every leaf block is drawn by a short script of its own in layout/. The devices come from the kit's Magic generators, and each script places, wires and labels them with klayout.db. layout/common.py holds what the scripts share: reading the kit's devices, their terminals, stubs, tracks, the metal spacing checks and labels. `make layout` writes build/layout/CELL.gds for every block, and `make core` draws the core alone. No GDS is committed.
+
+Each drawn block has a configuration of its own, signoff/CELL.toml, which checks DRC in the kit's KLayout deck and in Magic's full rules, LVS with netgen and extraction of capacitance, and runs one row of the specification with that block extracted in every position and the other blocks as schematics. signoff/ortaf.toml gives every drawn block its layout key, so every filter bench and every command bench simulates the five blocks extracted together. The estimated wire loads inside the blocks have left their schematics, and those between blocks (in ortaf_gm and ortaf_loops) stay until the macro is assembled.
+
+| block | arrangement | area (target) | LVS | wiring | row of its configuration, worst over the five corners |
+|---|---|---|---|---|---|
+| ortaf_gm_core | the pair and both square-law cells in three isolated p-wells, interdigitated with dummies, the cells mirrored about the pair | 28,651 µm² (12,000 µm² at the macro step) | 25 devices, 12 ports | 1646 fF | f0 373.5 to 723.6 kHz |
+| ortaf_gm_out | output sources and copy mirror interdigitated in one row with dummies, P and N halves mirrored, each cascode under its source | 4,202 µm² (6,000) | 10 devices, 11 ports | 704 fF | thd −59.5 dBc at ss_cold |
+| ortaf_cmfb | each part's four sensing devices in a common-centroid quad, tails and diodes mirrored | 2,717 µm² (3,500) | 19 devices, 9 ports | 261 fF | cmfb_margin 57.2° at ff_cold |
+| ortaf_bias | DAC segments in one row beside the vbp diode, by weight, with the base split across the centre and dummies at both ends, the vbcp resistors between dummy strips | 23,730 µm² (15,000) | 94 devices, 27 ports | 2280 fF | wake 4.89 µs at ff_hot |
+| ortaf_cint | each unit at the place its instance name gives, one ring of dummy units around both arrays, range switches at the right edge | 68,545 µm² (70,000) | 346 devices, 6 ports | 3543 fF | f0 365.5 to 699.5 kHz, f0_1m 740.0 kHz at ss_hot |
+
+The core's configuration also plants a layout fault, cell 2's transfer device wired to n1 (tests/faults/mx2_gate_on_n1.patch), which LVS catches. The bias block misses its area target, and signoff/pending says why. A block's configuration keeps the other blocks as schematics, whose wiring to each other is only estimated, so its figures sit a little off those of the filter with every block extracted: f0 at ff_cold is 723.6 kHz with the core alone extracted against 697.8 kHz with every block extracted, because the arrays' own wiring is missing.
 
 ![ortaf_gm_core layout](doc/ortaf_gm_core.png)
 
-The layout has four rows. From the top:
+![ortaf_gm_out layout](doc/ortaf_gm_out.png)
+
+![ortaf_cmfb layout](doc/ortaf_cmfb.png)
+
+![ortaf_bias layout](doc/ortaf_bias.png)
+
+![ortaf_cint layout](doc/ortaf_cint.png)
+
+The core's layout has four rows. From the top:
 
 | row | devices | arrangement |
 |---|---|---|
@@ -146,19 +166,7 @@ The layout has four rows. From the top:
 | matched group | MB1, MA1, MB1 in s1; M9, M12, M12, M9 in t; MB2, MA2, MB2 in s2 | three isolated p-wells over deep n-well, each with a dummy at both ends, the cells mirrored about the pair |
 | tail, transfer and copy | MT1 to MY2 in halves, common-centroid | 12 halves with a dummy at both ends |
 
-Every piece has its own guard ring, tied to its body. The pair and the cells keep their bodies at their sources (t, s1, s2). The wiring runs on metal2 stubs and metal3 tracks in the channels between the rows, with metal2 trunks at the sides. Every port is labelled on metal3. The device sizes are one table at the top of scripts/draw_core.py, equal to spice/ortaf_gm_core.spice, and the placement follows from the generated devices, so a change of W in both files needs nothing else. Some devices are drawn as two parallel halves (M9, M12, MB1, MB2, MT1 to MY2), which LVS merges.
-
-| figure | value | source | command |
-|---|---|---|---|
-| area | 28,651 µm² (245.7 × 116.6 µm) | layout | `signoff run signoff/ortaf_gm_core.toml` |
-| extracted wiring capacitance, all nets | 1646 fF | extracted | same |
-| f0 at tt | 486.9 kHz | extracted core | same |
-| f0 at ss_cold | 526.1 kHz | extracted core | same |
-| f0 at ss_hot | 362.4 kHz | extracted core | same |
-| f0 at ff_cold | 702.6 kHz | extracted core | same |
-| f0 at ff_hot | 484.9 kHz | extracted core | same |
-
-That check, run by `make check` in the clean-clone run of .ci/run on 2026-12-25, ended with SIGNOFF PASS: zero DRC errors, an LVS match of 25 devices and 12 ports, and the layout fault (tests/faults/mx2_gate_on_n1.patch) caught by LVS. Its f0 figures equal those of the corner matrix at the same corners. With the extracted core the thd bench takes about twice as long as on the schematic.
+In every transistor block the device sizes are one table at the top of the block's script, equal to its schematic, and the placement follows from the generated devices. A planted fault in a drawn block patches its script and its schematic together and rebuilds the block, because the filter benches simulate the extracted layout.
 
 ## Pins
 
@@ -174,7 +182,7 @@ That check, run by `make check` in the clean-clone run of .ci/run on 2026-12-25,
 | TRIM[4:0] | input | 1.8 V f0 trim code, 16 from ortaf_ctrl at reset; it scales the whole tail current of every transconductor |
 | RANGE | input | 1.8 V range select, low for the 500 kHz range, high for the 1 MHz range; low, or VCCD missing, keeps the 500 kHz range |
 
-The subcircuit is `ortaf` in spice/ortaf.spice, with its pins in the order `inp inn outp outn vcm iref ena trim4 trim3 trim2 trim1 trim0 range vccd vdda vssa`. ortaf_ctrl (rtl/ortaf_ctrl.sv) drives ENA, TRIM and RANGE from flops, takes the code and the range from the microcontroller's registers (trim_in, range_in), and raises ready 512 clock cycles after a wake or a change of either while enabled. After a wake it holds RANGE low for 350 cycles (7 µs at 50 MHz), until X and Y sit at VCM, so the 1 MHz range needs a clock of 35 MHz or more to wake within 10 µs. Include spice/ortaf_gm.spice and spice/ortaf.spice, and the leaf blocks (ortaf_gm_core, ortaf_cmfb, ortaf_bias, ortaf_cint) from spice/.
+The subcircuit is `ortaf` in spice/ortaf.spice, with its pins in the order `inp inn outp outn vcm iref ena trim4 trim3 trim2 trim1 trim0 range vccd vdda vssa`. ortaf_ctrl (rtl/ortaf_ctrl.sv) drives ENA, TRIM and RANGE from flops, takes the code and the range from the microcontroller's registers (trim_in, range_in), and raises ready 512 clock cycles after a wake or a change of either while enabled. After a wake it holds RANGE low for 350 cycles (7 µs at 50 MHz), until X and Y sit at VCM, so the 1 MHz range needs a clock of 35 MHz or more to wake within 10 µs. Include spice/ortaf_gm.spice and spice/ortaf.spice, and the leaf blocks (ortaf_gm_core, ortaf_gm_out, ortaf_cmfb, ortaf_bias, ortaf_cint) from spice/.
 
 ## Commands
 
