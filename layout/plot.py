@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# Picture of the ORTAF core layout
+# Picture of an ORTAF layout
 
 import argparse
 import os
