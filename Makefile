@@ -17,10 +17,16 @@ CORE_GDS := $(LAYOUT)/ortaf_gm_core.gds
 LOGIC_VVP := build/logic/ortaf_ctrl.vvp
 BUILT := $(LAYOUT_GDS) $(LOGIC_VVP)
 
+# The tests run beside the configurations, and their output follows them.
 check: venv
-	@status=0; \
-	$(MAKE) --no-print-directory test || status=1; \
+	@mkdir -p build; status=0; \
+	( $(MAKE) --no-print-directory test > build/test.log 2>&1; echo $$? > build/test.status ) & \
+	tests=$$!; \
+	$(MAKE) --no-print-directory -j $(JOBS) $(BUILT) || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
+	wait $$tests; \
+	cat build/test.log; \
+	test "$$(cat build/test.status 2>/dev/null)" = 0 || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
 
