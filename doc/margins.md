@@ -5,38 +5,38 @@
 
 This table is generated. It was made by `make margins` from the runs of 2026-12-25.
 
-The cmfb bench breaks the common-mode loop of each integrating node as a whole, both CMFB amplifiers of the node together, and prints the phase margin and crossover of X and of Y. The runs simulated ortaf_gm_core from its extracted layout and the other blocks from their schematics. ✓ marks a margin that meets the row's limit (≥ 45 deg) and ✗ one that misses it. sch+ext marks a figure with the extracted core and the other blocks from their schematics.
+The cmfb bench breaks the common-mode loop of each integrating node as a whole, both CMFB amplifiers of the node together, and prints the phase margin and crossover of X and of Y. The runs simulated every leaf block (ortaf_bias, ortaf_cint, ortaf_cmfb, ortaf_gm_core, ortaf_gm_out) from its extracted layout, with estimated wire loads only between the blocks. ✓ marks a margin that meets the row's limit (≥ 45 deg) and ✗ one that misses it. sch+ext marks a figure with the extracted core and the other blocks from their schematics, and ext one with every leaf block extracted.
 
 ## Margins
 
 | Corner | X margin (deg) | X crossover (kHz) | Y margin (deg) | Y crossover (kHz) |
 |---|---|---|---|---|
-| tt | 76.09 ✓ sch+ext | 781.8 | 65.09 ✓ sch+ext | 1520 |
-| ss_cold | 76.78 ✓ sch+ext | 835.6 | 65.67 ✓ sch+ext | 1678 |
-| ss_hot | 78.42 ✓ sch+ext | 579 | 69.79 ✓ sch+ext | 1129 |
-| ff_cold | 73.09 ✓ sch+ext | 1125 | 59.56 ✓ sch+ext | 2175 |
-| ff_hot | 75.41 ✓ sch+ext | 761.1 | 65.31 ✓ sch+ext | 1423 |
-| tt_3v0_cold | 75.15 ✓ sch+ext | 960.4 | 62.84 ✓ sch+ext | 1898 |
-| tt_3v0_hot | 77.05 ✓ sch+ext | 662.5 | 67.55 ✓ sch+ext | 1268 |
-| tt_3v6_cold | 74.98 ✓ sch+ext | 977.4 | 62.52 ✓ sch+ext | 1928 |
-| tt_3v6_hot | 76.86 ✓ sch+ext | 673.6 | 67.29 ✓ sch+ext | 1287 |
-| ss_3v6_cold | 76.62 ✓ sch+ext | 850.7 | 65.27 ✓ sch+ext | 1705 |
-| ss_3v6_hot | 78.25 ✓ sch+ext | 589 | 69.52 ✓ sch+ext | 1147 |
-| ff_3v0_cold | 73.27 ✓ sch+ext | 1106 | 59.86 ✓ sch+ext | 2142 |
-| ff_3v0_hot | 75.6 ✓ sch+ext | 748.9 | 65.57 ✓ sch+ext | 1402 |
-| sf_3v0_cold | 75.06 ✓ sch+ext | 965 | 62.24 ✓ sch+ext | 1908 |
-| sf_3v0_hot | 76.97 ✓ sch+ext | 665.6 | 66.97 ✓ sch+ext | 1278 |
-| sf_3v6_cold | 74.86 ✓ sch+ext | 984 | 61.85 ✓ sch+ext | 1943 |
-| sf_3v6_hot | 76.75 ✓ sch+ext | 678.4 | 66.61 ✓ sch+ext | 1300 |
-| fs_3v0_cold | 75.28 ✓ sch+ext | 951.4 | 63.92 ✓ sch+ext | 1866 |
-| fs_3v0_hot | 77.13 ✓ sch+ext | 657.9 | 68.42 ✓ sch+ext | 1257 |
-| fs_3v6_cold | 75.14 ✓ sch+ext | 966.8 | 63.64 ✓ sch+ext | 1892 |
-| fs_3v6_hot | 76.97 ✓ sch+ext | 668 | 68.23 ✓ sch+ext | 1274 |
-| ss_cold_rclow | 73.47 ✓ sch+ext | 1056 | 60.92 ✓ sch+ext | 2040 |
-| ss_hot_rclow | 75.85 ✓ sch+ext | 709.2 | 66.62 ✓ sch+ext | 1325 |
-| ss_3v6_cold_rclow | 73.28 ✓ sch+ext | 1075 | 60.53 ✓ sch+ext | 2072 |
-| ss_3v6_hot_rclow | 75.65 ✓ sch+ext | 721.2 | 66.37 ✓ sch+ext | 1345 |
-| ff_cold_rchigh | 76.52 ✓ sch+ext | 888.4 | 64.54 ✓ sch+ext | 1788 |
-| ff_hot_rchigh | 78.18 ✓ sch+ext | 614.9 | 68.8 ✓ sch+ext | 1202 |
-| ff_3v0_cold_rchigh | 76.68 ✓ sch+ext | 873 | 64.83 ✓ sch+ext | 1760 |
-| ff_3v0_hot_rchigh | 78.35 ✓ sch+ext | 604.8 | 69.06 ✓ sch+ext | 1184 |
+| tt | 75.1 ✓ ext | 792.8 | 63.47 ✓ ext | 1534 |
+| ss_cold | 75.86 ✓ ext | 848.2 | 64.15 ✓ ext | 1695 |
+| ss_hot | 77.42 ✓ ext | 593.7 | 68.05 ✓ ext | 1153 |
+| ff_cold | 72.25 ✓ ext | 1125 | 58.27 ✓ ext | 2166 |
+| ff_hot | 74.47 ✓ ext | 768.3 | 63.78 ✓ ext | 1430 |
+| tt_3v0_cold | 74.26 ✓ ext | 967.8 | 61.43 ✓ ext | 1904 |
+| tt_3v0_hot | 76.05 ✓ ext | 674.1 | 65.9 ✓ ext | 1285 |
+| tt_3v6_cold | 74.08 ✓ ext | 985 | 61.07 ✓ ext | 1934 |
+| tt_3v6_hot | 75.85 ✓ ext | 685.4 | 65.61 ✓ ext | 1304 |
+| ss_3v6_cold | 75.68 ✓ ext | 863.6 | 63.72 ✓ ext | 1722 |
+| ss_3v6_hot | 77.22 ✓ ext | 604 | 67.75 ✓ ext | 1171 |
+| ff_3v0_cold | 72.45 ✓ ext | 1106 | 58.59 ✓ ext | 2133 |
+| ff_3v0_hot | 74.67 ✓ ext | 755.9 | 64.06 ✓ ext | 1410 |
+| sf_3v0_cold | 74.12 ✓ ext | 974.1 | 60.7 ✓ ext | 1917 |
+| sf_3v0_hot | 75.95 ✓ ext | 677.8 | 65.27 ✓ ext | 1295 |
+| sf_3v6_cold | 73.89 ✓ ext | 993.4 | 60.28 ✓ ext | 1952 |
+| sf_3v6_hot | 75.7 ✓ ext | 690.8 | 64.88 ✓ ext | 1317 |
+| fs_3v0_cold | 74.47 ✓ ext | 956.8 | 62.65 ✓ ext | 1868 |
+| fs_3v0_hot | 76.17 ✓ ext | 669 | 66.84 ✓ ext | 1272 |
+| fs_3v6_cold | 74.3 ✓ ext | 972.4 | 62.35 ✓ ext | 1894 |
+| fs_3v6_hot | 75.99 ✓ ext | 679.3 | 66.63 ✓ ext | 1290 |
+| ss_cold_rclow | 72.47 ✓ ext | 1063 | 59.39 ✓ ext | 2042 |
+| ss_hot_rclow | 74.77 ✓ ext | 720.8 | 64.86 ✓ ext | 1341 |
+| ss_3v6_cold_rclow | 72.26 ✓ ext | 1082 | 58.98 ✓ ext | 2074 |
+| ss_3v6_hot_rclow | 74.55 ✓ ext | 733 | 64.58 ✓ ext | 1360 |
+| ff_cold_rchigh | 75.74 ✓ ext | 895.7 | 63.23 ✓ ext | 1796 |
+| ff_hot_rchigh | 77.29 ✓ ext | 625.8 | 67.29 ✓ ext | 1218 |
+| ff_3v0_cold_rchigh | 75.91 ✓ ext | 880 | 63.54 ✓ ext | 1768 |
+| ff_3v0_hot_rchigh | 77.48 ✓ ext | 615.5 | 67.58 ✓ ext | 1200 |

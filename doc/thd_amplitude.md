@@ -5,34 +5,34 @@
 
 This table is generated. It was made by `make thd-amplitude` from the runs of 2026-12-25.
 
-The thd bench was run with a 50 kHz input of vppd volts peak to peak, differential, at the nominal input common mode, at each corner below. The runs simulated ortaf_gm_core from its extracted layout and the other blocks from their schematics. The specification's THD limit holds at 1 Vppd, so the other amplitudes are recorded and not judged. sch+ext marks a figure with the extracted core and the other blocks from their schematics.
+The thd bench was run with a 50 kHz input of vppd volts peak to peak, differential, at the nominal input common mode, at each corner below. The runs simulated every leaf block (ortaf_bias, ortaf_cint, ortaf_cmfb, ortaf_gm_core, ortaf_gm_out) from its extracted layout, with estimated wire loads only between the blocks. The specification's THD limit holds at 1 Vppd, so the other amplitudes are recorded and not judged. sch+ext marks a figure with the extracted core and the other blocks from their schematics, and ext one with every leaf block extracted.
 
 ## Points
 
 | Corner | Amplitude (Vppd) | THD (dBc) |
 |---|---|---|
-| tt | 0.25 | -76.528 sch+ext |
-| tt | 0.5 | -67.322 sch+ext |
-| tt | 1 | -64.248 sch+ext |
-| tt | 1.5 | -33.847 sch+ext |
-| tt | 2 | -16.173 sch+ext |
-| ss_cold | 0.25 | -75.173 sch+ext |
-| ss_cold | 0.5 | -67.801 sch+ext |
-| ss_cold | 1 | -59.725 sch+ext |
-| ss_cold | 1.5 | -16.713 sch+ext |
-| ss_cold | 2 | -15.912 sch+ext |
-| ss_hot | 0.25 | -101.07 sch+ext |
-| ss_hot | 0.5 | -89.392 sch+ext |
-| ss_hot | 1 | -67.847 sch+ext |
-| ss_hot | 1.5 | -46.758 sch+ext |
-| ss_hot | 2 | -24.5 sch+ext |
-| ff_cold | 0.25 | -73.716 sch+ext |
-| ff_cold | 0.5 | -64.625 sch+ext |
-| ff_cold | 1 | -62.323 sch+ext |
-| ff_cold | 1.5 | -12.273 sch+ext |
-| ff_cold | 2 | -16.367 sch+ext |
-| ff_hot | 0.25 | -80.15 sch+ext |
-| ff_hot | 0.5 | -71.043 sch+ext |
-| ff_hot | 1 | -67.255 sch+ext |
-| ff_hot | 1.5 | -40.149 sch+ext |
-| ff_hot | 2 | -15.567 sch+ext |
+| tt | 0.25 | -76.492 ext |
+| tt | 0.5 | -67.311 ext |
+| tt | 1 | -64.272 ext |
+| tt | 1.5 | -33.671 ext |
+| tt | 2 | -16.317 ext |
+| ss_cold | 0.25 | -75.192 ext |
+| ss_cold | 0.5 | -67.914 ext |
+| ss_cold | 1 | -59.921 ext |
+| ss_cold | 1.5 | -15.378 ext |
+| ss_cold | 2 | -16.126 ext |
+| ss_hot | 0.25 | -100.38 ext |
+| ss_hot | 0.5 | -91.157 ext |
+| ss_hot | 1 | -67.611 ext |
+| ss_hot | 1.5 | -47.203 ext |
+| ss_hot | 2 | -24.564 ext |
+| ff_cold | 0.25 | -73.626 ext |
+| ff_cold | 0.5 | -64.551 ext |
+| ff_cold | 1 | -62.104 ext |
+| ff_cold | 1.5 | -12.302 ext |
+| ff_cold | 2 | -16.546 ext |
+| ff_hot | 0.25 | -80.003 ext |
+| ff_hot | 0.5 | -70.873 ext |
+| ff_hot | 1 | -67.004 ext |
+| ff_hot | 1.5 | -40.205 ext |
+| ff_hot | 2 | -15.604 ext |

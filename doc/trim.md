@@ -5,48 +5,48 @@
 
 This table is generated. It was made by `make trim-table` from the runs of 2026-12-25.
 
-The ac bench was run at tt with TRIM at every code, in the 500 kHz range and with RANGE high. The runs simulated ortaf_gm_core from its extracted layout and the other blocks from their schematics. The step of a code is its f0 over the f0 of the code below, less one. sch+ext marks a figure with the extracted core and the other blocks from their schematics.
+The ac bench was run at tt with TRIM at every code, in the 500 kHz range and with RANGE high. The runs simulated every leaf block (ortaf_bias, ortaf_cint, ortaf_cmfb, ortaf_gm_core, ortaf_gm_out) from its extracted layout, with estimated wire loads only between the blocks. The step of a code is its f0 over the f0 of the code below, less one. sch+ext marks a figure with the extracted core and the other blocks from their schematics, and ext one with every leaf block extracted.
 
 ## Span
 
 | Range | f0 at 0 over f0 at 16 | f0 at 31 over f0 at 16 | Least step (%) | Largest step (%) |
 |---|---|---|---|---|
 | 500 kHz | 0.844 | 1.214 | 0.73 | 1.44 |
-| 1 MHz | 0.842 | 1.217 | 0.74 | 1.46 |
+| 1 MHz | 0.842 | 1.217 | 0.75 | 1.46 |
 
 ## Codes
 
 | TRIM | f0, 500 kHz range (kHz) | Step, 500 kHz range (%) | f0, 1 MHz range (kHz) | Step, 1 MHz range (%) |
 |---|---|---|---|---|
-| 0 | 411 sch+ext | – | 817 sch+ext | – |
-| 1 | 415.1 sch+ext | 0.98 | 825 sch+ext | 0.99 |
-| 2 | 419.1 sch+ext | 0.98 | 833.2 sch+ext | 0.99 |
-| 3 | 423.1 sch+ext | 0.94 | 841.3 sch+ext | 0.97 |
-| 4 | 427.1 sch+ext | 0.96 | 849.5 sch+ext | 0.97 |
-| 5 | 430.9 sch+ext | 0.88 | 857.1 sch+ext | 0.89 |
-| 6 | 434.7 sch+ext | 0.89 | 864.8 sch+ext | 0.90 |
-| 7 | 438.5 sch+ext | 0.87 | 872.4 sch+ext | 0.88 |
-| 8 | 444 sch+ext | 1.26 | 883.5 sch+ext | 1.27 |
-| 9 | 449.9 sch+ext | 1.31 | 895.3 sch+ext | 1.34 |
-| 10 | 455.6 sch+ext | 1.28 | 906.9 sch+ext | 1.30 |
-| 11 | 461.3 sch+ext | 1.24 | 918.3 sch+ext | 1.25 |
-| 12 | 467 sch+ext | 1.25 | 929.8 sch+ext | 1.26 |
-| 13 | 472.6 sch+ext | 1.20 | 941.1 sch+ext | 1.22 |
-| 14 | 478.1 sch+ext | 1.15 | 952.2 sch+ext | 1.17 |
-| 15 | 483.3 sch+ext | 1.10 | 962.8 sch+ext | 1.11 |
-| 16 | 486.9 sch+ext | 0.73 | 969.9 sch+ext | 0.74 |
-| 17 | 493.9 sch+ext | 1.44 | 984 sch+ext | 1.46 |
-| 18 | 500.9 sch+ext | 1.43 | 998.2 sch+ext | 1.44 |
-| 19 | 507.5 sch+ext | 1.31 | 1012 sch+ext | 1.34 |
-| 20 | 514.5 sch+ext | 1.37 | 1026 sch+ext | 1.38 |
-| 21 | 520.9 sch+ext | 1.26 | 1039 sch+ext | 1.28 |
-| 22 | 527.5 sch+ext | 1.25 | 1052 sch+ext | 1.26 |
-| 23 | 533.7 sch+ext | 1.19 | 1064 sch+ext | 1.20 |
-| 24 | 540.9 sch+ext | 1.35 | 1079 sch+ext | 1.37 |
-| 25 | 548.5 sch+ext | 1.41 | 1094 sch+ext | 1.42 |
-| 26 | 556.2 sch+ext | 1.39 | 1110 sch+ext | 1.41 |
-| 27 | 563.5 sch+ext | 1.33 | 1125 sch+ext | 1.35 |
-| 28 | 570.7 sch+ext | 1.27 | 1139 sch+ext | 1.29 |
-| 29 | 577.5 sch+ext | 1.20 | 1153 sch+ext | 1.22 |
-| 30 | 584.3 sch+ext | 1.18 | 1167 sch+ext | 1.20 |
-| 31 | 590.9 sch+ext | 1.13 | 1181 sch+ext | 1.16 |
+| 0 | 410.2 ext | – | 820.8 ext | – |
+| 1 | 414.2 ext | 0.98 | 828.9 ext | 0.99 |
+| 2 | 418.2 ext | 0.98 | 837.2 ext | 1.00 |
+| 3 | 422.2 ext | 0.95 | 845.1 ext | 0.95 |
+| 4 | 426.3 ext | 0.96 | 853.4 ext | 0.98 |
+| 5 | 430 ext | 0.88 | 861 ext | 0.90 |
+| 6 | 433.8 ext | 0.89 | 868.8 ext | 0.90 |
+| 7 | 437.6 ext | 0.86 | 876.4 ext | 0.88 |
+| 8 | 443.1 ext | 1.26 | 887.7 ext | 1.28 |
+| 9 | 449 ext | 1.32 | 899.4 ext | 1.32 |
+| 10 | 454.7 ext | 1.28 | 911.1 ext | 1.30 |
+| 11 | 460.3 ext | 1.23 | 922.5 ext | 1.26 |
+| 12 | 466 ext | 1.24 | 934.2 ext | 1.27 |
+| 13 | 471.6 ext | 1.20 | 945.5 ext | 1.21 |
+| 14 | 477.1 ext | 1.16 | 956.5 ext | 1.16 |
+| 15 | 482.3 ext | 1.10 | 967.2 ext | 1.12 |
+| 16 | 485.9 ext | 0.73 | 974.4 ext | 0.75 |
+| 17 | 492.8 ext | 1.44 | 988.6 ext | 1.46 |
+| 18 | 499.9 ext | 1.42 | 1003 ext | 1.43 |
+| 19 | 506.5 ext | 1.32 | 1016 ext | 1.33 |
+| 20 | 513.4 ext | 1.36 | 1030 ext | 1.39 |
+| 21 | 519.9 ext | 1.26 | 1043 ext | 1.28 |
+| 22 | 526.3 ext | 1.25 | 1057 ext | 1.27 |
+| 23 | 532.6 ext | 1.20 | 1069 ext | 1.18 |
+| 24 | 539.8 ext | 1.35 | 1084 ext | 1.37 |
+| 25 | 547.4 ext | 1.40 | 1099 ext | 1.43 |
+| 26 | 555 ext | 1.39 | 1115 ext | 1.42 |
+| 27 | 562.4 ext | 1.34 | 1130 ext | 1.33 |
+| 28 | 569.6 ext | 1.27 | 1145 ext | 1.30 |
+| 29 | 576.4 ext | 1.19 | 1159 ext | 1.23 |
+| 30 | 583.2 ext | 1.18 | 1173 ext | 1.21 |
+| 31 | 589.7 ext | 1.13 | 1186 ext | 1.17 |
