@@ -226,8 +226,8 @@ The integrating arrays are generated. After you change a unit count, run `python
 
 ## Status
 
-Every part of the specification is built: the four blocks, the drawn and extracted core, the model with its bench, the enable logic with its benches and flow run, the planted faults and the datasheet. The plan's later work is built too: the f0 trim through the tail current, the 1 MHz range on bottom-plate switches, and the mode changes carried by ortaf_ctrl, with rows of their own in both configurations. `signoff run signoff/ortaf_gm_core.toml` ends with SIGNOFF PASS. `signoff run signoff/ortaf.toml` holds every locked row, the project's own rows (ready margins, THD with the common modes at 1.55 V, the rows of the 1 MHz range, of the trim and of the mode changes, and the model's f0, DC gain and THD held to the specification's limits) and seven planted faults: G4's inputs swapped (row f0), the park of n1 left out of the core (row ipd), the vbn diode drawn too short (row model_f0_range), ready one clock early and ready kept high over a change of TRIM (both row logic_bench), the range switches' gates on the inverted range line (row f0_1m), and the DAC's largest segment at half its width (row trim_f0_err). `make check` prints the verdict of each configuration, and only SIGNOFF PASS is signed off.
+Every part of the specification is built: the four blocks, every leaf block drawn and extracted, the model with its bench, the enable logic with its benches and flow run, the planted faults and the datasheet. The plan's later work is built too: the f0 trim through the tail current, the 1 MHz range on bottom-plate switches, and the mode changes carried by ortaf_ctrl, with rows of their own. `signoff run signoff/ortaf.toml` holds every locked row, the project's own rows (ready margins, THD with the common modes at 1.55 V, the rows of the 1 MHz range, of the trim and of the mode changes, and the model's f0, DC gain and THD held to the specification's limits) and seven planted faults: G4's inputs swapped (row f0), the park of n1 left out of the core (row ipd), the vbn diode drawn too short in the bias block's script and schematic (row model_f0_range), ready one clock early and ready kept high over a change of TRIM (both row logic_bench), the range switches' gates on the inverted range line (row f0_1m), and the DAC's base segment at half its width, drawn and written alike (row trim_f0_err). Each drawn block's own configuration holds its DRC, LVS, extraction and row, and the core's also a layout fault caught by LVS. `make check` prints the verdict of each configuration, and only SIGNOFF PASS is signed off.
 
-What is not met is listed, with its reason, in signoff/pending, which `make check` prints. It holds three entries of the project's own: the core's linearity and added-current rows of the corner matrix, stretch rows that gate nothing, which miss at 7 and 6 of the 29 corners while THD, which they stand in for, meets −50 dBc at all of them; the DAC's step of 3.12 % of the tail at ss_cold against the design target of 3 %, while the f0 error after the trim stays within ±0.5 % at every corner; and the compaction of the drawn core, which waits for the other blocks to be drawn.
+What is not met is listed, with its reason, in signoff/pending, which `make check` prints. It holds four entries of the project's own: the core's linearity and added-current rows of the corner matrix, stretch rows that gate nothing, while THD, which they stand in for, meets −50 dBc at every corner; the DAC's step of 3.12 % of the tail at ss_cold against the design target of 3 %, while the f0 error after the trim stays within ±0.5 % at every corner; the bias block's area of 23,730 µm² against the plan's 15,000 µm²; and the compaction of the drawn core, which comes with the macro's floorplan.
 
 The review findings and their coverage are in doc/design_review.rst, and the failures met while designing are in doc/design_notes.md.
