@@ -103,7 +103,7 @@ The model bench (`signoff sim signoff/ortaf.toml model --corner CORNER`) takes e
 
 | parameter | from |
 |---|---|
-| G, static curve, offset | DC sweep of one transconductor over ±0.9 V, loaded by its output stage and CMFB |
+| G, static curve, offset | a slow ramp of one transconductor's input over ±0.9 V, loaded by its output stage and CMFB |
 | excess phase | its transconductance from 50 kHz to 5 MHz, outputs at AC ground |
 | output conductance and capacitance | its output admittance, inputs still |
 | C1 and C2 per side | AC runs of the MIM array at the kit's cap corner, the transconductor's input and output, the CMFB input and the bias block's park devices, plus the estimated wire loads of ortaf_loops in spice/ortaf.spice |
@@ -113,23 +113,23 @@ The model bench (`signoff sim signoff/ortaf.toml model --corner CORNER`) takes e
 
 The bench then runs benches/ac.sp on the same netlists and prints the model's figures beside the transistors' (f0_khz against f0_transistor_khz, and f0_err_pct, the magnitude of their difference in percent). Row model_f0 of the specification holds f0_err_pct within 3 %, and the project's own rows model_f0_range, model_dc_gain and model_thd hold the model's f0, DC gain and THD to the specification's limits. The planted fault tests/faults/vbn_diode_short.patch draws the bias block's vbn diode too short, and row model_f0_range catches it: in the clean-clone run of .ci/run on 2026-12-25, `make check` caught all seven planted faults of `signoff/ortaf.toml` in 413 s, this one with a model f0 of 305.6 kHz at ss_hot.
 
-`make model` ran on 2026-12-25 at the 29 corners of matrix/corners.toml and with 20 fixed-seed mismatch samples at tt, and wrote doc/model.md and doc/model.json. Every figure below comes from the model fitted with the extracted core and the other blocks as schematics, except the transistor column, which is the filter's own AC sweep on the same netlists.
+`make model` ran on 2026-12-25 at the 29 corners of matrix/corners.toml and with 20 fixed-seed mismatch samples at tt, and wrote doc/model.md and doc/model.json. Every figure below comes from the model fitted with every leaf block extracted, except the transistor column, which is the filter's own AC sweep on the same netlists.
 
 | figure | model | transistors |
 |---|---|---|
-| f0 at tt | 487.6 kHz | 486.9 kHz |
-| f0 error, largest over 29 corners | 0.34 % at sf_3v0_hot (row model_f0 allows 3 %) | |
-| f0 error over 20 mismatch samples at tt | up to 2.72 % (each sample fits one transconductor, while the filter holds four) | |
-| f0 over 29 corners | 363.6 kHz at ss_hot to 702.0 kHz at ff_cold | 362.4 to 702.6 kHz |
-| f0 error in the 1 MHz range, largest over 29 corners (own row model_f0_1m, 3 %) | 0.67 % at tt, 1.42 % at ss_3v6_cold_rclow, up to 2.26 % over the samples | |
-| Q at tt | 0.7127 | 0.7112 |
-| THD at 1 Vppd, 50 kHz, worst over 29 corners | −53.2 dBc at sf_3v0_hot | −54.3 dBc at sf_3v0_hot (doc/corners.md) |
-| output noise, 1 kHz to 1 MHz, at tt | 54.5 µV rms | 54.6 µV rms (noise bench) |
-| input-referred offset sigma of one transconductor | 1.50 mV (about 2.1 mV at the output for G1 against G4) | 2.02 mV at the output (offset bench) |
-| G sigma, own and common to the bias block | 0.26 % and 0.56 % | |
-| f0 and DC gain over 1000 draws at tt | σ 3.5 kHz and 0.033 dB, yield 100 % at every corner | σ 3.7 kHz and 0.036 dB over 20 samples |
+| f0 at tt | 486.8 kHz | 485.9 kHz |
+| f0 error, largest over 29 corners | 0.39 % at sf_3v0_hot (row model_f0 allows 3 %) | |
+| f0 error over 20 mismatch samples at tt | up to 1.32 % (each sample fits one transconductor, while the filter holds four) | |
+| f0 over 29 corners | 364.4 kHz at ss_hot to 697.5 kHz at ff_cold | 363.1 to 697.8 kHz |
+| f0 error in the 1 MHz range (own row model_f0_1m, 3 %) | 0.69 % at tt, 1.41 % at ss_cold_rclow the largest over 29 corners, up to 2.26 % over the samples | |
+| Q at tt | 0.7130 | 0.7110 |
+| THD at 1 Vppd, 50 kHz, worst over 29 corners | −53.1 dBc at sf_3v0_hot | see doc/corners.md |
+| output noise, 1 kHz to 1 MHz, at tt | 54.6 µV rms | see doc/corners.md |
+| input-referred offset sigma of one transconductor | 2.16 mV (about 3.1 mV at the output for G1 against G4) | see doc/mismatch.md |
+| G sigma, own and common to the bias block | 0.27 % and 0.46 % | |
+| f0 and DC gain over 1000 draws at tt | σ 3.3 kHz and 0.035 dB, yield 100 % at every corner | |
 
-Above 1 Vppd the pair leaves its range and the model's THD rises quickly, to between −71 and −47 dBc at 1.2 Vppd, and to between −60 and −44 dBc at 1.4 Vppd at the 17 corners where it is solved. At the other 12, the cold ones, no polynomial follows the static curve over the span that 1.4 Vppd needs (at fs_3v0_cold and fs_3v6_cold not over that of 1.3 Vppd either), so those points are listed as not solved.
+Above 1 Vppd the pair leaves its range and the model's THD rises quickly, to between −71 and −47 dBc at 1.2 Vppd, and to between −60 and −41 dBc at 1.4 Vppd at the 19 corners where it is solved. At the other 10, the cold ones, no polynomial follows the static curve over the span that 1.4 Vppd needs (at fs_3v0_cold and fs_3v6_cold not over that of 1.3 Vppd either), so those points are listed as not solved.
 
 ## Drawn blocks
 
