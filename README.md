@@ -29,9 +29,9 @@ H(s) = (G1·G2/C1C2) / (s² + s·G3/C2 + G2·G4/C1C2). With equal transconductor
 
 ## Results
 
-Every figure below comes from the extracted core in all four transconductors, with the bias, CMFB and capacitor blocks as schematics. The tt column and the worst corner come from `make corners` (29 corners of process, supply, temperature and passives, table in doc/corners.md), and the spread from `make mc SEEDS=20` (20 fixed-seed mismatch samples at tt, table in doc/mismatch.md), both run on 2026-12-25 on the final netlist. Unless a row says otherwise, TRIM is 16 and RANGE low.
+The tt column and the worst corner come from `make corners` (29 corners of process, supply, temperature and passives, table in doc/corners.md), run on 2026-12-25 on the final netlists with every leaf block extracted. The spread comes from `make mc SEEDS=20` (20 fixed-seed mismatch samples at tt, table in doc/mismatch.md), which was run on 2026-12-25 with only the core extracted and the other blocks as schematics, before they were drawn. It was started again with every block extracted and stopped unfinished, so its table is the earlier one. doc/layouts.md sets the corner figures of f0, Q, THD, CMFB margin, wake and noise with only the core extracted (doc/corners_core.md) beside those with every block extracted. Unless a row says otherwise, TRIM is 16 and RANGE low.
 
-| figure | limit | tt | worst over 29 corners | over 20 samples at tt |
+| figure | limit | tt | worst over 29 corners | over 20 samples at tt, extracted core only |
 |---|---|---|---|---|
 | 50 kHz passed over 4 MHz (function) | ≥ 25 dB | 36.5 dB | 30.1 dB at ff_cold | 36.3 to 36.6 dB |
 | f0, −3 dB | 330 to 760 kHz | 486.9 kHz | 362.4 kHz at ss_hot, 702.6 kHz at ff_cold | 480.1 to 494.9 kHz, σ 3.7 kHz |
@@ -52,7 +52,7 @@ Every figure below comes from the extracted core in all four transconductors, wi
 
 The 1 MHz range (RANGE high) repeats the benches with their own rows, at the limits of the plan's table; the filter's tone moves to 100 kHz and the stop band to 8 MHz.
 
-| figure, 1 MHz range | limit | tt | worst over 29 corners | over 20 samples at tt |
+| figure, 1 MHz range | limit | tt | worst over 29 corners | over 20 samples at tt, extracted core only |
 |---|---|---|---|---|
 | 100 kHz passed over 8 MHz | ≥ 25 dB | 36.4 dB | 30.1 dB at ff_cold | 36.3 to 36.6 dB |
 | f0, −3 dB | 660 to 1520 kHz | 969.9 kHz | 718.8 kHz at ss_hot, 1409.1 kHz at ff_cold | 956.0 to 986.5 kHz, σ 7.7 kHz |
@@ -66,7 +66,7 @@ The 1 MHz range (RANGE high) repeats the benches with their own rows, at the lim
 
 The trim bench searches the code at 27 °C and 3.3 V with each corner's own process and passives, then runs the filter at the corner's supply and temperature with that code. The code found goes from 6 (the ff part with low passives) to 28 (the ss part with high passives), and is 18 at tt in both ranges.
 
-| figure, after the trim at 27 °C | limit | tt | worst over 29 corners | over 20 samples at tt |
+| figure, after the trim at 27 °C | limit | tt | worst over 29 corners | over 20 samples at tt, extracted core only |
 |---|---|---|---|---|
 | f0 error at 27 °C, 500 kHz range (own row) | ± 3 % | 0.19 % | −0.49 % at sf_3v0_cold | −0.59 to 0.68 % |
 | f0 at the corner, 500 kHz range (own row) | 330 to 760 kHz | 500.9 kHz | 419.9 kHz at ss_hot, 629.8 kHz at ff_cold_rchigh | 497.0 to 503.4 kHz |
@@ -82,18 +82,18 @@ The trim bench searches the code at 27 °C and 3.3 V with each corner's own proc
 
 The mode bench drives ortaf_ctrl in d_cosim. It wakes from power-down with RANGE high and TRIM at 0, sets RANGE low and then TRIM to 31, and takes the later of the output within 1 % and its common mode within 50 mV of VCM after each of the three events.
 
-| figure, mode changes | limit | tt | worst over 29 corners | over 20 samples at tt |
+| figure, mode changes | limit | tt | worst over 29 corners | over 20 samples at tt, extracted core only |
 |---|---|---|---|---|
 | settling after the wake and each change (own row) | ≤ 10 µs | 7.13 µs | 7.27 µs at sf_3v6_cold | 7.12 to 7.14 µs |
 | ready after the output settles (own row) | ≥ 0 | 3.11 µs | 2.97 µs at sf_3v6_cold | 3.10 µs and more |
 
 The model row comes from `make model` (doc/model.md), run on 2026-12-25 at the same 29 corners and with 20 mismatch samples at tt, and compares the model's f0 with the filter's own AC sweep on the same netlists. The logic's own figures come from one run each and no corner moves them: the logic bench counts 0 failures in 155,174 checks and its reset test 0 unknowns in 1,736 samples, and the flow ends with 0 violations, a worst setup slack of 13.60 ns and a worst hold slack of 0.21 ns over the slow and fast corners (doc/logic.md).
 
-The power-down current is the largest of three states of the supply bench: powered down from the start, where leakage sets every undriven node, and powered down after an active phase with VCCD at its corner value and at 0 V. The mismatch run also repeats the AC sweep at ss_hot (f0 from 358.3 to 367.3 kHz) and at ff_cold (690.0 to 716.9 kHz).
+The power-down current is the largest of three states of the supply bench: powered down from the start, where leakage sets every undriven node, and powered down after an active phase with VCCD at its corner value and at 0 V. The mismatch run, with only the core extracted, also repeats the AC sweep at ss_hot (f0 from 358.3 to 367.3 kHz) and at ff_cold (690.0 to 716.9 kHz).
 
 The corner matrix also runs the core's DC sweep gm_dc. The added tail current at V1−V2 = 0.5 V lies between 0.84 and 1.11 of K/4·(V1−V2)² over the 29 corners, and the linearity error over ±0.5 V between 0.15 and 1.80 %. The cells' sizes were set for the best worst-case THD, and the ratio at each corner, and at the codes that the trim finds, is kept in doc/design_notes.md.
 
-The input common-mode range is narrow. `make cmrange` (doc/cmrange.md, run on 2026-12-25) sweeps the input common mode from 1.2 to 2.1 V in steps of 0.1 V at tt, ss_cold, ff_hot and the four 3.0 V cold corners of the matrix, at TRIM 16. THD stays within −40 dBc and the DC gain within ±0.3 dB from 1.5 to 1.9 V at tt, and from 1.6 to 1.8 V at every one of those corners: the low end lies at 1.5 or 1.6 V, and the high end falls to 1.8 V at ff_hot and sf_3v0_cold, which give −39.8 and −39.3 dBc at 1.9 V. Below the range THD falls first, to about −30 dBc at 1.4 V at tt. With both common modes at 1.55 V, THD is −46.7 dBc at worst over the 29 corners (row thd_cm_low, fs_3v6_cold). At the codes that the trim finds at 27 °C (doc/cmrange_trim.md, same run) the range is the same as at code 16 or wider: 1.6 to 2.0 V at ss_cold with TRIM 28, 1.5 to 1.8 V at ff_hot and 1.5 to 1.9 V at ff_3v0_cold with TRIM 6. The CMFB margins of X and Y are kept apart in doc/margins.md (`make margins`), since the corner table shows only the worse of the two.
+The input common-mode range is narrow. `make cmrange` (doc/cmrange.md, run on 2026-12-25 with only the core extracted, and not repeated since) sweeps the input common mode from 1.2 to 2.1 V in steps of 0.1 V at tt, ss_cold, ff_hot and the four 3.0 V cold corners of the matrix, at TRIM 16. THD stays within −40 dBc and the DC gain within ±0.3 dB from 1.5 to 1.9 V at tt, and from 1.6 to 1.8 V at every one of those corners: the low end lies at 1.5 or 1.6 V, and the high end falls to 1.8 V at ff_hot and sf_3v0_cold, which give −39.8 and −39.3 dBc at 1.9 V. Below the range THD falls first, to about −30 dBc at 1.4 V at tt. With both common modes at 1.55 V, THD is −46.7 dBc at worst over the 29 corners (row thd_cm_low, fs_3v6_cold). At the codes that the trim finds at 27 °C (doc/cmrange_trim.md, same run) the range is the same as at code 16 or wider: 1.6 to 2.0 V at ss_cold with TRIM 28, 1.5 to 1.8 V at ff_hot and 1.5 to 1.9 V at ff_3v0_cold with TRIM 6. The CMFB margins of X and Y are kept apart in doc/margins.md (`make margins`), since the corner table shows only the worse of the two.
 
 ## Model
 
