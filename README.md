@@ -33,50 +33,50 @@ The tt column and the worst corner come from `make corners` (29 corners of proce
 
 | figure | limit | tt | worst over 29 corners | over 20 samples at tt, extracted core only |
 |---|---|---|---|---|
-| 50 kHz passed over 4 MHz (function) | ≥ 25 dB | 36.5 dB | 30.1 dB at ff_cold | 36.3 to 36.6 dB |
-| f0, −3 dB | 330 to 760 kHz | 486.9 kHz | 362.4 kHz at ss_hot, 702.6 kHz at ff_cold | 480.1 to 494.9 kHz, σ 3.7 kHz |
+| 50 kHz passed over 4 MHz (function) | ≥ 25 dB | 36.5 dB | 30.2 dB at ff_cold | 36.3 to 36.6 dB |
+| f0, −3 dB | 330 to 760 kHz | 485.9 kHz | 363.1 kHz at ss_hot, 697.8 kHz at ff_cold | 480.1 to 494.9 kHz, σ 3.7 kHz |
 | Q | (0.707 nominal) | 0.711 | 0.697 to 0.725 | 0.705 to 0.716 |
-| DC gain | 0 ± 0.3 dB | −0.0005 dB | −0.0040 dB at fs_3v6_hot | −0.080 to 0.047 dB |
-| THD, 50 kHz, 1 Vppd | ≤ −40 dBc (stretch −50 dBc) | −64.2 dBc | −54.3 dBc at sf_3v0_hot | −63.3 to −52.5 dBc |
-| THD with the input and VCM at 1.55 V (own row) | ≤ −40 dBc | −63.3 dBc | −46.7 dBc at fs_3v6_cold | −62.0 to −52.7 dBc |
+| DC gain | 0 ± 0.3 dB | −0.0001 dB | −0.0036 dB at ss_3v6_hot | −0.080 to 0.047 dB |
+| THD, 50 kHz, 1 Vppd | ≤ −40 dBc (stretch −50 dBc) | −64.3 dBc | −54.1 dBc at sf_3v0_hot | −63.3 to −52.5 dBc |
+| THD with the input and VCM at 1.55 V (own row) | ≤ −40 dBc | −63.5 dBc | −46.9 dBc at fs_3v6_cold | −62.0 to −52.7 dBc |
 | offset, sigma | ≤ 4 mV | | | 2.02 mV |
-| wake to 1 %, ENA from ortaf_ctrl | ≤ 10 µs | 4.86 µs | 5.65 µs at ss_3v6_hot | 4.80 to 4.93 µs |
-| ready after the output settles, 50 MHz clock | ≥ 0 (own row) | 5.38 µs | 4.59 µs at ss_3v6_hot | |
-| output common mode after wake | ≤ 50 mV from VCM | 0.18 mV | 3.9 mV at fs_3v6_hot | up to 3.5 mV |
-| active supply current | ≤ 550 µA (judged at tt) | 360 µA | 385 µA at sf_3v6_hot | 354 to 365 µA |
-| power-down supply current | ≤ 2 µA (judged at ff_hot) | 0.0044 µA | 0.0071 µA at sf_3v6_hot | up to 0.0044 µA |
-| output noise, 1 kHz to 1 MHz | ≤ 150 µV rms (stretch) | 54.6 µV rms | 63.7 µV rms at ss_hot_rclow | 54.4 to 54.8 µV rms |
-| CMFB phase margin, X and Y | ≥ 45° | 76.1° and 65.1° | 59.6° at ff_cold | 64.9° and more |
+| wake to 1 %, ENA from ortaf_ctrl | ≤ 10 µs | 4.95 µs | 5.71 µs at ss_3v6_hot | 4.80 to 4.93 µs |
+| ready after the output settles, 50 MHz clock | ≥ 0 (own row) | 5.29 µs | 4.53 µs at ss_3v6_hot | |
+| output common mode after wake | ≤ 50 mV from VCM | 0.61 mV | 4.04 mV at ff_3v0_cold | up to 3.5 mV |
+| active supply current | ≤ 550 µA (judged at tt) | 359 µA | 385 µA at sf_3v6_hot | 354 to 365 µA |
+| power-down supply current | ≤ 2 µA (judged at ff_hot) | 0.0049 µA | 0.0071 µA at sf_3v6_hot | up to 0.0044 µA |
+| output noise, 1 kHz to 1 MHz | ≤ 150 µV rms (stretch) | 54.6 µV rms | 63.6 µV rms at ss_hot_rclow | 54.4 to 54.8 µV rms |
+| CMFB phase margin, X and Y | ≥ 45° | 75.1° and 63.5° | 58.3° at ff_cold | 64.9° and more |
 | step overshoot, 0.5 V differential | (4.3 % for an ideal Butterworth) | 4.1 % | 3.8 to 4.7 % | 3.7 to 4.6 % |
-| model f0 against the transistors | ≤ 3 % | 0.15 % | 0.34 % at sf_3v0_hot | up to 2.72 % |
+| model f0 against the transistors | ≤ 3 % | 0.20 % | 0.39 % at sf_3v0_hot | up to 1.32 % (`make model`, every block extracted) |
 
-The 1 MHz range (RANGE high) repeats the benches with their own rows, at the limits of the plan's table; the filter's tone moves to 100 kHz and the stop band to 8 MHz.
+The 1 MHz range (RANGE high) repeats the benches with their own rows, at the limits of the plan's table; the filter's tone moves to 100 kHz and the stop band to 8 MHz. In the corner run with every block extracted, the wake_1m bench did not finish within its 30-minute limit at ff_cold, ff_hot, tt_3v0_cold, tt_3v0_hot and tt_3v6_cold, while the machine was shared with a CI run and the mismatch run, so its rows are not measured there, and at ss_cold_rclow and ss_3v6_cold_rclow at TRIM 0 the cmfb bench's X loop started at |L| of 6.4e-7 and 2.6e-5, so the post script gave no margin. Both are listed in signoff/pending and were not analysed.
 
 | figure, 1 MHz range | limit | tt | worst over 29 corners | over 20 samples at tt, extracted core only |
 |---|---|---|---|---|
-| 100 kHz passed over 8 MHz | ≥ 25 dB | 36.4 dB | 30.1 dB at ff_cold | 36.3 to 36.6 dB |
-| f0, −3 dB | 660 to 1520 kHz | 969.9 kHz | 718.8 kHz at ss_hot, 1409.1 kHz at ff_cold | 956.0 to 986.5 kHz, σ 7.7 kHz |
-| DC gain | 0 ± 0.3 dB | −0.0007 dB | −0.0076 dB at fs_3v6_hot | −0.079 to 0.046 dB |
-| THD, 100 kHz, 1 Vppd | ≤ −40 dBc (stretch −50 dBc) | −62.9 dBc | −55.4 dBc at sf_3v0_hot | −61.9 to −52.3 dBc |
-| CMFB phase margin, worse of X and Y | ≥ 45° | 66.6° | 60.4° at ff_cold | 66.2° and more |
-| wake to 1 % | ≤ 10 µs | 7.11 µs | 7.20 µs at ff_cold | 7.11 to 7.12 µs |
-| output common mode after wake | ≤ 50 mV from VCM | 0.60 mV | 8.1 mV at fs_3v6_hot | up to 7.4 mV |
-| plates opened after X and Y settle at VCM | ≥ 0 (own row) | 3.33 µs | 2.87 µs at ss_3v6_cold | 3.25 µs and more |
-| ready after the output settles | ≥ 0 (own row) | 3.13 µs | 3.04 µs at ff_cold | 3.12 µs and more |
+| 100 kHz passed over 8 MHz | ≥ 25 dB | 36.3 dB | 30.3 dB at ff_cold | 36.3 to 36.6 dB |
+| f0, −3 dB | 660 to 1520 kHz | 974.4 kHz | 732.1 kHz at ss_hot, 1391.9 kHz at ff_cold | 956.0 to 986.5 kHz, σ 7.7 kHz |
+| DC gain | 0 ± 0.3 dB | −0.0000 dB | −0.0066 dB at ss_3v6_hot | −0.079 to 0.046 dB |
+| THD, 100 kHz, 1 Vppd | ≤ −40 dBc (stretch −50 dBc) | −62.9 dBc | −55.1 dBc at sf_3v0_hot | −61.9 to −52.3 dBc |
+| CMFB phase margin, worse of X and Y | ≥ 45° | 63.6° | 57.6° at ff_cold | 66.2° and more |
+| wake to 1 % | ≤ 10 µs | not measured | not measured at every corner (doc/corners.md) | 7.11 to 7.12 µs |
+| output common mode after wake | ≤ 50 mV from VCM | not measured | not measured at every corner (doc/corners.md) | up to 7.4 mV |
+| plates opened after X and Y settle at VCM | ≥ 0 (own row) | not measured | not measured at every corner (doc/corners.md) | 3.25 µs and more |
+| ready after the output settles | ≥ 0 (own row) | not measured | not measured at every corner (doc/corners.md) | 3.12 µs and more |
 
 The trim bench searches the code at 27 °C and 3.3 V with each corner's own process and passives, then runs the filter at the corner's supply and temperature with that code. The code found goes from 6 (the ff part with low passives) to 28 (the ss part with high passives), and is 18 at tt in both ranges.
 
 | figure, after the trim at 27 °C | limit | tt | worst over 29 corners | over 20 samples at tt, extracted core only |
 |---|---|---|---|---|
-| f0 error at 27 °C, 500 kHz range (own row) | ± 3 % | 0.19 % | −0.49 % at sf_3v0_cold | −0.59 to 0.68 % |
-| f0 at the corner, 500 kHz range (own row) | 330 to 760 kHz | 500.9 kHz | 419.9 kHz at ss_hot, 629.8 kHz at ff_cold_rchigh | 497.0 to 503.4 kHz |
-| THD at the code found, 50 kHz (own row) | ≤ −40 dBc (stretch −50 dBc) | −64.3 dBc | −55.0 dBc at sf_3v0_hot | |
-| f0 error at 27 °C, 1 MHz range (own row) | ± 3 % | −0.18 % | −0.43 % at ss_cold | −0.47 to 0.64 % |
-| f0 at the corner, 1 MHz range (own row) | 660 to 1520 kHz | 998.2 kHz | 835.6 kHz at ss_hot, 1265.0 kHz at ff_cold | 995.3 to 1006.4 kHz |
-| THD at the code found, 100 kHz (own row) | ≤ −40 dBc (stretch −50 dBc) | −63.3 dBc | −54.5 dBc at ss_cold_rclow | |
-| active supply current at TRIM 31 (own row) | ≤ 550 µA (judged at tt) | 516 µA | 540 µA at sf_3v6_hot | |
-| power-down supply current at TRIM 0 and 31 (own row) | ≤ 2 µA (judged at ff_hot) | 0.0045 µA | 0.0072 µA at sf_3v6_hot, TRIM 0 | |
-| CMFB phase margin at TRIM 0 and 31, both ranges (own rows) | ≥ 45° | 65.0° | 59.5° at ff_cold, TRIM 0, 1 MHz range | |
+| f0 error at 27 °C, 500 kHz range (own row) | ± 3 % | −0.03 % | 0.61 % at sf_3v0_cold | −0.59 to 0.68 % |
+| f0 at the corner, 500 kHz range (own row) | 330 to 760 kHz | 499.9 kHz | 420.9 kHz at ss_hot, 630.5 kHz at ff_cold_rchigh | 497.0 to 503.4 kHz |
+| THD at the code found, 50 kHz (own row) | ≤ −40 dBc (stretch −50 dBc) | −64.4 dBc | −55.5 dBc at sf_3v0_hot | |
+| f0 error at 27 °C, 1 MHz range (own row) | ± 3 % | 0.28 % | 0.63 % at ff_cold_rchigh | −0.47 to 0.64 % |
+| f0 at the corner, 1 MHz range (own row) | 660 to 1520 kHz | 1002.8 kHz | 842.4 kHz at ss_hot, 1269.1 kHz at ff_cold_rchigh | 995.3 to 1006.4 kHz |
+| THD at the code found, 100 kHz (own row) | ≤ −40 dBc (stretch −50 dBc) | −63.4 dBc | −55.2 dBc at ss_cold_rclow | |
+| active supply current at TRIM 31 (own row) | ≤ 550 µA (judged at tt) | 515 µA | 539 µA at sf_3v6_hot | |
+| power-down supply current at TRIM 0 and 31 (own row) | ≤ 2 µA (judged at ff_hot) | 0.0050 µA | 0.0071 µA at sf_3v6_hot | |
+| CMFB phase margin at TRIM 0 and 31, both ranges (own rows) | ≥ 45° | 63.5° (500 kHz range) | 58.4° at ff_cold in the 500 kHz range; in the 1 MHz range at TRIM 0 the X loop gave no margin at ss_cold_rclow and ss_3v6_cold_rclow (see below) | |
 
 `make trim-table` (doc/trim.md, run on 2026-12-25) gives f0 at tt against the code: from 0.844 of its value at code 16 at code 0 to 1.214 at code 31 in the 500 kHz range (411.0 to 590.9 kHz), with steps of 0.73 to 1.44 % of f0, and 0.842 to 1.217 in the 1 MHz range.
 
@@ -84,8 +84,8 @@ The mode bench drives ortaf_ctrl in d_cosim. It wakes from power-down with RANGE
 
 | figure, mode changes | limit | tt | worst over 29 corners | over 20 samples at tt, extracted core only |
 |---|---|---|---|---|
-| settling after the wake and each change (own row) | ≤ 10 µs | 7.13 µs | 7.27 µs at sf_3v6_cold | 7.12 to 7.14 µs |
-| ready after the output settles (own row) | ≥ 0 | 3.11 µs | 2.97 µs at sf_3v6_cold | 3.10 µs and more |
+| settling after the wake and each change (own row) | ≤ 10 µs | 7.37 µs | 7.37 µs at tt | 7.12 to 7.14 µs |
+| ready after the output settles (own row) | ≥ 0 | 2.87 µs | 2.87 µs at tt | 3.10 µs and more |
 
 The model row comes from `make model` (doc/model.md), run on 2026-12-25 at the same 29 corners and with 20 mismatch samples at tt, and compares the model's f0 with the filter's own AC sweep on the same netlists. The logic's own figures come from one run each and no corner moves them: the logic bench counts 0 failures in 155,174 checks and its reset test 0 unknowns in 1,736 samples, and the flow ends with 0 violations, a worst setup slack of 13.60 ns and a worst hold slack of 0.21 ns over the slow and fast corners (doc/logic.md).
 
