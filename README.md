@@ -4,7 +4,7 @@ ORTAF is a hard macro for the 3.3 V analog domain of a microcontroller, placed i
 
 Each transconductor is a long-tail pair linearized by adaptive tail biasing. Two square-law cells add K/4·(V1−V2)² to the tail current IB, so the output current is sqrt(K·IB)·(V1−V2) over the whole 1 Vppd input range. A copy of the cells' current feeds the PMOS output sources, so the common-mode feedback only corrects mismatch.
 
-Every block exists as a hand-written schematic, and the transconductor core is also drawn and extracted. Every filter bench in signoff/ortaf.toml simulates the extracted core in all four transconductors, with the other blocks as schematics, and every row of the filter that transistors make, in both ranges and at the trimmed codes, is met at the 29 corners of the corner matrix and over 20 mismatch samples. A Python model fitted from block sweeps at each corner gives THD against amplitude and the yield of f0 and DC gain, and the control logic ortaf_ctrl (doc/logic.md) drives ENA, TRIM and RANGE in the wake and mode benches and goes through the stock OpenROAD flow. The datasheet is doc/datasheet.md.
+Every leaf block exists as a hand-written schematic and is drawn and extracted. Every filter bench in signoff/ortaf.toml simulates the five leaf blocks extracted together, and every row of the filter that transistors make is met at the five locked corners in CI. The corner matrix with every block extracted leaves the rows of the 1 MHz wake unmeasured at five corners and the CMFB margin at TRIM 0 in the 1 MHz range unmet at two cold corners with low passives, as signoff/pending lists. A Python model fitted from block sweeps at each corner gives THD against amplitude and the yield of f0 and DC gain, and the control logic ortaf_ctrl (doc/logic.md) drives ENA, TRIM and RANGE in the wake and mode benches and goes through the stock OpenROAD flow. The datasheet is doc/datasheet.md.
 
 ## Block diagram
 
@@ -29,7 +29,7 @@ H(s) = (G1·G2/C1C2) / (s² + s·G3/C2 + G2·G4/C1C2). With equal transconductor
 
 ## Results
 
-The tt column and the worst corner come from `make corners` (29 corners of process, supply, temperature and passives, table in doc/corners.md), run on 2026-12-25 on the final netlists with every leaf block extracted. The spread comes from `make mc SEEDS=20` (20 fixed-seed mismatch samples at tt, table in doc/mismatch.md), which was run on 2026-12-25 with only the core extracted and the other blocks as schematics, before they were drawn. It was started again with every block extracted and stopped unfinished, so its table is the earlier one. doc/layouts.md sets the corner figures of f0, Q, THD, CMFB margin, wake and noise with only the core extracted (doc/corners_core.md) beside those with every block extracted. Unless a row says otherwise, TRIM is 16 and RANGE low.
+The tt column and the worst corner come from `make corners` (29 corners of process, supply, temperature and passives, table in doc/corners.md), run on 2026-12-25 on the final netlists with every leaf block extracted. The spread comes from `make mc SEEDS=20` (20 fixed-seed mismatch samples at tt, table in doc/mismatch.md), which was run on 2026-12-25 with only the core extracted and the other blocks as schematics, before they were drawn. It was started again with every block extracted and stopped unfinished, so its table is the earlier one. doc/layouts.md sets the corner figures of f0, Q, THD, CMFB margin, wake and noise with only the core extracted (doc/corners_core.md) beside those with every block extracted. The arrays' unit counts were set again for their drawn wiring (122 and 43 units per side, 68 and 35 of them switched, from 126, 45, 64 and 33), so f0 at tt stays near 486 kHz and the table shows what the layouts moved after that. doc/datasheet.md was not made again and still gives the figures of the runs with only the core extracted. Unless a row says otherwise, TRIM is 16 and RANGE low.
 
 | figure | limit | tt | worst over 29 corners | over 20 samples at tt, extracted core only |
 |---|---|---|---|---|
@@ -208,7 +208,7 @@ The subcircuit is `ortaf` in spice/ortaf.spice, with its pins in the order `inp 
 
 Any bench runs alone with `make sim BENCH=NAME CORNER=CORNER`, which draws the layouts and compiles ortaf_ctrl first. Once they are built, `signoff sim signoff/ortaf.toml BENCH --corner CORNER` runs it the same way, with the drawn blocks extracted, or on the schematics alone with `--schematic`. The block benches gm_dc (added tail current and G against V1−V2, the tool that sets the cells' ratios), gm_ac and cmfb_gm run the same way.
 
-The integrating arrays are generated. After you change a unit count, run `python3 spice/gen_cint.py --c1-units 126 --c2-units 45 --c1-switched 64 --c2-switched 33 --x-switch 20,0.5,2 --y-switch 10,0.5,1 --columns 16 --out spice/ortaf_cint.spice` with the new counts (the switched units are those that RANGE high opens; a switch is given as its W and L in µm and its number of fingers).
+The integrating arrays are generated. After you change a unit count, run `python3 spice/gen_cint.py --c1-units 122 --c2-units 43 --c1-switched 68 --c2-switched 35 --x-switch 20,0.5,2 --y-switch 10,0.5,1 --columns 16 --out spice/ortaf_cint.spice` with the new counts (the switched units are those that RANGE high opens; a switch is given as its W and L in µm and its number of fingers).
 
 ## Tools
 
