@@ -314,3 +314,7 @@ The block is 23,730 µm² against the plan's 15,000 µm². The DAC in one row be
 ## Range switches of the arrays left open
 
 The first drawing of the arrays placed each range switch as if the generated device had its origin at its lower left, but the device cell is centred, so LVS found the switches' drains open. The script now places each switch from its measured strips.
+
+## Corner run with every block extracted
+
+`make corners` of 2026-12-25 with every block extracted took 8282 s. For part of it the machine also ran the mismatch run and a clean-clone CI run, and signoff sim's runs were lowered in priority while CI ran. Five runs of the wake_1m bench (ff_cold, ff_hot, tt_3v0_cold, tt_3v0_hot, tt_3v6_cold) did not finish within signoff's 30-minute limit there, so their rows are not measured, and the run was not repeated. In the same run the cmfb_codes bench in the 1 MHz range at TRIM 0 gave no margin at ss_cold_rclow and ss_3v6_cold_rclow, where the X loop's |L| starts at 6.4e-7 and 2.6e-5 instead of above 1. With only the core extracted the same row was met at every corner, and CI meets it at the five locked corners. The cause was not analysed. Both stand in signoff/pending.
