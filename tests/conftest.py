@@ -97,6 +97,24 @@ def run_post(script, arguments, signoff_dir=None):
     return result.returncode, figures, result.stdout, result.stderr
 
 
+@pytest.fixture(scope="session")
+def python():
+    """The Python that runs the layout scripts, which need klayout.db that the test venv lacks."""
+    path = os.environ.get("PYTHON_EXE") or shutil.which("python3")
+    assert path, "no Python to run the layout scripts"
+    found = subprocess.run([path, "-c", "import klayout.db"], capture_output=True)
+    assert found.returncode == 0, f"{path} has no klayout.db"
+    return path
+
+
+def draw_layout(python, script, out, *extra, **env_changes):
+    """Run one layout script into out, with some environment variables changed."""
+    env = dict(os.environ, **env_changes)
+    print(f"drawing {Path(script).name} into {out}")
+    return subprocess.run([python, str(script), "--out", str(out), *extra], cwd=ROOT, env=env,
+                          capture_output=True, text=True, timeout=120)
+
+
 @pytest.fixture(scope="module")
 def cases(request):
     """Own folder under tests/cases for the inputs that a test module writes."""

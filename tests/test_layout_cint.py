@@ -1,32 +1,15 @@
 """Capacitor array layout script tests"""
 
-import os
-import shutil
-import subprocess
-
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, draw_layout
 
 SCRIPT = ROOT / "layout" / "ortaf_cint.py"
 NETLIST = ROOT / "spice" / "ortaf_cint.spice"
 
 
-@pytest.fixture(scope="module")
-def python():
-    # the script needs klayout.db, which the test venv lacks
-    path = os.environ.get("PYTHON_EXE") or shutil.which("python3")
-    assert path, "no Python to run the layout scripts"
-    found = subprocess.run([path, "-c", "import klayout.db"], capture_output=True)
-    assert found.returncode == 0, f"{path} has no klayout.db"
-    return path
-
-
 def draw(python, out, *extra, **env_changes):
-    env = dict(os.environ, **env_changes)
-    print(f"drawing into {out}")
-    return subprocess.run([python, str(SCRIPT), "--out", str(out), *extra], cwd=ROOT, env=env,
-                          capture_output=True, text=True, timeout=120)
+    return draw_layout(python, SCRIPT, out, *extra, **env_changes)
 
 
 def test_fails_without_magic(python, tmp_path):

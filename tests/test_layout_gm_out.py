@@ -1,32 +1,11 @@
 """Output stage layout script tests"""
 
-import os
-import shutil
-import subprocess
-
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, draw_layout as draw
 
 SCRIPT = ROOT / "layout" / "ortaf_gm_out.py"
 COMMON = ROOT / "layout" / "common.py"
-
-
-@pytest.fixture(scope="module")
-def python():
-    # the script needs klayout.db, which the test venv lacks
-    path = os.environ.get("PYTHON_EXE") or shutil.which("python3")
-    assert path, "no Python to run the layout scripts"
-    found = subprocess.run([path, "-c", "import klayout.db"], capture_output=True)
-    assert found.returncode == 0, f"{path} has no klayout.db"
-    return path
-
-
-def draw(python, script, out, **env_changes):
-    env = dict(os.environ, **env_changes)
-    print(f"drawing {script.name} into {out}")
-    return subprocess.run([python, str(script), "--out", str(out)], cwd=ROOT, env=env,
-                          capture_output=True, text=True, timeout=120)
 
 
 def test_fails_without_magic(python, tmp_path):
