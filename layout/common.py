@@ -79,11 +79,14 @@ def gencell(name, device, **parameters):
             % (name, device, name, words, name))
 
 
-def mos_gencell(name, kind, width, length, fingers):
-    """Tcl lines for a g5v0d10v5 device with its body ring and the ring's metal1 below."""
+def mos_gencell(name, kind, width, length, fingers, guard=1):
+    """Tcl lines for a g5v0d10v5 device with its body ring and the ring's metal1 below.
+
+    With GUARD 0 the device has no ring, and the caller draws a shared one.
+    """
     # the generator takes the width of one finger
     return gencell(name, "sky130_fd_pr__%sfet_g5v0d10v5" % kind, w="%g" % (width / fingers),
-                   l="%g" % length, nf=fingers, m=1, guard=1, full_metal=1, viagb=100)
+                   l="%g" % length, nf=fingers, m=1, guard=guard, full_metal=1, viagb=100)
 
 
 def well_gencell(name, width, height, tie_x):
@@ -123,16 +126,16 @@ def boxes(cell, layer):
 class Device:
     """A generated MOS device and where its terminals can be reached."""
 
-    def __init__(self, cell, fingers):
+    def __init__(self, cell, fingers, ring=True):
         self.cell = cell
         self.bbox = cell.bbox()
         diff = db.Region(cell.shapes(cell.layout().layer(*DIFF))).bbox()
         metal1 = boxes(cell, MET1)
-        self.ring = min(metal1, key=lambda b: b.bottom)
+        self.ring = min(metal1, key=lambda b: b.bottom) if ring else None
         self.strips = sorted((b for b in metal1 if b.bottom >= diff.bottom and b.top <= diff.top),
                              key=lambda b: b.left)
         self.tops = sorted((b for b in metal1 if b.bottom > diff.top), key=lambda b: b.left)
-        self.bottoms = sorted((b for b in metal1 if b.top < diff.bottom and b != self.ring),
+        self.bottoms = sorted((b for b in metal1 if b.top < diff.bottom and (ring is False or b != self.ring)),
                               key=lambda b: b.left)
         self.middle = diff.center().y
         if not (len(self.strips) == fingers + 1 and len(self.tops) == fingers
@@ -185,22 +188,23 @@ def check_placed(names, slots):
             fail("%s is placed %.2f times, not once" % (name, total))
 
 
-def generate_devices(layout, folder, prefix, table, slots, extra=""):
+def generate_devices(layout, folder, prefix, table, slots, extra="", guard=1):
     """Generate every distinct piece of the slots once and read it back as cell PREFIX_NAME.
 
     EXTRA holds Tcl lines for further cells in the same Magic run, which the caller reads.
+    With GUARD 0 the pieces have no body ring of their own.
     """
     variants = {}
     for slot in slots:
         variant = variant_of(table, slot)
         variants[variant_name(variant)] = variant
 
-    script = "".join(mos_gencell(name, *variant) for name, variant in sorted(variants.items()))
+    script = "".join(mos_gencell(name, *variant, guard=guard) for name, variant in sorted(variants.items()))
     run_magic(folder, "devices.tcl", script + extra)
     devices = {}
     for name, variant in variants.items():
         cell = read_cell(layout, folder / (name + ".gds"), "%s_%s" % (prefix, name))
-        devices[name] = Device(cell, variant[3])
+        devices[name] = Device(cell, variant[3], guard == 1)
     return devices
 
 
@@ -208,7 +212,8 @@ def terminals(device, x, y, nets, mirrored, leaves_up=None, body_offset=None):
     """Via pads of one placed piece: every strip, every gate bar and the body ring.
 
     leaves_up(role, net) tells whether a strip, gate or body stub runs upwards, and
-    without it every stub does. A gate led down is taken from the bottom bars.
+    without it every stub does. A gate led down is taken from the bottom bars. A piece
+    without a ring of its own has no body pad.
     """
     drain, gate, source, body = nets
     if leaves_up is None:
@@ -230,6 +235,9 @@ def terminals(device, x, y, nets, mirrored, leaves_up=None, body_offset=None):
         gx = snap(x + bar.center().x)
         gy = snap(y + (bar.bottom + half if gate_up else bar.top - half))
         found.append(Terminal(gate, gx, gy, square(gx, gy, VIA1_PAD), gate_up))
+
+    if device.ring is None:
+        return found
 
     # tap the body ring under a source strip, or else under the middle gate
     # A body stub under a strip of another net would run into that strip's pad. Where

@@ -7,7 +7,7 @@ from pathlib import Path
 from common import (MET1, MET2, MET3_LABEL, METAL2_SPACE, STUB, VIA1_PAD, VIA2_CUT, Terminal,
                     boxes, check_placed, check_tools, db, draw_nets, draw_tracks, fail,
                     fresh_folder, gather_channels, gencell, generate_devices, label_ports,
-                    new_layout, read_cell, run_stub, side_trunks, snap, split, square, terminals,
+                    new_layout, read_cell, run_magic, run_stub, side_trunks, snap, split, square, terminals,
                     variant_name, variant_of, write)
 
 # device sizes in um, equal to spice/ortaf_bias.spice
@@ -166,8 +166,16 @@ TRUNK_PITCH = 800
 TRACK_END, TRACK_SPACE = 300, 400
 CLEARANCE = 300
 ROW_GAP = 1500
-GAP = {("n", "n"): 800, ("p", "p"): 0, ("n", "p"): 1500, ("p", "n"): 1500, ("r", "n"): 800,
-       ("n", "r"): 800, ("r", "p"): 1500, ("p", "r"): 1500}
+SPACE = 200             # between ringless devices, and between the two of a stack
+RING_MARGIN = 500       # device outline to the centre line of its shared ring
+RING_REACH = 920        # device outline to the outer edge of its ring's well or hvi
+TIE = 1000              # length of the metal1 tie on a shared ring's left side
+GAP = {("n", "p"): 1500, ("p", "n"): 1500, ("r", "n"): 800, ("n", "r"): 800, ("r", "p"): 1500,
+       ("p", "r"): 1500}
+BODY = {"n": "vssa", "p": "vdda"}
+# implant and marker layers and their spacing, whose gaps between ringless devices are filled
+HVI = (75, 20)
+FILLS = [(HVI, 700), ((125, 20), 700), ((93, 44), 380), ((94, 20), 380), ((95, 20), 270)]
 VIA2_SPACE = 200
 BODY_OFFSET = 600
 RING_METAL = 230
@@ -251,7 +259,7 @@ class Stack:
 
     def __init__(self, lower, upper):
         self.lower, self.upper = lower, upper
-        self.lift = lower.bbox.top - upper.bbox.bottom
+        self.lift = lower.bbox.top + SPACE - upper.bbox.bottom
         self.bbox = lower.bbox + upper.bbox.moved(0, self.lift)
 
 
@@ -260,23 +268,48 @@ def kind_of(slot):
 
 
 def lay_out_row(row, devices, resistor):
-    """Place a row's pieces about x = 0 and y = 0, and list their terminals."""
-    placed, x, previous = [], 0, None
-    for slot, dummy in row_items(row):
-        kind = kind_of(slot)
-        if previous:
-            x += GAP[(previous, kind)]
+    """Place a row's pieces about x = 0 and y = 0, and list their terminals.
+
+    Each run of like devices shares one ring, tied on its left side.
+    """
+    placed, runs, x, previous = [], [], 0, None
+    for slot, dummy in row_items(row) + [(None, None)]:
+        kind = kind_of(slot) if slot else None
+        if kind == previous:
+            x += SPACE
+        else:
+            if previous not in (None, "r"):
+                x += RING_REACH
+            if previous and kind:
+                x += GAP[(previous, kind)]
+            if kind not in (None, "r"):
+                x += RING_REACH
+                runs.append((kind, []))
+        if not slot:
+            break
         if slot == RESISTOR_SLOT:
             part = resistor
         else:
             parts = [devices[variant_name(variant_of(DEVICES, name))] for name in slot.split("^")]
             part = Stack(*parts) if len(parts) == 2 else parts[0]
+            runs[-1][1].append(len(placed))
         x = snap(x - part.bbox.left)
         placed.append((slot, dummy, part, x))
         x += part.bbox.right
         previous = kind
     shift = -snap(x / 2)
     pieces = [(slot, dummy, part, offset + shift) for slot, dummy, part, offset in placed]
+
+    # draw each run's ring about its pieces, on the 10 nm grid so its middle is on grid
+    rings = []
+    for kind, members in runs:
+        outline = db.Box()
+        for index in members:
+            _, _, part, x = pieces[index]
+            outline += part.bbox.moved(x, 0)
+        outline = outline.enlarged(RING_MARGIN, RING_MARGIN)
+        rings.append((kind, db.Box(*(2 * snap(value / 2) for value in
+                                     (outline.left, outline.bottom, outline.right, outline.top)))))
 
     # list the terminals; pieces right of the axis take mirrored drain and source strips
     up, down = set(row["up"]), set(row.get("down", []))
@@ -302,9 +335,26 @@ def lay_out_row(row, devices, resistor):
         else:
             found += terminals(part, x, 0, DEVICES[split(slot)[0]][4:], x > 0, usual, BODY_OFFSET)
 
-    low = min(part.bbox.bottom for _, _, part, _ in pieces)
-    high = max(part.bbox.top for _, _, part, _ in pieces)
-    return {"pieces": pieces, "terminals": found, "low": low, "high": high}
+    # tie each ring on its left side
+    for kind, ring in rings:
+        tx, ty = ring.left, ring.center().y
+        found.append(Terminal(BODY[kind], tx, ty, square(tx, ty, VIA1_PAD), usual("body", BODY[kind])))
+
+    reach = RING_REACH - RING_MARGIN
+    low = min([part.bbox.bottom for _, _, part, _ in pieces] + [ring.bottom - reach for _, ring in rings])
+    high = max([part.bbox.top for _, _, part, _ in pieces] + [ring.top + reach for _, ring in rings])
+    left = min([x + part.bbox.left for _, _, part, x in pieces] + [ring.left - reach for _, ring in rings])
+    right = max([x + part.bbox.right for _, _, part, x in pieces] + [ring.right + reach for _, ring in rings])
+    return {"pieces": pieces, "rings": rings, "terminals": found, "low": low, "high": high,
+            "left": left, "right": right}
+
+
+def ring_gencell(name, kind, width, height):
+    """Tcl lines for a shared tap ring of WIDTH by HEIGHT nm between centre lines, with its tie."""
+    draw = "sky130::mvsubconn_guard_draw" if kind == "n" else "sky130::mvnwell_draw"
+    return ("load %s\nbox values 0um 0um %.3fum %.3fum\n%s\n"
+            "box values -0.17um %.3fum 0.17um %.3fum\npaint mcon\ngds write %s.gds\n"
+            % (name, width / 1000, height / 1000, draw, (height - TIE) / 2000, (height + TIE) / 2000, name))
 
 
 def track_of(channel, t, from_below):
@@ -389,18 +439,28 @@ def main():
     resistors = gencell("resistors", "sky130_fd_pr__res_high_po_0p69", w="%g" % RESISTOR_WIDTH,
                         l="%g" % RESISTOR_LENGTH, nx=2 + len(RESISTORS), m=1, guard=1, full_metal=1,
                         viagb=100, viagt=100, viagl=100, viagr=100)
-    devices = generate_devices(layout, folder, "ortaf_bias", DEVICES, slots, resistors)
+    devices = generate_devices(layout, folder, "ortaf_bias", DEVICES, slots, resistors, guard=0)
     resistor = Resistor(layout, read_cell(layout, folder / "resistors.gds", "ortaf_bias_res_high_po"))
 
-    # lay out the rows
+    # lay out the rows and draw their shared rings
     print("ortaf_bias: placing rows")
     rows = [lay_out_row(row, devices, resistor) for row in ROWS]
+    shapes = {(kind, ring.width(), ring.height()) for entry in rows for kind, ring in entry["rings"]}
+    names = {shape: "ring_%s_%d_%d" % shape for shape in shapes}
+    run_magic(folder, "rings.tcl", "".join(ring_gencell(names[shape], *shape) for shape in sorted(shapes)))
+    ring_cells = {shape: read_cell(layout, folder / (name + ".gds"), "ortaf_bias_" + name)
+                  for shape, name in names.items()}
+
+    # cover every ring with hvi, which the generator leaves as a narrow strip on a side far
+    # from the devices
+    reach = RING_REACH - RING_MARGIN
+    for (_, width, height), cell in ring_cells.items():
+        cell.shapes(layout.layer(*HVI)).insert(db.Box(-reach, -reach, width + reach, height + reach))
 
     # gather the channels' terminals, and join a net's tracks in several channels by a
     # trunk at the side
     channels = gather_channels(rows)
-    sides = [abs(x + part.bbox.left) for entry in rows for _, _, part, x in entry["pieces"]]
-    sides += [abs(x + part.bbox.right) for entry in rows for _, _, part, x in entry["pieces"]]
+    sides = [abs(entry[side]) for entry in rows for side in ("left", "right")]
     trunks = side_trunks(channels, max(sides) + CLEARANCE, TRUNK_PITCH)
 
     # order each channel's tracks and find how far along the channel each runs
@@ -450,6 +510,17 @@ def main():
                 placements = [(part.cell, db.Trans(x, entry["y"]))]
             for cell, trans in placements:
                 top.insert(db.CellInstArray(cell.cell_index(), trans))
+        for kind, ring in entry["rings"]:
+            cell = ring_cells[(kind, ring.width(), ring.height())]
+            top.insert(db.CellInstArray(cell.cell_index(), db.Trans(ring.left, entry["y"] + ring.bottom)))
+
+    # fill the implant and hvi gaps between devices that share a ring
+    # Ringless devices stand closer than these layers' spacing, so the gaps are filled
+    # rather than the devices moved apart.
+    for layer, space in FILLS:
+        region = db.Region(top.begin_shapes_rec(layout.layer(*layer)))
+        closed = region.sized(space // 2).sized(-(space // 2))
+        top.shapes(layout.layer(*layer)).insert(closed - region)
 
     # run a stub from each terminal to its track
     extent = {}
