@@ -44,7 +44,7 @@ DEVICES = {
 
     # reference and vbp diodes
     "XN0":  ("n", 40,    4,   2,  "iref",  "iref",  "vssa", "vssa"),
-    "XP0":  ("p", 320,   4,   16, "vbp",   "vbp",   "vdda", "vdda"),
+    "XP0":  ("p", 320,   4,   14, "vbp",   "vbp",   "vdda", "vdda"),
 
     # trim DAC segments and switches
     "XDB":  ("n", 56.87, 4,   4,  "vbp",   "iref",  "vssa", "vssa"),
@@ -92,8 +92,8 @@ DEVICES = {
     "XSH3": ("n", 0.42,  0.5, 1,  "h3",    "pd",    "vssa", "vssa"),
 
     # vbn, vbc and vbcp lines
-    "XP1":  ("p", 320,   4,   16, "vbn",   "vbp",   "vdda", "vdda"),
-    "XNB":  ("n", 160,   8,   8,  "vbn",   "vbn",   "vssa", "vssa"),
+    "XP1":  ("p", 320,   4,   14, "vbn",   "vbp",   "vdda", "vdda"),
+    "XNB":  ("n", 160,   8,   7,  "vbn",   "vbn",   "vssa", "vssa"),
     "XN4":  ("n", 40,    4,   2,  "vbf",   "iref",  "vssa", "vssa"),
     "XP4":  ("p", 40,    2,   2,  "vbf",   "vbf",   "vdda", "vdda"),
     "XP2":  ("p", 80,    2,   4,  "vbc",   "vbf",   "vdda", "vdda"),
@@ -137,22 +137,21 @@ PORTS = ("iref ena trim4 trim3 trim2 trim1 trim0 range vccd vbn vbc vbp vbcp pd 
 # closer than the metal2 spacing.
 ROWS = [
     {"pieces": ["XWV0", "XSV0", "XWU0", "XSU0", "XWV2", "XSV2", "XW1", "XSD1", "XW2", "XSD2",
-                "XW3", "XSD3", "XWH3", "XSH3", "XWH4", "XSH4", "XW4", "XSD4", "XWU3", "XSU3",
-                "XWU2", "XSU2", "XWU1", "XSU1", "XW0", "XSD0", "XWV1", "XSV1", RESISTOR_SLOT],
-     "up": ["sp"]},
+                "XW3", "XSD3", "XWH3", "XSH3", RESISTOR_SLOT, "XWH4", "XSH4", "XW4", "XSD4", "XWU3",
+                "XSU3", "XWU2", "XSU2", "XWU1", "XSU1", "XW0", "XSD0", "XWV1", "XSV1", "XSM1", "XSM2", "XSM3", "XSM4", "XSF", "XSQ", "XSP"],
+     "up": ["sp", "vdda", "cmc1", "cmc2", "cmc3", "cmc4", "vbf", "vbcp", "vbp"],
+     "down": ["pdb"]},
     {"pieces": ["XV0", "XU0", "XV2", "XD1", "XD2", "XD3", "XDB/2",
                 "XDB/2", "XD4", "XU3", "XU2", "XU1", "XD0", "XV1"],
      "dummy": "XD2",
      "up": ["d0", "d1", "d2", "d3", "d4", "u0", "u1", "u2", "u3", "v0", "v1", "v2", "vssa"],
      "down": ["iref"]},
-    {"pieces": ["XC3", "XP2", "XP1", "XP0"],
+    {"pieces": ["XC3", "XP1", "XP0"],
      "up": ["vbp"],
-     "down": ["vbcp", "vbf"]},
-    {"pieces": ["XSM1", "XSM2", "XSM3", "XSM4", "XSF", "XSQ", "XSP",
-                "XP4", "XC2", "XC1", "XN3", "XN0", "XN4", "XNB", "XR1P", "XR2P"],
-     "up": ["vbf", "vdda", "vbc", "lev", "vbcp", "iref", "vbn", "vbp", "cmc1", "cmc2", "cmc3", "cmc4",
-            "rhigh", "rlow"],
-     "down": ["pdb", "rsel", "rhigh"]},
+     "down": ["vbcp"]},
+    {"pieces": ["XP4", "XP2", "XC2", "XC1", "XN3", "XN0", "XN4", "XNB", "XR1P", "XR2P"],
+     "up": ["vbf", "vdda", "vbc", "lev", "vbcp", "iref", "vbn", "vbp", "rhigh", "rlow"],
+     "down": ["rsel", "rhigh"]},
     {"pieces": ["XRU1^XPU1", "XRU2^XPU2", "XRU3^XPU3", "XRU4^XPU4", "XRU5^XPU5",
                 "XRP", "XI1P", "XI2P",
                 "XSXP", "XSXN", "XSYP", "XSYN", "XSI", "XSN", "XSC", "XSL", "XEN", "XCD",
@@ -162,7 +161,7 @@ ROWS = [
 
 # rules and pitches, in nm
 TRACK, TRACK_PITCH = 400, 700
-TRUNK_PITCH = 800
+TRUNK_PITCH = 600
 TRACK_END, TRACK_SPACE = 300, 400
 CLEARANCE = 300
 ROW_GAP = 1500

@@ -54,9 +54,10 @@ XN0 iref iref vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=40 l=4 nf=2 ad=20 as=20 p
 
 * vbp diode, 20 uA at code 16, from the trim DAC
 * Four times the first cut's 5 uA, because vbp slewed for 1.3 us at wake.
-* Drawn as 16 fingers of 20 um, because 40 um fingers left p-diffusion more than
-* 15 um from an n-tap (latch-up rule LU.3), and so is XP1.
-XP0 vbp vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=320 l=4 nf=16 ad=160 as=160 pd=336 ps=336
+* Drawn as 14 fingers of 22.9 um, because 40 um fingers left p-diffusion more than
+* 15 um from an n-tap (latch-up rule LU.3), and so is XP1. XNB takes 7 fingers of
+* the same height, which makes the two mirror rows equal in width.
+XP0 vbp vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=320 l=4 nf=14 ad=160 as=160 pd=334 ps=334
 
 * trim DAC
 * It sinks the vbp diode's current, so vbn, the tails, the CMFB tails and the
@@ -129,15 +130,15 @@ XSH3 h3 pd vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 p
 * vbn diode, 20 uA at code 16
 * The line carries some 20 pF of tail gates, so its diode runs at 8 times the unit
 * current to slew and settle within the wake-up budget.
-XP1 vbn vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=320 l=4 nf=16 ad=160 as=160 pd=336 ps=336
-XNB vbn vbn vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=160 l=8 nf=8 ad=80 as=80 pd=168 ps=168
+XP1 vbn vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=320 l=4 nf=14 ad=160 as=160 pd=334 ps=334
+XNB vbn vbn vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=160 l=8 nf=7 ad=80 as=80 pd=167 ps=167
 
 * fixed line for vbc, 10 uA
 * vbc and vbcp keep their currents at every code, because the vbcp drop is an
 * I*R that sets the output sources' headroom.
 XN4 vbf iref vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=40 l=4 nf=2 ad=20 as=20 pd=42 ps=42
-* XP4, XP2, XC2 and XC3 are drawn in 20 um fingers, the height of the mirror rows
-* that they share.
+* XP4, XP2, XC2 and XC3 are drawn in 20 um fingers, no taller than the mirrors in
+* the rows that they share.
 XP4 vbf vbf vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 nf=2 ad=20 as=20 pd=42 ps=42
 
 * vbc, cascode replica on a level diode, 20 uA
