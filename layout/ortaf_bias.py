@@ -136,9 +136,10 @@ PORTS = ("iref ena trim4 trim3 trim2 trim1 trim0 range vccd vbn vbc vbp vbcp pd 
 # device must lead its gate and its strips opposite ways, because their stubs sit
 # closer than the metal2 spacing.
 ROWS = [
-    {"pieces": ["XWV0", "XSV0", "XWU0", "XSU0", "XWV2", "XSV2", "XW1", "XSD1", "XW2", "XSD2",
+    {"pieces": ["XSF", "XSQ", "XSM1", "XSM2", "XSM3", "XSM4", "XSP",
+                "XWV0", "XSV0", "XWU0", "XSU0", "XWV2", "XSV2", "XW1", "XSD1", "XW2", "XSD2",
                 "XW3", "XSD3", "XWH3", "XSH3", RESISTOR_SLOT, "XWH4", "XSH4", "XW4", "XSD4", "XWU3",
-                "XSU3", "XWU2", "XSU2", "XWU1", "XSU1", "XW0", "XSD0", "XWV1", "XSV1", "XSM1", "XSM2", "XSM3", "XSM4", "XSF", "XSQ", "XSP"],
+                "XSU3", "XWU2", "XSU2", "XWU1", "XSU1", "XW0", "XSD0", "XWV1", "XSV1"],
      "up": ["sp", "vdda", "cmc1", "cmc2", "cmc3", "cmc4", "vbf", "vbcp", "vbp"],
      "down": ["pdb"]},
     {"pieces": ["XV0", "XU0", "XV2", "XD1", "XD2", "XD3", "XDB/2",
