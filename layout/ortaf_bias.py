@@ -165,10 +165,10 @@ TRACK, TRACK_PITCH = 400, 700
 TRUNK_PITCH = 600
 TRACK_END, TRACK_SPACE = 300, 400
 CLEARANCE = 300
-ROW_GAP = 1500
+ROW_GAP = 1000
 SPACE = 200             # between ringless devices, and between the two of a stack
-RING_MARGIN = 500       # device outline to the centre line of its shared ring
-RING_REACH = 920        # device outline to the outer edge of its ring's well or hvi
+RING_MARGIN = 400       # device outline to the centre line of its shared ring
+RING_REACH = 820        # device outline to the outer edge of its ring's well or hvi
 TIE = 1000              # length of the metal1 tie on a shared ring's left side
 GAP = {("n", "p"): 1500, ("p", "n"): 1500, ("r", "n"): 800, ("n", "r"): 800, ("r", "p"): 1500,
        ("p", "r"): 1500}
