@@ -7,8 +7,8 @@ from pathlib import Path
 from common import (MET1, MET2, MET3_LABEL, METAL2_SPACE, STUB, VIA1_PAD, VIA2_CUT, Terminal,
                     boxes, check_placed, check_tools, db, draw_nets, draw_tracks, fail,
                     fresh_folder, gather_channels, gencell, generate_devices, label_ports,
-                    new_layout, read_cell, run_magic, run_stub, side_trunks, snap, split, square, terminals,
-                    variant_name, variant_of, write)
+                    new_layout, read_cell, run_magic, run_stub, side_trunks, snap, split, square,
+                    terminals, variant_name, variant_of, write)
 
 # device sizes in um, equal to spice/ortaf_bias.spice
 DEVICES = {
@@ -177,7 +177,6 @@ BODY = {"n": "vssa", "p": "vdda"}
 HVI = (75, 20)
 FILLS = [(HVI, 700), ((125, 20), 700), ((93, 44), 380), ((94, 20), 380), ((95, 20), 270)]
 VIA2_SPACE = 200
-BODY_OFFSET = 600
 RING_METAL = 230
 
 
@@ -317,23 +316,18 @@ def lay_out_row(row, devices, resistor):
     def usual(role, net):
         return net not in down if role == "gate" else net in up
 
-    # tap every body ring beside the first strip, since a body stub between the strips
-    # would pass a 0.5 um device's gate stub
     found = []
     for slot, dummy, part, x in pieces:
         if slot == RESISTOR_SLOT:
             found += part.terminals(x, up)
         elif dummy:
-            found += terminals(part, x, 0, (dummy,) * 4, x > 0, lambda role, net: False,
-                               BODY_OFFSET)
+            found += terminals(part, x, 0, (dummy,) * 4, x > 0, lambda role, net: False)
         elif isinstance(part, Stack):
             lower, upper = (split(name)[0] for name in slot.split("^"))
-            found += terminals(part.lower, x, 0, DEVICES[lower][4:], x > 0, lambda role, net: False,
-                               BODY_OFFSET)
-            found += terminals(part.upper, x, part.lift, DEVICES[upper][4:], x > 0, None,
-                               BODY_OFFSET)
+            found += terminals(part.lower, x, 0, DEVICES[lower][4:], x > 0, lambda role, net: False)
+            found += terminals(part.upper, x, part.lift, DEVICES[upper][4:], x > 0, None)
         else:
-            found += terminals(part, x, 0, DEVICES[split(slot)[0]][4:], x > 0, usual, BODY_OFFSET)
+            found += terminals(part, x, 0, DEVICES[split(slot)[0]][4:], x > 0, usual)
 
     # tie each ring on its left side
     for kind, ring in rings:
