@@ -142,10 +142,10 @@ Each drawn block has a configuration of its own, signoff/CELL.toml, which checks
 | ortaf_gm_core | the pair and both square-law cells in three isolated p-wells, interdigitated with dummies, the cells mirrored about the pair | 28,651 µm² (12,000 µm² at the macro step) | 25 devices, 12 ports | 1646 fF | f0 373.5 to 723.6 kHz |
 | ortaf_gm_out | output sources and copy mirror interdigitated in one row with dummies, P and N halves mirrored, each cascode under its source | 4,202 µm² (6,000) | 10 devices, 11 ports | 704 fF | thd −59.5 dBc at ss_cold |
 | ortaf_cmfb | each part's four sensing devices in a common-centroid quad, tails and diodes mirrored | 2,717 µm² (3,500) | 19 devices, 9 ports | 261 fF | cmfb_margin 57.2° at ff_cold, 54.6° in the 1 MHz range (own row) |
-| ortaf_bias | DAC segments in one row beside the vbp diode, by weight, with the base split across the centre and dummies at both ends, the vbcp resistors between dummy strips | 23,730 µm² (15,000) | 94 devices, 27 ports | 2280 fF | wake 4.89 µs at ff_hot |
+| ortaf_bias | DAC segments in one row beside the vbp diode, by weight, with the base split across the centre and dummies at both ends, the vbcp resistors between dummy strips, one tap ring around each run of like devices | 18,980 µm² (15,000) | 94 devices, 27 ports | 2041 fF | wake 4.88 µs at ff_hot |
 | ortaf_cint | each unit at the place its instance name gives, one ring of dummy units around both arrays, range switches at the right edge | 68,545 µm² (70,000) | 334 devices, 6 ports | 3543 fF | f0 365.5 to 699.5 kHz, f0_1m 740.0 to 1401.8 kHz (own row) |
 
-The figures come from `make check` in the clean-clone run of .ci/run on 2026-12-25, where every configuration ended with SIGNOFF PASS but ortaf_bias, which ended SIGNOFF OPEN on its area alone. The core's configuration also plants a layout fault, cell 2's transfer device wired to n1 (tests/faults/mx2_gate_on_n1.patch), which LVS catches. The bias block misses its area target, and signoff/pending says why. A block's configuration keeps the other blocks as schematics, whose wiring to each other is only estimated, so its figures sit a little off those of the filter with every block extracted: f0 at ff_cold is 723.6 kHz with the core alone extracted against 697.8 kHz with every block extracted, because the arrays' own wiring is missing.
+The figures come from `make check` in the clean-clone run of .ci/run on 2026-12-25, where every configuration ended with SIGNOFF PASS but ortaf_bias, which ended SIGNOFF OPEN on its area alone. The core's configuration also plants a layout fault, cell 2's transfer device wired to n1 (tests/faults/mx2_gate_on_n1.patch), which LVS catches. The bias block misses its area target after three drawings, and signoff/pending says why. A block's configuration keeps the other blocks as schematics, whose wiring to each other is only estimated, so its figures sit a little off those of the filter with every block extracted: f0 at ff_cold is 723.6 kHz with the core alone extracted against 697.8 kHz with every block extracted, because the arrays' own wiring is missing.
 
 ![ortaf_gm_core layout](doc/ortaf_gm_core.png)
 

@@ -305,11 +305,19 @@ The CMFB's nfets abut, which leaves the p-implants of their guard rings 0.12 µm
 
 ## Bias block drawing
 
-Drawn in 40 µm fingers, XP0 and XP1 left p-diffusion more than 15 µm from an n-tap, which Magic reports as latch-up rule LU.3. Both are drawn in 16 fingers of 20 µm, and the schematic gives the same finger count. The res_high_po generator with vias on all four sides leaves notched metal1 at the ring's corners (met1.1), so the script lays a square metal1 frame over each resistor's ring. Stubs of one net that landed side by side on a track merged their via2 cuts into one too long, and pad centres fell on half-nanometre positions. The script now puts one via where stubs of a net are less than 0.4 µm apart, and snaps every terminal and piece to the 5 nm grid.
+Drawn in 40 µm fingers, XP0 and XP1 left p-diffusion more than 15 µm from an n-tap, which Magic reports as latch-up rule LU.3. Both were drawn in 16 fingers of 20 µm and are now in 14 fingers of 22.9 µm, and the schematic gives the same finger counts. The res_high_po generator with vias on all four sides leaves notched metal1 at the ring's corners (met1.1), so the script lays a square metal1 frame over each resistor's ring. Stubs of one net that landed side by side on a track merged their via2 cuts into one too long, and pad centres fell on half-nanometre positions. The script now puts one via where stubs of a net are less than 0.4 µm apart, and snaps every terminal and piece to the 5 nm grid.
 
 The copy patched with vbn_diode_short did not draw at first. The narrower vbn diode shifted its row until stubs from above and below crossed in every track order. A net with a side trunk now takes one track for each side, joined by the trunk.
 
-The block is 23,730 µm² against the plan's 15,000 µm². The DAC in one row beside the vbp diode is at least 185 µm wide, and the devices with their own guard rings come to about 11,500 µm² in rows 89 µm tall. The first drawing took 44,000 µm². Shared tracks, tracks sunk between tall devices, stacked pull-up chains and more fingers on XC3, XP2, XP4, XC2, XWH4 and XR2P brought it to the present area.
+The block misses the plan's 15,000 µm² after three drawings, each run through `signoff run signoff/ortaf_bias.toml`:
+
+| drawing | area (µm²) | size (µm) |
+|---|---|---|
+| every device in the generator's own guard ring | 44,000 | |
+| shared tracks, tracks sunk between tall devices, stacked pull-up chains, more fingers on XC3, XP2, XP4, XC2, XWH4 and XR2P | 23,730 | 198.3 × 119.7 |
+| devices without rings of their own, one tap ring around each run of like devices in a row, XP0 and XP1 in 14 fingers and XNB in 7, the rows balanced in width | 18,980 | 166.3 × 114.1 |
+
+In the third drawing the five rows are 150 to 157 µm wide, with the DAC row the widest, and their devices and rings alone are about 93 µm tall. At 166 µm wide the goal leaves 90 µm for the whole height, so narrower channels cannot reach it. The rest would need tracks on metal3 over the devices instead of channels between the rows, or the pull-up and logic row folded into the other rows, which comes with the guard rings shared with the core's compaction. Abutting the devices inside one ring gave 18,774 µm² but broke poly.2, and tighter gaps between n, p and resistor runs gave 19,096 µm², because the channels gained levels. With the third drawing the wake at the five corners of the configuration is 4.33 to 4.88 µs, and the block carries 2041 fF of wiring against 2280 fF before.
 
 ## Range switches of the arrays left open
 
@@ -317,4 +325,9 @@ The first drawing of the arrays placed each range switch as if the generated dev
 
 ## Corner run with every block extracted
 
-`make corners` of 2026-12-25 with every block extracted took 8282 s. For part of it the machine also ran the mismatch run and a clean-clone CI run, and signoff sim's runs were lowered in priority while CI ran. Five runs of the wake_1m bench (ff_cold, ff_hot, tt_3v0_cold, tt_3v0_hot, tt_3v6_cold) did not finish within signoff's 30-minute limit there, so their rows are not measured, and the run was not repeated. In the same run the cmfb_codes bench in the 1 MHz range at TRIM 0 gave no margin at ss_cold_rclow and ss_3v6_cold_rclow, where the X loop's |L| starts at 6.4e-7 and 2.6e-5 instead of above 1. With only the core extracted the same row was met at every corner, and CI meets it at the five locked corners. The cause was not analysed. Both stand in signoff/pending.
+The first `make corners` with every block extracted took 8282 s, while the machine also ran the mismatch run and a clean-clone CI run. Five runs of the wake_1m bench (ff_cold, ff_hot, tt_3v0_cold, tt_3v0_hot, tt_3v6_cold) did not finish within signoff's 30-minute limit there, and signoff sim then left every wake_1m row of the table unmeasured. Run alone on the machine, each wake_1m run took about 5 minutes at every one of the 29 corners. The cause of the five stalls was not found.
+
+In the same run the cmfb_codes bench in the 1 MHz range at TRIM 0 gave no margin at ss_cold_rclow and ss_3v6_cold_rclow, where the X loop's |L| started at 6.4e-7 and 2.6e-5. Exactly those two runs had failed Newton's operating point through gmin and source stepping, and ngspice had fallen back on its transient operating point. That cannot move the current in the 1e12 H inductors that close the loops at DC only, so it ended with X at 0.16 V, Y at 2.89 V and the CMFB outputs about 0.18 V away from the gates that they drive, where the loops have no gain (a copy of the deck at ss_cold_rclow with the operating point alone and ngspice's hsa mode, as signoff runs it). The cmfb deck now sets the operating point's start at X and Y equal to VCM, where the loops hold them. With it the operating point at ss_cold_rclow converges directly in 3 s, and the two runs give 57.5° and 57.0° (`signoff sim matrix/ortaf_matrix.toml cmfb_codes --corner ss_cold_rclow,ss_3v6_cold_rclow --at range=1 --at trim=0`).
+
+`make corners` was run again alone on the machine, with the bias block's third drawing and the cmfb deck's start. It took 4454 s, and every row of the matrix is measured. The worst CMFB margin in the 1 MHz range at TRIM 0 and 31 is 56.6° at ff_cold.
+

@@ -3,13 +3,13 @@
 
 # What the drawn blocks moved
 
-This table is generated. Before is corners_core.md (`make corners`, 2026-12-25), from the extracted core and the other blocks as schematics. After is corners.md (`make corners`, 2026-12-25), from every block extracted. Least and greatest are taken over the 29 corners of each table, with the corner where each falls.
+This table is generated. Before is corners_core.md (`make corners`, 2026-12-25), from the extracted core and the other blocks as schematics. After is corners.md (`make corners`, 2026-12-26), from every block extracted. Least and greatest are taken over the 29 corners of each table, with the corner where each falls.
 
 | Figure | tt, before | tt, after | change at tt | least, before | least, after | greatest, before | greatest, after |
 |---|---|---|---|---|---|---|---|
-| f0 (kHz) | 486.9 | 485.9 | -1.0 | 362.4 at ss_hot | 363.1 at ss_hot | 702.6 at ff_cold | 697.8 at ff_cold |
-| Q | 0.7112 | 0.7110 | -0.0001 | 0.6972 at ss_cold | 0.6969 at ss_cold | 0.7252 at ff_hot | 0.7249 at ff_hot |
-| THD, 50 kHz, 1 Vppd (dBc) | -64.2 | -64.3 | -0.0 | -72.5 at tt_3v6_hot | -72.1 at tt_3v6_hot | -54.3 at sf_3v0_hot | -54.1 at sf_3v0_hot |
+| f0 (kHz) | 486.9 | 486.0 | -0.9 | 362.4 at ss_hot | 363.1 at ss_hot | 702.6 at ff_cold | 698.3 at ff_cold |
+| Q | 0.7112 | 0.7110 | -0.0002 | 0.6972 at ss_cold | 0.6969 at ss_cold | 0.7252 at ff_hot | 0.7249 at ff_hot |
+| THD, 50 kHz, 1 Vppd (dBc) | -64.2 | -64.3 | -0.0 | -72.5 at tt_3v6_hot | -72.2 at tt_3v6_hot | -54.3 at sf_3v0_hot | -54.2 at sf_3v0_hot |
 | CMFB phase margin (°) | 65.1 | 63.5 | -1.6 | 59.6 at ff_cold | 58.3 at ff_cold | 69.8 at ss_hot | 68.1 at ss_hot |
-| wake to 1 % (µs) | 4.86 | 4.95 | +0.09 | 3.90 at ff_3v0_hot | 4.01 at ff_3v0_hot | 5.65 at ss_3v6_hot | 5.71 at ss_3v6_hot |
+| wake to 1 % (µs) | 4.86 | 4.94 | +0.08 | 3.90 at ff_3v0_hot | 4.00 at ff_3v0_hot | 5.65 at ss_3v6_hot | 5.70 at ss_3v6_hot |
 | output noise (µV rms) | 54.6 | 54.6 | -0.0 | 44.5 at ff_cold_rchigh | 44.6 at ff_cold_rchigh | 63.7 at ss_hot_rclow | 63.6 at ss_hot_rclow |
