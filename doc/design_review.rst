@@ -73,7 +73,7 @@ Figures below are from schematic runs of ``signoff sim signoff/ortaf.toml BENCH 
      - A nominal run has no mismatch, so the thd bench shows no even harmonics. Over 20 mismatch samples at tt the first cut's THD spread from −63.9 to −49.9 dBc around a nominal −60.9 dBc.
      - minor
      - ``make mc SEEDS=20`` runs every filter bench with 20 fixed-seed samples at tt, and ac also at ss_hot and ff_cold, and records the worst THD, the spread of f0, DC gain and Q, and the offset.
-     - ``make mc`` (table in ``doc/mismatch.md``): THD from −62.4 to −53.1 dBc over 20 samples at tt with the extracted core, offset sigma 2.30 mV.
+     - ``make mc`` (table in ``doc/mismatch.md``): THD from −63.6 to −55.2 dBc over 20 samples at tt with every leaf block extracted, offset sigma 2.44 mV (run of 2026-12-26).
    * - R3-4
      - The park devices of n1 and n2 sit inside the drawn core. A fault that deletes one from the schematic alone leaves it in the layout, so LVS stops the run, which is no catch, or ipd stays low.
      - serious

@@ -29,71 +29,71 @@ H(s) = (G1·G2/C1C2) / (s² + s·G3/C2 + G2·G4/C1C2). With equal transconductor
 
 ## Results
 
-The tt column and the worst corner come from `make corners` (29 corners of process, supply, temperature and passives, table in doc/corners.md), run on 2026-12-25 on the final netlists with every leaf block extracted. The spread comes from `make mc SEEDS=20` (20 fixed-seed mismatch samples at tt, table in doc/mismatch.md), which was run on 2026-12-25 with only the core extracted and the other blocks as schematics, before they were drawn. It was started again with every block extracted and stopped unfinished, so its table is the earlier one. doc/layouts.md sets the corner figures of f0, Q, THD, CMFB margin, wake and noise with only the core extracted (doc/corners_core.md) beside those with every block extracted. The arrays' unit counts were set again for their drawn wiring (122 and 43 units per side, 68 and 35 of them switched, from 126, 45, 64 and 33), so f0 at tt stays near 486 kHz and the table shows what the layouts moved after that. doc/datasheet.md was not made again and still gives the figures of the runs with only the core extracted. Unless a row says otherwise, TRIM is 16 and RANGE low.
+The tt column and the worst corner come from `make corners` (29 corners of process, supply, temperature and passives, table in doc/corners.md), run on 2026-12-26 with every leaf block extracted. The spread comes from `make mc SEEDS=20` (20 fixed-seed mismatch samples at tt, table in doc/mismatch.md), run on 2026-12-26 on the same netlists. doc/layouts.md sets the corner figures of f0, Q, THD, CMFB margin, wake and noise with only the core extracted (doc/corners_core.md) beside those with every block extracted. The arrays' unit counts were set again for their drawn wiring (122 and 43 units per side, 68 and 35 of them switched, from 126, 45, 64 and 33), so f0 at tt stays near 486 kHz and the table shows what the layouts moved after that. doc/datasheet.md was not made again and still gives the figures of the runs with only the core extracted. Unless a row says otherwise, TRIM is 16 and RANGE low.
 
-| figure | limit | tt | worst over 29 corners | over 20 samples at tt, extracted core only |
+| figure | limit | tt | worst over 29 corners | over 20 samples at tt |
 |---|---|---|---|---|
 | 50 kHz passed over 4 MHz (function) | ≥ 25 dB | 36.5 dB | 30.2 dB at ff_cold | 36.3 to 36.6 dB |
-| f0, −3 dB | 330 to 760 kHz | 485.9 kHz | 363.1 kHz at ss_hot, 697.8 kHz at ff_cold | 480.1 to 494.9 kHz, σ 3.7 kHz |
-| Q | (0.707 nominal) | 0.711 | 0.697 to 0.725 | 0.705 to 0.716 |
-| DC gain | 0 ± 0.3 dB | −0.0001 dB | −0.0036 dB at ss_3v6_hot | −0.080 to 0.047 dB |
-| THD, 50 kHz, 1 Vppd | ≤ −40 dBc (stretch −50 dBc) | −64.3 dBc | −54.1 dBc at sf_3v0_hot | −63.3 to −52.5 dBc |
-| THD with the input and VCM at 1.55 V (own row) | ≤ −40 dBc | −63.5 dBc | −46.9 dBc at fs_3v6_cold | −62.0 to −52.7 dBc |
-| offset, sigma | ≤ 4 mV | | | 2.02 mV |
-| wake to 1 %, ENA from ortaf_ctrl | ≤ 10 µs | 4.95 µs | 5.71 µs at ss_3v6_hot | 4.80 to 4.93 µs |
-| ready after the output settles, 50 MHz clock | ≥ 0 (own row) | 5.29 µs | 4.53 µs at ss_3v6_hot | |
-| output common mode after wake | ≤ 50 mV from VCM | 0.61 mV | 4.04 mV at ff_3v0_cold | up to 3.5 mV |
-| active supply current | ≤ 550 µA (judged at tt) | 359 µA | 385 µA at sf_3v6_hot | 354 to 365 µA |
-| power-down supply current | ≤ 2 µA (judged at ff_hot) | 0.0049 µA | 0.0071 µA at sf_3v6_hot | up to 0.0044 µA |
+| f0, −3 dB | 330 to 760 kHz | 486.0 kHz | 363.1 kHz at ss_hot, 698.3 kHz at ff_cold | 479.9 to 491.1 kHz, σ 3.0 kHz |
+| Q | (0.707 nominal) | 0.711 | 0.697 to 0.725 | 0.707 to 0.717 |
+| DC gain | 0 ± 0.3 dB | −0.0001 dB | −0.0036 dB at ss_3v6_hot | −0.066 to 0.042 dB |
+| THD, 50 kHz, 1 Vppd | ≤ −40 dBc (stretch −50 dBc) | −64.3 dBc | −54.2 dBc at sf_3v0_hot | −63.6 to −55.2 dBc |
+| THD with the input and VCM at 1.55 V (own row) | ≤ −40 dBc | −63.5 dBc | −46.8 dBc at fs_3v6_cold | −63.5 to −55.4 dBc |
+| offset, sigma | ≤ 4 mV | | | 2.44 mV |
+| wake to 1 %, ENA from ortaf_ctrl | ≤ 10 µs | 4.94 µs | 5.70 µs at ss_3v6_hot | 4.84 to 5.02 µs |
+| ready after the output settles, 50 MHz clock | ≥ 0 (own row) | 5.30 µs | 4.54 µs at ss_3v6_hot | |
+| output common mode after wake | ≤ 50 mV from VCM | 0.60 mV | 4.04 mV at ff_3v0_cold | up to 5.2 mV |
+| active supply current | ≤ 550 µA (judged at tt) | 359 µA | 385 µA at sf_3v6_hot | 351 to 365 µA |
+| power-down supply current | ≤ 2 µA (judged at ff_hot) | 0.0042 µA | 0.0070 µA at sf_3v6_hot | up to 0.0044 µA |
 | output noise, 1 kHz to 1 MHz | ≤ 150 µV rms (stretch) | 54.6 µV rms | 63.6 µV rms at ss_hot_rclow | 54.4 to 54.8 µV rms |
-| CMFB phase margin, X and Y | ≥ 45° | 75.1° and 63.5° | 58.3° at ff_cold | 64.9° and more |
-| step overshoot, 0.5 V differential | (4.3 % for an ideal Butterworth) | 4.1 % | 3.8 to 4.7 % | 3.7 to 4.6 % |
+| CMFB phase margin, X and Y | ≥ 45° | 75.1° and 63.5° | 58.3° at ff_cold | 63.2° and more |
+| step overshoot, 0.5 V differential | (4.3 % for an ideal Butterworth) | 4.1 % | 3.8 to 4.7 % | 3.9 to 4.4 % |
 | model f0 against the transistors | ≤ 3 % | 0.20 % | 0.39 % at sf_3v0_hot | up to 1.32 % (`make model`, every block extracted) |
 
-The 1 MHz range (RANGE high) repeats the benches with their own rows, at the limits of the plan's table; the filter's tone moves to 100 kHz and the stop band to 8 MHz. In the corner run with every block extracted, the wake_1m bench did not finish within its 30-minute limit at ff_cold, ff_hot, tt_3v0_cold, tt_3v0_hot and tt_3v6_cold, while the machine was shared with a CI run and the mismatch run, so its rows are not measured there, and at ss_cold_rclow and ss_3v6_cold_rclow at TRIM 0 the cmfb bench's X loop started at |L| of 6.4e-7 and 2.6e-5, so the post script gave no margin. Both are listed in signoff/pending and were not analysed.
+The 1 MHz range (RANGE high) repeats the benches with their own rows, at the limits of the plan's table; the filter's tone moves to 100 kHz and the stop band to 8 MHz.
 
-| figure, 1 MHz range | limit | tt | worst over 29 corners | over 20 samples at tt, extracted core only |
+| figure, 1 MHz range | limit | tt | worst over 29 corners | over 20 samples at tt |
 |---|---|---|---|---|
-| 100 kHz passed over 8 MHz | ≥ 25 dB | 36.3 dB | 30.3 dB at ff_cold | 36.3 to 36.6 dB |
-| f0, −3 dB | 660 to 1520 kHz | 974.4 kHz | 732.1 kHz at ss_hot, 1391.9 kHz at ff_cold | 956.0 to 986.5 kHz, σ 7.7 kHz |
-| DC gain | 0 ± 0.3 dB | −0.0000 dB | −0.0066 dB at ss_3v6_hot | −0.079 to 0.046 dB |
-| THD, 100 kHz, 1 Vppd | ≤ −40 dBc (stretch −50 dBc) | −62.9 dBc | −55.1 dBc at sf_3v0_hot | −61.9 to −52.3 dBc |
-| CMFB phase margin, worse of X and Y | ≥ 45° | 63.6° | 57.6° at ff_cold | 66.2° and more |
-| wake to 1 % | ≤ 10 µs | not measured | not measured at every corner (doc/corners.md) | 7.11 to 7.12 µs |
-| output common mode after wake | ≤ 50 mV from VCM | not measured | not measured at every corner (doc/corners.md) | up to 7.4 mV |
-| plates opened after X and Y settle at VCM | ≥ 0 (own row) | not measured | not measured at every corner (doc/corners.md) | 3.25 µs and more |
-| ready after the output settles | ≥ 0 (own row) | not measured | not measured at every corner (doc/corners.md) | 3.12 µs and more |
+| 100 kHz passed over 8 MHz | ≥ 25 dB | 36.3 dB | 30.3 dB at ff_cold | 36.2 to 36.6 dB |
+| f0, −3 dB | 660 to 1520 kHz | 974.7 kHz | 732.1 kHz at ss_hot, 1392.9 kHz at ff_cold | 962.2 to 985.6 kHz, σ 6.2 kHz |
+| DC gain | 0 ± 0.3 dB | −0.0000 dB | −0.0067 dB at ff_hot_rchigh | −0.067 to 0.041 dB |
+| THD, 100 kHz, 1 Vppd | ≤ −40 dBc (stretch −50 dBc) | −62.9 dBc | −55.1 dBc at sf_3v0_hot | −62.3 to −55.1 dBc |
+| CMFB phase margin, worse of X and Y | ≥ 45° | 63.6° | 57.7° at ff_cold | 63.2° and more |
+| wake to 1 % | ≤ 10 µs | 7.28 µs | 7.28 µs at tt | 7.12 to 7.30 µs |
+| output common mode after wake | ≤ 50 mV from VCM | 0.68 mV | 7.68 mV at ss_cold_rclow | up to 8.8 mV |
+| plates opened after X and Y settle at VCM | ≥ 0 (own row) | 3.23 µs | 2.77 µs at ss_3v6_cold | 3.04 µs and more |
+| ready after the output settles | ≥ 0 (own row) | 2.96 µs | 2.96 µs at tt | 2.94 µs and more |
 
 The trim bench searches the code at 27 °C and 3.3 V with each corner's own process and passives, then runs the filter at the corner's supply and temperature with that code. The code found goes from 6 (the ff part with low passives) to 28 (the ss part with high passives), and is 18 at tt in both ranges.
 
-| figure, after the trim at 27 °C | limit | tt | worst over 29 corners | over 20 samples at tt, extracted core only |
+| figure, after the trim at 27 °C | limit | tt | worst over 29 corners | over 20 samples at tt |
 |---|---|---|---|---|
-| f0 error at 27 °C, 500 kHz range (own row) | ± 3 % | −0.03 % | 0.61 % at sf_3v0_cold | −0.59 to 0.68 % |
-| f0 at the corner, 500 kHz range (own row) | 330 to 760 kHz | 499.9 kHz | 420.9 kHz at ss_hot, 630.5 kHz at ff_cold_rchigh | 497.0 to 503.4 kHz |
-| THD at the code found, 50 kHz (own row) | ≤ −40 dBc (stretch −50 dBc) | −64.4 dBc | −55.5 dBc at sf_3v0_hot | |
-| f0 error at 27 °C, 1 MHz range (own row) | ± 3 % | 0.28 % | 0.63 % at ff_cold_rchigh | −0.47 to 0.64 % |
-| f0 at the corner, 1 MHz range (own row) | 660 to 1520 kHz | 1002.8 kHz | 842.4 kHz at ss_hot, 1269.1 kHz at ff_cold_rchigh | 995.3 to 1006.4 kHz |
-| THD at the code found, 100 kHz (own row) | ≤ −40 dBc (stretch −50 dBc) | −63.4 dBc | −55.2 dBc at ss_cold_rclow | |
+| f0 error at 27 °C, 500 kHz range (own row) | ± 3 % | 0.00 % | 0.67 % at sf_3v0_cold | −0.66 to 0.63 % |
+| f0 at the corner, 500 kHz range (own row) | 330 to 760 kHz | 500.0 kHz | 420.9 kHz at ss_hot, 630.9 kHz at ff_cold_rchigh | 496.7 to 503.2 kHz |
+| THD at the code found, 50 kHz (own row) | ≤ −40 dBc (stretch −50 dBc) | −64.3 dBc | −55.5 dBc at sf_3v0_hot | |
+| f0 error at 27 °C, 1 MHz range (own row) | ± 3 % | 0.31 % | 0.68 % at ff_cold_rchigh | −0.68 to 0.56 % |
+| f0 at the corner, 1 MHz range (own row) | 660 to 1520 kHz | 1003.1 kHz | 842.4 kHz at ss_hot, 1269.9 kHz at ff_cold_rchigh | 993.2 to 1005.6 kHz |
+| THD at the code found, 100 kHz (own row) | ≤ −40 dBc (stretch −50 dBc) | −63.4 dBc | −55.3 dBc at ss_cold_rclow | |
 | active supply current at TRIM 31 (own row) | ≤ 550 µA (judged at tt) | 515 µA | 539 µA at sf_3v6_hot | |
-| power-down supply current at TRIM 0 and 31 (own row) | ≤ 2 µA (judged at ff_hot) | 0.0050 µA | 0.0071 µA at sf_3v6_hot | |
-| CMFB phase margin at TRIM 0 and 31, both ranges (own rows) | ≥ 45° | 63.5° (500 kHz range) | 58.4° at ff_cold in the 500 kHz range; in the 1 MHz range at TRIM 0 the X loop gave no margin at ss_cold_rclow and ss_3v6_cold_rclow (see below) | |
+| power-down supply current at TRIM 0 and 31 (own row) | ≤ 2 µA (judged at ff_hot) | 0.0036 µA | 0.0070 µA at sf_3v6_hot | |
+| CMFB phase margin at TRIM 0 and 31, both ranges (own rows) | ≥ 45° | 63.5° (500 kHz range) | 58.4° at ff_cold in the 500 kHz range, 56.6° at ff_cold in the 1 MHz range | |
 
 `make trim-table` (doc/trim.md, run on 2026-12-25) gives f0 at tt against the code: from 0.844 of its value at code 16 at code 0 to 1.214 at code 31 in the 500 kHz range (411.0 to 590.9 kHz), with steps of 0.73 to 1.44 % of f0, and 0.842 to 1.217 in the 1 MHz range.
 
 The mode bench drives ortaf_ctrl in d_cosim. It wakes from power-down with RANGE high and TRIM at 0, sets RANGE low and then TRIM to 31, and takes the later of the output within 1 % and its common mode within 50 mV of VCM after each of the three events.
 
-| figure, mode changes | limit | tt | worst over 29 corners | over 20 samples at tt, extracted core only |
+| figure, mode changes | limit | tt | worst over 29 corners | over 20 samples at tt |
 |---|---|---|---|---|
-| settling after the wake and each change (own row) | ≤ 10 µs | 7.37 µs | 7.37 µs at tt | 7.12 to 7.14 µs |
-| ready after the output settles (own row) | ≥ 0 | 2.87 µs | 2.87 µs at tt | 3.10 µs and more |
+| settling after the wake and each change (own row) | ≤ 10 µs | 7.37 µs | 7.37 µs at tt | 7.34 to 7.38 µs |
+| ready after the output settles (own row) | ≥ 0 | 2.87 µs | 2.87 µs at tt | 2.86 µs and more |
 
 The model row comes from `make model` (doc/model.md), run on 2026-12-25 at the same 29 corners and with 20 mismatch samples at tt, and compares the model's f0 with the filter's own AC sweep on the same netlists. The logic's own figures come from one run each and no corner moves them: the logic bench counts 0 failures in 155,174 checks and its reset test 0 unknowns in 1,736 samples, and the flow ends with 0 violations, a worst setup slack of 13.60 ns and a worst hold slack of 0.21 ns over the slow and fast corners (doc/logic.md).
 
-The power-down current is the largest of three states of the supply bench: powered down from the start, where leakage sets every undriven node, and powered down after an active phase with VCCD at its corner value and at 0 V. The mismatch run, with only the core extracted, also repeats the AC sweep at ss_hot (f0 from 358.3 to 367.3 kHz) and at ff_cold (690.0 to 716.9 kHz).
+The power-down current is the largest of three states of the supply bench: powered down from the start, where leakage sets every undriven node, and powered down after an active phase with VCCD at its corner value and at 0 V. The mismatch run also repeats the AC sweep at ss_hot (f0 from 359.3 to 366.1 kHz) and at ff_cold (687.3 to 707.9 kHz).
 
-The corner matrix also runs the core's DC sweep gm_dc. The added tail current at V1−V2 = 0.5 V lies between 0.84 and 1.11 of K/4·(V1−V2)² over the 29 corners, and the linearity error over ±0.5 V between 0.15 and 1.80 %. The cells' sizes were set for the best worst-case THD, and the ratio at each corner, and at the codes that the trim finds, is kept in doc/design_notes.md.
+The corner matrix also runs the core's DC sweep gm_dc. The added tail current at V1−V2 = 0.5 V lies between 0.84 and 1.11 of K/4·(V1−V2)² over the 29 corners, and the linearity error over ±0.5 V between 0.16 and 1.82 %. The cells' sizes were set for the best worst-case THD, and the ratio at each corner, and at the codes that the trim finds, is kept in doc/design_notes.md.
 
-The input common-mode range is narrow. `make cmrange` (doc/cmrange.md, run on 2026-12-25 with only the core extracted, and not repeated since) sweeps the input common mode from 1.2 to 2.1 V in steps of 0.1 V at tt, ss_cold, ff_hot and the four 3.0 V cold corners of the matrix, at TRIM 16. THD stays within −40 dBc and the DC gain within ±0.3 dB from 1.5 to 1.9 V at tt, and from 1.6 to 1.8 V at every one of those corners: the low end lies at 1.5 or 1.6 V, and the high end falls to 1.8 V at ff_hot and sf_3v0_cold, which give −39.8 and −39.3 dBc at 1.9 V. Below the range THD falls first, to about −30 dBc at 1.4 V at tt. With both common modes at 1.55 V, THD is −46.7 dBc at worst over the 29 corners (row thd_cm_low, fs_3v6_cold). At the codes that the trim finds at 27 °C (doc/cmrange_trim.md, same run) the range is the same as at code 16 or wider: 1.6 to 2.0 V at ss_cold with TRIM 28, 1.5 to 1.8 V at ff_hot and 1.5 to 1.9 V at ff_3v0_cold with TRIM 6. The CMFB margins of X and Y are kept apart in doc/margins.md (`make margins`), since the corner table shows only the worse of the two.
+The input common-mode range is narrow. `make cmrange` (doc/cmrange.md, run on 2026-12-25 with only the core extracted, and not repeated since) sweeps the input common mode from 1.2 to 2.1 V in steps of 0.1 V at tt, ss_cold, ff_hot and the four 3.0 V cold corners of the matrix, at TRIM 16. THD stays within −40 dBc and the DC gain within ±0.3 dB from 1.5 to 1.9 V at tt, and from 1.6 to 1.8 V at every one of those corners: the low end lies at 1.5 or 1.6 V, and the high end falls to 1.8 V at ff_hot and sf_3v0_cold, which give −39.8 and −39.3 dBc at 1.9 V. Below the range THD falls first, to about −30 dBc at 1.4 V at tt. With both common modes at 1.55 V, THD is −46.8 dBc at worst over the 29 corners (row thd_cm_low, fs_3v6_cold). At the codes that the trim finds at 27 °C (doc/cmrange_trim.md, same run) the range is the same as at code 16 or wider: 1.6 to 2.0 V at ss_cold with TRIM 28, 1.5 to 1.8 V at ff_hot and 1.5 to 1.9 V at ff_3v0_cold with TRIM 6. The CMFB margins of X and Y are kept apart in doc/margins.md (`make margins`), since the corner table shows only the worse of the two.
 
 ## Model
 
@@ -228,6 +228,6 @@ The integrating arrays are generated. After you change a unit count, run `python
 
 Every part of the specification is built: the four blocks, every leaf block drawn and extracted, the model with its bench, the enable logic with its benches and flow run, the planted faults and the datasheet. The plan's later work is built too: the f0 trim through the tail current, the 1 MHz range on bottom-plate switches, and the mode changes carried by ortaf_ctrl, with rows of their own. `signoff run signoff/ortaf.toml` holds every locked row, the project's own rows (ready margins, THD with the common modes at 1.55 V, the rows of the 1 MHz range, of the trim and of the mode changes, and the model's f0, DC gain and THD held to the specification's limits) and seven planted faults: G4's inputs swapped (row f0), the park of n1 left out of the core (row ipd), the vbn diode drawn too short in the bias block's script and schematic (row model_f0_range), ready one clock early and ready kept high over a change of TRIM (both row logic_bench), the range switches' gates on the inverted range line (row f0_1m), and the DAC's base segment at half its width, drawn and written alike (row trim_f0_err). Each drawn block's own configuration holds its DRC, LVS, extraction and row, and the core's also a layout fault caught by LVS. `make check` prints the verdict of each configuration, and only SIGNOFF PASS is signed off.
 
-What is not met is listed, with its reason, in signoff/pending, which `make check` prints. It holds four entries of the project's own: the core's linearity and added-current rows of the corner matrix, stretch rows that gate nothing, while THD, which they stand in for, meets −50 dBc at every corner; the DAC's step of 3.12 % of the tail at ss_cold against the design target of 3 %, while the f0 error after the trim stays within ±0.5 % at every corner; the bias block's area of 23,730 µm² against the plan's 15,000 µm²; and the compaction of the drawn core, which comes with the macro's floorplan.
+What is not met is listed, with its reason, in signoff/pending, which `make check` prints. It holds four entries of the project's own: the core's linearity and added-current rows of the corner matrix, stretch rows that gate nothing, while THD, which they stand in for, meets −50 dBc at every corner; the DAC's step of 3.12 % of the tail at ss_cold against the design target of 3 %, while the f0 error after the trim stays within ±0.7 % at every corner; the bias block's area, 18,980 µm² after three drawings against the plan's 15,000 µm²; and the compaction of the drawn core, which comes with the macro's floorplan.
 
 The review findings and their coverage are in doc/design_review.rst, and the failures met while designing are in doc/design_notes.md.
