@@ -48,7 +48,7 @@ The tt column and the worst corner come from `make corners` (29 corners of proce
 | output noise, 1 kHz to 1 MHz | ≤ 150 µV rms (stretch) | 54.6 µV rms | 63.6 µV rms at ss_hot_rclow | 54.4 to 54.8 µV rms |
 | CMFB phase margin, X and Y | ≥ 45° | 75.1° and 63.5° | 58.3° at ff_cold | 63.2° and more |
 | step overshoot, 0.5 V differential | (4.3 % for an ideal Butterworth) | 4.1 % | 3.8 to 4.7 % | 3.9 to 4.4 % |
-| model f0 against the transistors | ≤ 3 % | 0.20 % | 0.39 % at sf_3v0_hot | up to 1.32 % (`make model`, every block extracted) |
+| model f0 against the transistors | ≤ 3 % | 0.20 % | 0.39 % at sf_3v0_hot | up to 1.65 % (`make model`, every block extracted) |
 
 The 1 MHz range (RANGE high) repeats the benches with their own rows, at the limits of the plan's table; the filter's tone moves to 100 kHz and the stop band to 8 MHz.
 
@@ -78,7 +78,7 @@ The trim bench searches the code at 27 °C and 3.3 V with each corner's own proc
 | power-down supply current at TRIM 0 and 31 (own row) | ≤ 2 µA (judged at ff_hot) | 0.0036 µA | 0.0070 µA at sf_3v6_hot | |
 | CMFB phase margin at TRIM 0 and 31, both ranges (own rows) | ≥ 45° | 63.5° (500 kHz range) | 58.4° at ff_cold in the 500 kHz range, 56.6° at ff_cold in the 1 MHz range | |
 
-`make trim-table` (doc/trim.md, run on 2026-12-25) gives f0 at tt against the code: from 0.844 of its value at code 16 at code 0 to 1.214 at code 31 in the 500 kHz range (411.0 to 590.9 kHz), with steps of 0.73 to 1.44 % of f0, and 0.842 to 1.217 in the 1 MHz range.
+`make trim-table` (doc/trim.md, run on 2026-12-26 with every leaf block extracted) gives f0 at tt against the code: from 0.844 of its value at code 16 at code 0 to 1.214 at code 31 in the 500 kHz range (410.3 to 589.9 kHz), with steps of 0.73 to 1.44 % of f0, and 0.842 to 1.217 in the 1 MHz range.
 
 The mode bench drives ortaf_ctrl in d_cosim. It wakes from power-down with RANGE high and TRIM at 0, sets RANGE low and then TRIM to 31, and takes the later of the output within 1 % and its common mode within 50 mV of VCM after each of the three events.
 
@@ -87,7 +87,7 @@ The mode bench drives ortaf_ctrl in d_cosim. It wakes from power-down with RANGE
 | settling after the wake and each change (own row) | ≤ 10 µs | 7.37 µs | 7.37 µs at tt | 7.34 to 7.38 µs |
 | ready after the output settles (own row) | ≥ 0 | 2.87 µs | 2.87 µs at tt | 2.86 µs and more |
 
-The model row comes from `make model` (doc/model.md), run on 2026-12-25 at the same 29 corners and with 20 mismatch samples at tt, and compares the model's f0 with the filter's own AC sweep on the same netlists. The logic's own figures come from one run each and no corner moves them: the logic bench counts 0 failures in 155,174 checks and its reset test 0 unknowns in 1,736 samples, and the flow ends with 0 violations, a worst setup slack of 13.60 ns and a worst hold slack of 0.21 ns over the slow and fast corners (doc/logic.md).
+The model row comes from `make model` (doc/model.md), run on 2026-12-26 at the same 29 corners and with 20 mismatch samples at tt, and compares the model's f0 with the filter's own AC sweep on the same netlists. The logic's own figures come from one run each and no corner moves them: the logic bench counts 0 failures in 155,174 checks and its reset test 0 unknowns in 1,736 samples, and the flow ends with 0 violations, a worst setup slack of 13.60 ns and a worst hold slack of 0.21 ns over the slow and fast corners (doc/logic.md).
 
 The power-down current is the largest of three states of the supply bench: powered down from the start, where leakage sets every undriven node, and powered down after an active phase with VCCD at its corner value and at 0 V. The mismatch run also repeats the AC sweep at ss_hot (f0 from 359.3 to 366.1 kHz) and at ff_cold (687.3 to 707.9 kHz).
 
@@ -113,21 +113,21 @@ The model bench (`signoff sim signoff/ortaf.toml model --corner CORNER`) takes e
 
 The bench then runs benches/ac.sp on the same netlists and prints the model's figures beside the transistors' (f0_khz against f0_transistor_khz, and f0_err_pct, the magnitude of their difference in percent). Row model_f0 of the specification holds f0_err_pct within 3 %, and the project's own rows model_f0_range, model_dc_gain and model_thd hold the model's f0, DC gain and THD to the specification's limits. The planted fault tests/faults/vbn_diode_short.patch draws the bias block's vbn diode too short, and row model_f0_range catches it: in the clean-clone run of .ci/run on 2026-12-25, `make check` caught all seven planted faults of `signoff/ortaf.toml` in 413 s, this one with a model f0 of 305.6 kHz at ss_hot.
 
-`make model` ran on 2026-12-25 at the 29 corners of matrix/corners.toml and with 20 fixed-seed mismatch samples at tt, and wrote doc/model.md and doc/model.json. Every figure below comes from the model fitted with every leaf block extracted, except the transistor column, which is the filter's own AC sweep on the same netlists.
+`make model` ran on 2026-12-26 at the 29 corners of matrix/corners.toml and with 20 fixed-seed mismatch samples at tt, and wrote doc/model.md and doc/model.json. Every figure below comes from the model fitted with every leaf block extracted, except the transistor column, which is the filter's own AC sweep on the same netlists.
 
 | figure | model | transistors |
 |---|---|---|
-| f0 at tt | 486.8 kHz | 485.9 kHz |
+| f0 at tt | 487.0 kHz | 486.0 kHz |
 | f0 error, largest over 29 corners | 0.39 % at sf_3v0_hot (row model_f0 allows 3 %) | |
-| f0 error over 20 mismatch samples at tt | up to 1.32 % (each sample fits one transconductor, while the filter holds four) | |
-| f0 over 29 corners | 364.4 kHz at ss_hot to 697.5 kHz at ff_cold | 363.1 to 697.8 kHz |
-| f0 error in the 1 MHz range (own row model_f0_1m, 3 %) | 0.69 % at tt, 1.41 % at ss_cold_rclow the largest over 29 corners, up to 2.26 % over the samples | |
+| f0 error over 20 mismatch samples at tt | up to 1.65 % (each sample fits one transconductor, while the filter holds four) | |
+| f0 over 29 corners | 364.4 kHz at ss_hot to 698.0 kHz at ff_cold | 363.1 to 698.3 kHz |
+| f0 error in the 1 MHz range (own row model_f0_1m, 3 %) | 0.70 % at tt, 1.41 % at ss_cold_rclow the largest over 29 corners, up to 2.16 % over the samples | |
 | Q at tt | 0.7130 | 0.7110 |
 | THD at 1 Vppd, 50 kHz, worst over 29 corners | −53.1 dBc at sf_3v0_hot | see doc/corners.md |
-| output noise, 1 kHz to 1 MHz, at tt | 54.6 µV rms | see doc/corners.md |
-| input-referred offset sigma of one transconductor | 2.16 mV (about 3.1 mV at the output for G1 against G4) | see doc/mismatch.md |
-| G sigma, own and common to the bias block | 0.27 % and 0.46 % | |
-| f0 and DC gain over 1000 draws at tt | σ 3.3 kHz and 0.035 dB, yield 100 % at every corner | |
+| output noise, 1 kHz to 1 MHz, at tt | 54.5 µV rms | see doc/corners.md |
+| input-referred offset sigma of one transconductor | 1.61 mV (about 2.3 mV at the output for G1 against G4) | see doc/mismatch.md |
+| G sigma, own and common to the bias block | 0.27 % and 0.56 % | |
+| f0 and DC gain over 1000 draws at tt | σ 3.6 kHz and 0.034 dB, yield 100 % at every corner | |
 
 Above 1 Vppd the pair leaves its range and the model's THD rises quickly, to between −71 and −47 dBc at 1.2 Vppd, and to between −60 and −41 dBc at 1.4 Vppd at the 19 corners where it is solved. At the other 10, the cold ones, no polynomial follows the static curve over the span that 1.4 Vppd needs (at fs_3v0_cold and fs_3v6_cold not over that of 1.3 Vppd either), so those points are listed as not solved.
 
