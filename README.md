@@ -29,7 +29,7 @@ H(s) = (G1·G2/C1C2) / (s² + s·G3/C2 + G2·G4/C1C2). With equal transconductor
 
 ## Results
 
-The tt column and the worst corner come from `make corners` (29 corners of process, supply, temperature and passives, table in doc/corners.md), run on 2026-12-26 with every leaf block extracted. The spread comes from `make mc SEEDS=20` (20 fixed-seed mismatch samples at tt, table in doc/mismatch.md), run on 2026-12-26 on the same netlists. doc/layouts.md sets the corner figures of f0, Q, THD, CMFB margin, wake and noise with only the core extracted (doc/corners_core.md) beside those with every block extracted. The arrays' unit counts were set again for their drawn wiring (122 and 43 units per side, 68 and 35 of them switched, from 126, 45, 64 and 33), so f0 at tt stays near 486 kHz and the table shows what the layouts moved after that. doc/datasheet.md was not made again and still gives the figures of the runs with only the core extracted. Unless a row says otherwise, TRIM is 16 and RANGE low.
+The tt column and the worst corner come from `make corners` (29 corners of process, supply, temperature and passives, table in doc/corners.md), run on 2026-12-26 with every leaf block extracted. The spread comes from `make mc SEEDS=20` (20 fixed-seed mismatch samples at tt, table in doc/mismatch.md), run on 2026-12-26 on the same netlists. doc/layouts.md sets the corner figures of f0, Q, THD, CMFB margin, wake and noise with only the core extracted (doc/corners_core.md) beside those with every block extracted. The arrays' unit counts were set again for their drawn wiring (122 and 43 units per side, 68 and 35 of them switched, from 126, 45, 64 and 33), so f0 at tt stays near 486 kHz and the table shows what the layouts moved after that. Unless a row says otherwise, TRIM is 16 and RANGE low.
 
 | figure | limit | tt | worst over 29 corners | over 20 samples at tt |
 |---|---|---|---|---|
@@ -93,7 +93,7 @@ The power-down current is the largest of three states of the supply bench: power
 
 The corner matrix also runs the core's DC sweep gm_dc. The added tail current at V1−V2 = 0.5 V lies between 0.84 and 1.11 of K/4·(V1−V2)² over the 29 corners, and the linearity error over ±0.5 V between 0.16 and 1.82 %. The cells' sizes were set for the best worst-case THD, and the ratio at each corner, and at the codes that the trim finds, is kept in doc/design_notes.md.
 
-The input common-mode range is narrow. `make cmrange` (doc/cmrange.md, run on 2026-12-25 with only the core extracted, and not repeated since) sweeps the input common mode from 1.2 to 2.1 V in steps of 0.1 V at tt, ss_cold, ff_hot and the four 3.0 V cold corners of the matrix, at TRIM 16. THD stays within −40 dBc and the DC gain within ±0.3 dB from 1.5 to 1.9 V at tt, and from 1.6 to 1.8 V at every one of those corners: the low end lies at 1.5 or 1.6 V, and the high end falls to 1.8 V at ff_hot and sf_3v0_cold, which give −39.8 and −39.3 dBc at 1.9 V. Below the range THD falls first, to about −30 dBc at 1.4 V at tt. With both common modes at 1.55 V, THD is −46.8 dBc at worst over the 29 corners (row thd_cm_low, fs_3v6_cold). At the codes that the trim finds at 27 °C (doc/cmrange_trim.md, same run) the range is the same as at code 16 or wider: 1.6 to 2.0 V at ss_cold with TRIM 28, 1.5 to 1.8 V at ff_hot and 1.5 to 1.9 V at ff_3v0_cold with TRIM 6. The CMFB margins of X and Y are kept apart in doc/margins.md (`make margins`), since the corner table shows only the worse of the two.
+The input common-mode range is narrow. `make cmrange` (doc/cmrange.md, run on 2026-12-26 with every leaf block extracted) sweeps the input common mode from 1.2 to 2.1 V in steps of 0.1 V at tt, ss_cold, ff_hot and the four 3.0 V cold corners of the matrix, at TRIM 16. THD stays within −40 dBc and the DC gain within ±0.3 dB from 1.5 to 1.9 V at tt, and from 1.6 to 1.8 V at every one of those corners: the low end lies at 1.5 or 1.6 V, and the high end falls to 1.8 V at ff_hot and sf_3v0_cold, which give −39.7 and −39.3 dBc at 1.9 V. Below the range THD falls first, to about −30 dBc at 1.4 V at tt. With both common modes at 1.55 V, THD is −46.8 dBc at worst over the 29 corners (row thd_cm_low, fs_3v6_cold). At the codes that the trim finds at 27 °C (doc/cmrange_trim.md, same run) the range is the same as at code 16 or wider: 1.6 to 2.0 V at ss_cold with TRIM 28, 1.5 to 1.8 V at ff_hot and 1.5 to 1.9 V at ff_3v0_cold with TRIM 6. The CMFB margins of X and Y are kept apart in doc/margins.md (`make margins`), since the corner table shows only the worse of the two.
 
 ## Model
 
