@@ -511,7 +511,7 @@ class Sheet:
         worst_error = max(errors, key=errors.get)
         lines.append(["Model f0 against transistors", f"magnitude, {len(errors)} corners", "–",
                       fixed(errors[TYPICAL], 2), at(errors[worst_error], worst_error, 2), "%", "≤ 3",
-                      "model, against the extracted core", self.model_run()])
+                      f"model, against the transistors {self.model['netlists']}", self.model_run()])
 
         # yield, least over the corners and at tt
         records = {record["corner"]: record for record in self.model["yield"]}

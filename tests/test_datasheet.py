@@ -314,7 +314,7 @@ def test_datasheet_known(tmp_path):
     assert x["Run"] == "`make margins`, 2026-01-05"
     model = next(line for key, line in lines.items() if key[0] == "Model f0 against transistors")
     assert (model["Typ"], model["Max"], model["Run"]) == ("0.42", "1.43 (ff_cold)", "`make model`, 2026-01-06")
-    assert "model" in model["Source"]
+    assert model["Source"] == "model, against the transistors with the extracted ortaf_gm_core and the other blocks as schematics"
     for picture in PICTURES:
         assert f"]({picture})" in text
     assert " nan" not in text and "| |" not in text
