@@ -57,7 +57,7 @@ Figures below are from schematic runs of ``signoff sim signoff/ortaf.toml BENCH 
    * - R2-1
      - No configuration checks the drawn core's DRC and LVS or holds f0 and THD to the extracted core. An LVS error, or parasitics that move f0 at ff_cold from 710 to 770 kHz, would pass while the benches simulate the hand-written core.
      - serious
-     - ortaf_gm_core is drawn by ``scripts/draw_core.py`` into a GDS that the Makefile rebuilds from its sources before any target that simulates the core. ``signoff/ortaf_gm_core.toml`` (kind analog) checks its DRC, LVS and extraction, and every filter bench of ``signoff/ortaf.toml`` simulates the extracted core in all four transconductors, so a missing GDS fails both configurations.
+     - ortaf_gm_core is drawn by ``layout/ortaf_gm_core.py`` (first ``scripts/draw_core.py``) into a GDS that the Makefile rebuilds from its sources before any target that simulates the core. ``signoff/ortaf_gm_core.toml`` (kind analog) checks its DRC, LVS and extraction, and every filter bench of ``signoff/ortaf.toml`` simulates the extracted core in all four transconductors, so a missing GDS fails both configurations.
      - ``signoff run signoff/ortaf_gm_core.toml``: drc, lvs, pex, and row f0 at the five corners on the extracted core (362.4 to 702.6 kHz in the clean-clone CI run of 2026-12-25). Every row of ``signoff/ortaf.toml`` on the extracted core. Planted layout fault ``mx2_gate_on_n1``, caught by lvs.
    * - R3-1
      - With ENA low from t = 0, ORTAF drew 492 µA at tt and 562 µA at ff_hot against 2 µA. The inputs of G2 to G4 are parked at VSSA, nothing drove the cells' tail gates n1 and n2, and PMOS leakage lifted them until the cell tail, transfer and copy devices conducted fully. The supply bench powered down an active filter and read 0.45 µA from the charge its gates still held.
@@ -173,4 +173,4 @@ Figures below are from schematic runs of ``signoff sim signoff/ortaf.toml BENCH 
      - Four more configurations run one after another and the filter with every block extracted would take CI to 30 to 35 minutes.
      - minor
      - The single-block configurations run beside the filter's in ``make check``. Two benches were made cheaper with their figures unchanged: THD at a 20 ns step and the model's static curve from a ramp (design notes).
-     - The clean-clone CI time in the README: 1186 s (19.8 minutes) on 8 cores, with nothing else running.
+     - The clean-clone CI time in the README: 912 s (15.2 minutes) on 8 cores, with nothing else running, on 2026-12-26.

@@ -111,7 +111,7 @@ The model bench (`signoff sim signoff/ortaf.toml model --corner CORNER`) takes e
 | noise density | .noise of a second transconductor into noiseless 1 MΩ loads |
 | spread of G between transconductors | a third transconductor on the same bias block |
 
-The bench then runs benches/ac.sp on the same netlists and prints the model's figures beside the transistors' (f0_khz against f0_transistor_khz, and f0_err_pct, the magnitude of their difference in percent). Row model_f0 of the specification holds f0_err_pct within 3 %, and the project's own rows model_f0_range, model_dc_gain and model_thd hold the model's f0, DC gain and THD to the specification's limits. The planted fault tests/faults/vbn_diode_short.patch draws the bias block's vbn diode too short, and row model_f0_range catches it: in the clean-clone run of .ci/run on 2026-12-25, `make check` caught all seven planted faults of `signoff/ortaf.toml` in 413 s, this one with a model f0 of 305.6 kHz at ss_hot.
+The bench then runs benches/ac.sp on the same netlists and prints the model's figures beside the transistors' (f0_khz against f0_transistor_khz, and f0_err_pct, the magnitude of their difference in percent). Row model_f0 of the specification holds f0_err_pct within 3 %, and the project's own rows model_f0_range, model_dc_gain and model_thd hold the model's f0, DC gain and THD to the specification's limits. The planted fault tests/faults/vbn_diode_short.patch draws the bias block's vbn diode too short, and row model_f0_range catches it: in the clean-clone run of .ci/run on 2026-12-26, `make check` caught all seven planted faults of `signoff/ortaf.toml` in 177 s, this one with a model f0 of 306.3 kHz at ss_hot.
 
 `make model` ran on 2026-12-26 at the 29 corners of matrix/corners.toml and with 20 fixed-seed mismatch samples at tt, and wrote doc/model.md and doc/model.json. Every figure below comes from the model fitted with every leaf block extracted, except the transistor column, which is the filter's own AC sweep on the same netlists.
 
@@ -139,13 +139,13 @@ Each drawn block has a configuration of its own, signoff/CELL.toml, which checks
 
 | block | arrangement | area (target) | LVS | wiring | row of its configuration, worst over the five corners |
 |---|---|---|---|---|---|
-| ortaf_gm_core | the pair and both square-law cells in three isolated p-wells, interdigitated with dummies, the cells mirrored about the pair | 28,651 µm² (12,000 µm² at the macro step) | 25 devices, 12 ports | 1646 fF | f0 373.5 to 723.6 kHz |
+| ortaf_gm_core | the pair and both square-law cells in three isolated p-wells, interdigitated with dummies, the cells mirrored about the pair | 28,651 µm² (12,000 µm² at the macro step) | 25 devices, 12 ports | 1646 fF | f0 373.6 to 724.0 kHz |
 | ortaf_gm_out | output sources and copy mirror interdigitated in one row with dummies, P and N halves mirrored, each cascode under its source | 4,202 µm² (6,000) | 10 devices, 11 ports | 704 fF | thd −59.5 dBc at ss_cold |
 | ortaf_cmfb | each part's four sensing devices in a common-centroid quad, tails and diodes mirrored | 2,717 µm² (3,500) | 19 devices, 9 ports | 261 fF | cmfb_margin 57.2° at ff_cold, 54.6° in the 1 MHz range (own row) |
 | ortaf_bias | DAC segments in one row beside the vbp diode, by weight, with the base split across the centre and dummies at both ends, the vbcp resistors between dummy strips, one tap ring around each run of like devices | 18,980 µm² (15,000) | 94 devices, 27 ports | 2041 fF | wake 4.88 µs at ff_hot |
-| ortaf_cint | each unit at the place its instance name gives, one ring of dummy units around both arrays, range switches at the right edge | 68,545 µm² (70,000) | 334 devices, 6 ports | 3543 fF | f0 365.5 to 699.5 kHz, f0_1m 740.0 to 1401.8 kHz (own row) |
+| ortaf_cint | each unit at the place its instance name gives, one ring of dummy units around both arrays, range switches at the right edge | 68,545 µm² (70,000) | 334 devices, 6 ports | 3543 fF | f0 365.5 to 700.0 kHz, f0_1m 740.1 to 1402.7 kHz (own row) |
 
-The figures come from `make check` in the clean-clone run of .ci/run on 2026-12-25, where every configuration ended with SIGNOFF PASS but ortaf_bias, which ended SIGNOFF OPEN on its area alone. The core's configuration also plants a layout fault, cell 2's transfer device wired to n1 (tests/faults/mx2_gate_on_n1.patch), which LVS catches. The bias block misses its area target after three drawings, and signoff/pending says why. A block's configuration keeps the other blocks as schematics, whose wiring to each other is only estimated, so its figures sit a little off those of the filter with every block extracted: f0 at ff_cold is 723.6 kHz with the core alone extracted against 697.8 kHz with every block extracted, because the arrays' own wiring is missing.
+The figures come from `make check` in the clean-clone run of .ci/run on 2026-12-26, where every configuration ended with SIGNOFF PASS but ortaf_bias, which ended SIGNOFF OPEN on its area alone. The core's configuration also plants a layout fault, cell 2's transfer device wired to n1 (tests/faults/mx2_gate_on_n1.patch), which LVS catches. The bias block misses its area target after three drawings, and signoff/pending says why. A block's configuration keeps the other blocks as schematics, whose wiring to each other is only estimated, so its figures sit a little off those of the filter with every block extracted: f0 at ff_cold is 724.0 kHz with the core alone extracted against 698.3 kHz with every block extracted, because the arrays' own wiring is missing.
 
 ![ortaf_gm_core layout](doc/ortaf_gm_core.png)
 
@@ -222,7 +222,7 @@ The integrating arrays are generated. After you change a unit count, run `python
 | Icarus Verilog, Yosys, OpenROAD flow ($FLOW_HOME) | the logic benches, ortaf_ctrl in d_cosim, and its flow run |
 | sky130A | the process kit, found at $PDK_ROOT |
 
-.ci/run installs the system packages, checks that ngspice, signoff, Magic, netgen, KLayout, Icarus Verilog, Yosys and OpenROAD are on the PATH, that $FLOW_HOME and $PDK_ROOT exist and that $PYTHON_EXE holds the klayout module, and runs the test command, `make check`. Every target that simulates the filter depends on the drawn blocks' GDS files in build/layout/, which make draws again when a block's schematic, its script in layout/ or layout/common.py is newer, and on the compiled ortaf_ctrl, so on a fresh clone `make tb CORNER=tt` and `make check` need nothing run before them. A clean clone of commit e6625e8 ran .ci/run with an empty HOME on this 8-core machine, with nothing else running, in 1186 s (19.8 minutes), exit code 0, 609 passed tests. The single-block configurations run beside signoff/ortaf.toml at a lower priority, and the tests beside both.
+.ci/run installs the system packages, checks that ngspice, signoff, Magic, netgen, KLayout, Icarus Verilog, Yosys and OpenROAD are on the PATH, that $FLOW_HOME and $PDK_ROOT exist and that $PYTHON_EXE holds the klayout module, and runs the test command, `make check`. Every target that simulates the filter depends on the drawn blocks' GDS files in build/layout/, which make draws again when a block's schematic, its script in layout/ or layout/common.py is newer, and on the compiled ortaf_ctrl, so on a fresh clone `make tb CORNER=tt` and `make check` need nothing run before them. A clean clone of commit a809e57 ran .ci/run with an empty HOME on this 8-core machine, with nothing else running, in 912 s (15.2 minutes), exit code 0, 609 passed tests, and `make tb CORNER=tt` ran green on another fresh clone in 129 s. The single-block configurations run beside signoff/ortaf.toml at a lower priority, and the tests beside both.
 
 ## Status
 
