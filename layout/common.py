@@ -135,7 +135,7 @@ class Device:
         self.strips = sorted((b for b in metal1 if b.bottom >= diff.bottom and b.top <= diff.top),
                              key=lambda b: b.left)
         self.tops = sorted((b for b in metal1 if b.bottom > diff.top), key=lambda b: b.left)
-        self.bottoms = sorted((b for b in metal1 if b.top < diff.bottom and (ring is False or b != self.ring)),
+        self.bottoms = sorted((b for b in metal1 if b.top < diff.bottom and (self.ring is None or b != self.ring)),
                               key=lambda b: b.left)
         self.middle = diff.center().y
         if not (len(self.strips) == fingers + 1 and len(self.tops) == fingers
@@ -208,7 +208,7 @@ def generate_devices(layout, folder, prefix, table, slots, extra="", guard=1):
     return devices
 
 
-def terminals(device, x, y, nets, mirrored, leaves_up=None, body_offset=None):
+def terminals(device, x, y, nets, mirrored, leaves_up=None):
     """Via pads of one placed piece: every strip, every gate bar and the body ring.
 
     leaves_up(role, net) tells whether a strip, gate or body stub runs upwards, and
@@ -240,11 +240,8 @@ def terminals(device, x, y, nets, mirrored, leaves_up=None, body_offset=None):
         return found
 
     # tap the body ring under a source strip, or else under the middle gate
-    # A body stub under a strip of another net would run into that strip's pad. Where
-    # BODY_OFFSET is given, the tap sits that far left of the first strip instead.
-    if body_offset is not None:
-        bx = snap(x + device.strips[0].center().x - body_offset)
-    elif body == source:
+    # A body stub under a strip of another net would run into that strip's pad.
+    if body == source:
         bx = next(t.x for t in found if t.net == source)
     else:
         bx = snap(x + device.tops[device.fingers // 2].center().x)

@@ -334,13 +334,14 @@ def lay_out_row(row, devices, resistor):
         tx, ty = ring.left, ring.center().y
         found.append(Terminal(BODY[kind], tx, ty, square(tx, ty, VIA1_PAD), usual("body", BODY[kind])))
 
-    reach = RING_REACH - RING_MARGIN
-    low = min([part.bbox.bottom for _, _, part, _ in pieces] + [ring.bottom - reach for _, ring in rings])
-    high = max([part.bbox.top for _, _, part, _ in pieces] + [ring.top + reach for _, ring in rings])
-    left = min([x + part.bbox.left for _, _, part, x in pieces] + [ring.left - reach for _, ring in rings])
-    right = max([x + part.bbox.right for _, _, part, x in pieces] + [ring.right + reach for _, ring in rings])
-    return {"pieces": pieces, "rings": rings, "terminals": found, "low": low, "high": high,
-            "left": left, "right": right}
+    # take the row's extent over its pieces and the wells of its rings
+    extent = db.Box()
+    for _, _, part, x in pieces:
+        extent += part.bbox.moved(x, 0)
+    for _, ring in rings:
+        extent += ring.enlarged(RING_REACH - RING_MARGIN, RING_REACH - RING_MARGIN)
+    return {"pieces": pieces, "rings": rings, "terminals": found, "low": extent.bottom,
+            "high": extent.top, "left": extent.left, "right": extent.right}
 
 
 def ring_gencell(name, kind, width, height):
