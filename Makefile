@@ -7,7 +7,7 @@ CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: check venv test signoff pending tb sim layout core layout-plot layout-table corners mc model cmrange cmrange-table trim-table margins thd-amplitude datasheet clean
+.PHONY: check venv test signoff pending tb sim layout core layout-plot layout-table corners corners-again mc model cmrange cmrange-table trim-table margins thd-amplitude datasheet clean
 
 # the drawn blocks and the compiled logic, which the benches simulate
 LAYOUT := build/layout
@@ -113,7 +113,7 @@ SEEDS ?= 20
 comma := ,
 MATRIX := matrix/ortaf_matrix.toml
 MISMATCH := matrix/ortaf_mc.toml
-FILTER_BENCHES := tb,ac,thd,thd_cm,wake,supply,supply_codes,noise,cmfb,cmfb_codes,step,ac_1m,thd_1m,tb_1m,cmfb_1m,wake_1m,mode,trim,trim_thd
+FILTER_BENCHES := tb,ac,thd,thd_cm,wake,supply,supply_codes,noise,cmfb,cmfb_codes,step,ac_1m,thd_1m,tb_1m,cmfb_1m,wake_1m,mode,trim,trim_thd,recover
 # the benches with mismatch rows; supply_codes, cmfb_codes and trim_thd have none
 MC_BENCHES := tb,ac,thd,thd_cm,wake,supply,noise,cmfb,step,ac_1m,thd_1m,tb_1m,cmfb_1m,wake_1m,mode,trim
 TABLE := python3 scripts/matrix_table.py
@@ -128,6 +128,24 @@ corners: venv $(BUILT)
 	echo "== signoff sim took $$(( $$(date +%s) - start )) s"; \
 	$(TABLE) corners --config $(MATRIX) --run $(FILTER_BENCHES),gm_dc $$corners build/corners/spec/values.csv \
 	  --command "make corners" --out doc/corners.md || status=1; \
+	exit $$status
+
+# some benches of the matrix again, after a change that only they see: the table takes
+# them from this run and every other bench from the last make corners
+AGAIN ?=
+corners-again: venv $(BUILT)
+	@test -n "$(AGAIN)" || { echo "name the benches, for instance make corners-again AGAIN=cmfb,cmfb_codes"; exit 1; }; \
+	test -f build/corners/spec/values.csv || { echo "build/corners holds no run: run make corners first"; exit 1; }; \
+	corners=$$($(TABLE) list-corners --config $(MATRIX)) || exit 1; \
+	rm -rf build/corners_again; \
+	start=$$(date +%s); status=0; \
+	echo "== signoff sim $(MATRIX) $(AGAIN) at $$corners"; \
+	signoff sim $(MATRIX) $(subst $(comma), ,$(AGAIN)) --corner $$corners \
+	  --samples 0 -j $(JOBS) --out build/corners_again || status=1; \
+	echo "== signoff sim took $$(( $$(date +%s) - start )) s"; \
+	$(TABLE) corners --config $(MATRIX) --run $(FILTER_BENCHES),gm_dc $$corners build/corners/spec/values.csv \
+	  --run $(AGAIN) $$corners build/corners_again/spec/values.csv \
+	  --command "make corners, then make corners-again AGAIN=$(AGAIN)" --out doc/corners.md || status=1; \
 	exit $$status
 
 mc: venv $(BUILT)

@@ -59,12 +59,15 @@ XLY3A src_load rl3 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=8 nf=2 ad=5 as=
 XLY3B src_load rl3 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=8 nf=2 ad=5 as=5 pd=22 ps=22
 
 .save v(cmfb1) v(cmfb2) v(cmfb3) v(cmfb4) v(drive)
-* The operating point starts from X and Y at VCM, where the loops hold them.
-* Without it, Newton's gmin and source stepping fail at ss_cold_rclow in the
-* 1 MHz range, and ngspice's transient operating point, which cannot move the
+* The operating point starts from X and Y at VCM, where the loops hold them,
+* and from each CMFB output and gate line near the output diode's drop below
+* VDDA. Without these, Newton's gmin and source stepping fail at some corners
+* and codes, and ngspice's transient operating point, which cannot move the
 * current in the 1e12 H inductors, ends with the CMFB outputs apart from the
 * gates that they drive and with no loop gain.
 .nodeset v(outp)={vcmref} v(outn)={vcmref} v(xdut.xp)={vcmref} v(xdut.xn)={vcmref}
+.nodeset v(cmfb1)={vdd - 1.35} v(cmfb2)={vdd - 1.35} v(cmfb3)={vdd - 1.35} v(cmfb4)={vdd - 1.35}
+.nodeset v(cmg1)={vdd - 1.35} v(cmg2)={vdd - 1.35} v(cmg3)={vdd - 1.35} v(cmg4)={vdd - 1.35}
 * The sweep starts at 10 mHz, below every pole of the loops. With its own loop
 * broken, X's common mode has a real right-half-plane pole near 30 Hz, from the
 * positive path through Y, so the X loop starts at -|L|; the post script takes

@@ -1,7 +1,7 @@
 ORTAF design review
 ===================
 
-This table holds the findings of the plan's review (DR-1 to DR-8), of the second review of the plan (R2-1), of the review of the first cut on transistors (R3-1 to R3-3), of the review of the changed plan (R3-4, R3-5), of the review of the finished brief (R4-1 to R4-4), of the review of the modes plan (R5-1 to R5-4), of the faults met while the modes were built (R6-1, R6-2), of the review of the built modes (R7-1 to R7-3) and of the review of the drawing plan (R8-1 to R8-5), with the case that fails, its severity, the fix in the design, and the bench, row or test that covers it. A part that is not built yet is named as pending, and its row in ``signoff/pending`` says why.
+This table holds the findings of the plan's review (DR-1 to DR-8), of the second review of the plan (R2-1), of the review of the first cut on transistors (R3-1 to R3-3), of the review of the changed plan (R3-4, R3-5), of the review of the finished brief (R4-1 to R4-4), of the review of the modes plan (R5-1 to R5-4), of the faults met while the modes were built (R6-1, R6-2), of the review of the built modes (R7-1 to R7-3) of the review of the drawing plan (R8-1 to R8-5) and of the review of the changed CMFBs of the 1 MHz range (R9-1), with the case that fails, its severity, the fix in the design, and the bench, row or test that covers it. A part that is not built yet is named as pending, and its row in ``signoff/pending`` says why.
 
 Figures below are from schematic runs of ``signoff sim signoff/ortaf.toml BENCH --corner tt`` on 2026-12-24, unless a row says otherwise.
 
@@ -107,7 +107,7 @@ Figures below are from schematic runs of ``signoff sim signoff/ortaf.toml BENCH 
    * - R5-1
      - With half the capacitance both common-mode loops cross about twice as high while the CMFB's output pole stays near 3 to 3.6 MHz, so Y's loop had 37.5° at ff_cold with the CMFB unchanged.
      - serious
-     - Each CMFB's tails and pairs are split 0.45 and 0.55, and RANGE high turns the 0.55 part off, which leaves 0.45 of the common-mode transconductance (15.1 µA/V against 33.5 µA/V at tt). A 2.75 µA sink on vbn keeps the output diode at 5 µA. Half exactly gave 57.2° on Y at ff_cold, under the 500 kHz range's 59.3°, because Y's capacitance falls only to about 0.48.
+     - Each CMFB's tails and pairs are split 0.45 and 0.55, and RANGE high turns the 0.55 part off in Y's two CMFBs (X's keep their whole tails, R9-1), which leaves 0.45 of the common-mode transconductance (15.1 µA/V against 33.5 µA/V at tt). A 2.75 µA sink on vbn keeps the output diode at 5 µA. Half exactly gave 57.2° on Y at ff_cold, under the 500 kHz range's 59.3°, because Y's capacitance falls only to about 0.48.
      - Rows cmfb_margin_1m, cmfb_margin_codes and cmfb_margin_1m_codes at every locked corner (Y at ff_cold 60.4° in the 1 MHz range and 59.6° in the 500 kHz range at code 16, the lowest of the 29 corners of ``make corners``, extracted core).
    * - R5-2
      - A DAC on vbn spanning 0.7 to 1.5 of its current moves the whole tail only from 0.80 to 1.34, because about 10 µA of it come from the keepers on vbp, and the ss part with high passives needs 1.40 at 27 °C.
@@ -174,3 +174,8 @@ Figures below are from schematic runs of ``signoff sim signoff/ortaf.toml BENCH 
      - minor
      - The single-block configurations run beside the filter's in ``make check``. Two benches were made cheaper with their figures unchanged: THD at a 20 ns step and the model's static curve from a ramp (design notes).
      - The clean-clone CI time in the README: 912 s and 1173 s (15.2 and 19.6 minutes) in two runs on 8 cores, with nothing else running, on 2026-12-26.
+   * - R9-1
+     - 1 MHz range, fs_3v6_cold, full-scale DC input: an overdrive or a wake with RANGE high held Y near 2.8 V.
+     - serious
+     - X's CMFBs keep their whole tails in both ranges.
+     - Rows recover_* in CI and ``make corners``.

@@ -147,7 +147,8 @@ def fit_blocks(folder, suffix=""):
     """Every model parameter of one transconductor and of the node loads.
 
     suffix picks the AC runs of one range (blocks_ac_in_1m.raw with "_1m"). The
-    static curve and the noise come from the runs of the 500 kHz range in both.
+    static curve, the noise and the input admittance of X's CMFBs, which don't
+    switch with RANGE, come from the runs of the 500 kHz range in both.
     """
     # static curve and offset
     dc = one_plot(folder, "blocks_dc.raw", ["i(vmgp)", "i(vmgn)", "v(inp)", "v(inn)"])
@@ -181,11 +182,16 @@ def fit_blocks(folder, suffix=""):
     load_r, load_c = fit.series_rc(freq, differential(ac_in, "i(vmlp)", "i(vmln)"), LOAD_AT)
 
     # output admittance of the transconductor and input admittance of the CMFB
-    ac_out = one_plot(folder, f"blocks_ac_out{suffix}.raw",
-                      ["frequency", "i(vmgp)", "i(vmgn)", "i(vmfp)", "i(vmfn)"])
+    names_out = ["frequency", "i(vmgp)", "i(vmgn)", "i(vmfp)", "i(vmfn)"]
+    ac_out = one_plot(folder, f"blocks_ac_out{suffix}.raw", names_out)
     freq_out = ac_out.vector("frequency").real
     g_out, c_out = fit.admittance(freq_out, differential(ac_out, "i(vmgp)", "i(vmgn)"), CAP_BAND, LOW)
     g_cmfb, c_cmfb = fit.admittance(freq_out, differential(ac_out, "i(vmfp)", "i(vmfn)"), CAP_BAND, LOW)
+
+    # X's CMFBs stay in the 500 kHz state
+    ac_wide = one_plot(folder, "blocks_ac_out.raw", names_out) if suffix else ac_out
+    g_cmfb_x, c_cmfb_x = fit.admittance(ac_wide.vector("frequency").real,
+                                        differential(ac_wide, "i(vmfp)", "i(vmfn)"), CAP_BAND, LOW)
 
     # input-referred noise
     noise = one_plot(folder, "blocks_noise.raw", ["frequency", "inoise_spectrum"])
@@ -201,6 +207,7 @@ def fit_blocks(folder, suffix=""):
         "sweep": {"vd": vd.tolist(), "current": current.tolist()},
         "excess_form": excess.form, "tau": excess.tau, "excess_residual": excess.residual,
         "g_out": g_out, "c_out": c_out, "g_in": g_in, "c_in": c_in, "g_cmfb": g_cmfb, "c_cmfb": c_cmfb,
+        "g_cmfb_x": g_cmfb_x, "c_cmfb_x": c_cmfb_x,
         "c_mim_x": c_mim_x, "c_mim_y": c_mim_y, "c_park_x": c_park_x, "c_park_y": c_park_y,
         "g_park_x": g_park_x, "g_park_y": g_park_y, "c_wire_x": wires["xp"], "c_wire_y": wires["outp"],
         "load_r": load_r, "load_c": load_c,
@@ -214,8 +221,8 @@ def check(params):
     for name, value in params.items():
         if isinstance(value, float) and not np.isfinite(value):
             raise BenchError(f"fitted {name} is {value}")
-    positive = ("g", "g_ac", "g_second", "c_out", "c_in", "c_cmfb", "c_mim_x", "c_mim_y", "c_park_x", "c_park_y",
-                "load_c", "noise_white", "g_out")
+    positive = ("g", "g_ac", "g_second", "c_out", "c_in", "c_cmfb", "c_cmfb_x", "c_mim_x", "c_mim_y",
+                "c_park_x", "c_park_y", "load_c", "noise_white", "g_out")
     for name in positive:
         if not params[name] > 0:
             raise BenchError(f"fitted {name} = {params[name]:.4g} is not positive")
@@ -233,13 +240,13 @@ def node_totals(params):
     """C1 and C2 per side, without the ADC load, and the conductance on each node."""
     c1_parts = {
         "mim": params["c_mim_x"], "g1_g4_out": 2 * params["c_out"], "g2_in": params["c_in"],
-        "cmfb_in": 2 * params["c_cmfb"], "park": params["c_park_x"], "wire": params["c_wire_x"],
+        "cmfb_in": 2 * params["c_cmfb_x"], "park": params["c_park_x"], "wire": params["c_wire_x"],
     }
     c2_parts = {
         "mim": params["c_mim_y"], "g2_g3_out": 2 * params["c_out"], "g3_g4_in": 2 * params["c_in"],
         "cmfb_in": 2 * params["c_cmfb"], "park": params["c_park_y"], "wire": params["c_wire_y"],
     }
-    gx = 2 * params["g_out"] + params["g_in"] + 2 * params["g_cmfb"] + params["g_park_x"]
+    gx = 2 * params["g_out"] + params["g_in"] + 2 * params["g_cmfb_x"] + params["g_park_x"]
     gy = 2 * params["g_out"] + 2 * params["g_in"] + 2 * params["g_cmfb"] + params["g_park_y"]
     return c1_parts, c2_parts, gx, gy
 

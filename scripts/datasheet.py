@@ -551,6 +551,16 @@ class Sheet:
             ("CMFB phase margin", "cmfb_margin_1m", f"worse of X and Y, {over}", 1, "°", "≥ 45"),
             ("CMFB phase margin at TRIM 0 and 31", "cmfb_margin_1m_codes", f"worse of X and Y, {over}", 1, "°",
              "≥ 45"),
+            ("Output common mode after an overdrive", "recover_overdrive_cm",
+             f"0.5 V differential DC input, 10 µs after 1.0 V differential for 2 µs, TRIM 0, {over}", 2, "mV",
+             "≤ 50 (own row)"),
+            ("Differential output after an overdrive", "recover_overdrive_vod",
+             f"against its value before the overdrive, same run, {over}", 4, "%", "≤ 1 (own row)"),
+            ("Output common mode after a wake with RANGE high", "recover_wake_cm",
+             f"RANGE high at its pin before ENA, 0.5 V differential DC input, 27 µs after ENA, TRIM 0, {over}",
+             2, "mV", "≤ 50 (own row)"),
+            ("Differential output after a wake with RANGE high", "recover_wake_vod",
+             f"against its value after the normal wake, same input, {over}", 4, "%", "≤ 1 (own row)"),
         ]
         lines = self.corner_lines(rows)
         lines.append(self.mismatch_line("f0, −3 dB, RANGE high", "f0_1m_mc", 1, "kHz", "660 to 1520"))
@@ -805,7 +815,9 @@ def write_sheet(sheet, plots, out, command, inputs):
         "## 1 MHz range",
         "",
         "RANGE high opens bottom-plate switches on part of each capacitor array, which halves the capacitance on "
-        "X and Y, and turns off 0.55 of every CMFB so that both common-mode loops keep their crossover. "
+        "X and Y, and turns off 0.55 of the two CMFBs on Y so that Y's common-mode loops keep their crossover. "
+        "The two CMFBs on X keep their whole tails in both ranges, which holds X's common mode, and with it the "
+        "filter's one operating point, under a full-scale input. "
         "ortaf_ctrl holds RANGE low for 350 clock cycles after a wake (7 µs at 50 MHz), until X and Y sit at VCM, "
         "because a plate opened while the nodes are parked would share charge when it closes again. The wake in "
         "the 1 MHz range is therefore set by that count, and it stays within 10 µs for a clock of 35 MHz or more. "

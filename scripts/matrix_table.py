@@ -284,6 +284,21 @@ def mark(row, value):
     return " ✓" if row.margin(value.number) >= 0 else " ✗"
 
 
+def replaced(runs):
+    """The corner table's one run: the first, with each later run's benches taken from that run."""
+    first = runs[0]
+    lines = list(first.lines)
+    for run in runs[1:]:
+        if sorted(run.corners) != sorted(first.corners):
+            raise TableError(f"{run.path} runs other corners than {first.path}")
+        if unknown := [bench for bench in run.benches if bench not in first.benches]:
+            raise TableError(f"{run.path} runs {', '.join(unknown)} again, which {first.path} did not run")
+        if (run.extracted, run.schematics) != (first.extracted, first.schematics):
+            raise TableError(f"{run.path} simulated other netlists than {first.path}")
+        lines = [line for line in lines if line.row.bench not in run.benches] + run.lines
+    return Run(first.benches, first.corners, first.path, lines, first.extracted, first.schematics, first.date)
+
+
 def corner_table(config, run):
     corners = list(config.corners)
     if sorted(run.corners) != sorted(corners):
@@ -514,9 +529,7 @@ def main(argv=None):
             runs.append(run)
 
         if args.mode == "corners":
-            if len(runs) != 1:
-                raise TableError("the corner table takes exactly one run")
-            head, lines, misses, unmeasured = corner_table(config, runs[0])
+            head, lines, misses, unmeasured = corner_table(config, replaced(runs))
             body = ["## Corners", "", *corner_list(config, config.corners), "", "## Rows", "", *markdown(head, lines)]
             title, extra = "ORTAF corner matrix", ""
         else:

@@ -13,10 +13,13 @@ XG3 outn outp outp outn cmg3 vbcp vbn vbc vbp pd pdb vdda vssa ortaf_gm
 XG4 outn outp xp xn cmg4 vbcp vbn vbc vbp pd pdb vdda vssa ortaf_gm
 
 * common-mode feedback, one per transconductor
-XF1 xp xn vcm cmfb1 vbn rlow rhigh vdda vssa ortaf_cmfb
+* X's amplifiers keep their whole tails in both ranges, because with both nodes'
+* loops cut to 0.45 a full-scale input can hold the filter in a second state in
+* the 1 MHz range. X's loop has the margin for the higher crossover.
+XF1 xp xn vcm cmfb1 vbn vdda vssa vdda vssa ortaf_cmfb
 XF2 outp outn vcm cmfb2 vbn rlow rhigh vdda vssa ortaf_cmfb
 XF3 outp outn vcm cmfb3 vbn rlow rhigh vdda vssa ortaf_cmfb
-XF4 xp xn vcm cmfb4 vbn rlow rhigh vdda vssa ortaf_cmfb
+XF4 xp xn vcm cmfb4 vbn vdda vssa vdda vssa ortaf_cmfb
 
 * bias and power-down
 XB iref ena trim4 trim3 trim2 trim1 trim0 range vccd vbn vbc vbp vbcp pd pdb rlow rhigh

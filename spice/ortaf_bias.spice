@@ -40,7 +40,7 @@ XRP rsel pdb vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21
 XRK r1 pd vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.42 ps=1.42
 
 * rhigh and rlow at VDDA level
-* rlow drives the gates of the four array switches and eight CMFB tail switches.
+* rlow drives the gates of the four array switches and the four tail switches of Y's CMFBs.
 XR1P rhigh rsel vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=3 ps=3
 XR1N rhigh rsel vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=2 ps=2
 * XR2P is drawn in two fingers, no taller than the small devices beside it.

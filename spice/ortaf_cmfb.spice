@@ -5,10 +5,11 @@
 * tails, 7 uA each, in two parts of 0.45 and 0.55
 * The 1 MHz range turns off the 0.55 part of each tail and its pair. The part
 * left on keeps its current density, so the common-mode transconductance falls
-* to 0.45 and each node's loop stays near its crossover of the 500 kHz range,
-* below the output pole. Y's capacitance falls only to about 0.48, because the
-* ADC load and the gates on Y don't switch, so a plain half left Y's loop 6 %
-* higher and 2 degrees short of the 500 kHz range's margin at ff_cold.
+* to 0.45 and Y's loop stays near its crossover of the 500 kHz range, below the
+* output pole. Y's capacitance falls only to about 0.48, because the ADC load
+* and the gates on Y don't switch, so a plain half left Y's loop 6 % higher and
+* 2 degrees short of the 500 kHz range's margin at ff_cold. The filter holds
+* X's amplifiers in the 500 kHz state.
 XTA sa vbn vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=25.2 l=8 nf=2 ad=12.6 as=12.6 pd=27 ps=27
 XTAH ta vbn vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=30.8 l=8 nf=2 ad=15.4 as=15.4 pd=33 ps=33
 XSA sah rlow ta vssa sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=3 ps=3

@@ -333,6 +333,10 @@ def test_modes_known(tmp_path):
     f0_mc = next(line for key, line in high.items() if key[0] == "f0, −3 dB, RANGE high")
     assert (f0_mc["Min"], f0_mc["Typ"], f0_mc["Max"]) == ("952.0", "965.0", "978.0")
     assert f0_mc["Run"] == "`make mc SEEDS=20`, 2026-01-03"
+    wake_cm = next(line for key, line in high.items() if key[0] == "Output common mode after a wake with RANGE high")
+    assert (wake_cm["Min"], wake_cm["Typ"], wake_cm["Max"]) == ("0.40 (ss_hot)", "1.20", "28.70 (ff_cold)")
+    overdrive = next(line for key, line in high.items() if key[0] == "Differential output after an overdrive")
+    assert (overdrive["Min"], overdrive["Typ"], overdrive["Max"]) == ("0.0004 (ff_cold)", "0.0012", "0.0012 (tt)")
 
     trim = characteristics(tmp_path / "datasheet.md", "f0 trim")
     error = next(line for key, line in trim.items() if key[0] == "f0 error at 27 °C, 500 kHz range")

@@ -169,6 +169,58 @@ def test_layout_netlist_is_extracted(tmp_path):
     assert read_rows(tmp_path / "table.md")[("gain", "")]["ss_cold"] == "9.5 ✗ ext"
 
 
+# Corner table from a run and a later run of some of its benches
+
+def again_run(folder, edit):
+    """A later run of the ac bench alone, its freq lines passed through edit."""
+    freq = lambda lines: [lines[0]] + edit([line for line in lines[1:] if line.startswith("freq,")])
+    return copy_run("corners", folder, freq)
+
+
+def test_later_run_replaces_its_benches(tmp_path):
+    first = copy_run("corners", tmp_path)
+    again = again_run(tmp_path / "again", lambda lines: [line.replace(",485,", ",470,").replace(",755,", ",765,")
+                                                         for line in lines])
+    runs = corner_run(first) + [("ac", CORNERS, again)]
+    code, stdout, stderr = make_table("corners", MATRIX, runs, tmp_path / "table.md")
+    assert code == 0, stderr
+    rows = read_rows(tmp_path / "table.md")
+    freq = rows[("freq", "")]
+    assert (freq["tt"], freq["ss_cold"], freq["ff_hot"]) == ("470 ✓ sch", "340 ✓ sch", "765 ✗ sch")
+    assert (freq["Worst"], freq["Worst at"], freq["Status"]) == ("765", "ff_hot", "missed at 1 of 3")
+    gain = rows[("gain", "")]
+    assert (gain["tt"], gain["ss_cold"]) == ("20 ✓ sch", "9.5 ✗ sch")
+
+    # swap the runs: the ac run first, so the whole run brings benches it did not run
+    code, _, stderr = make_table("corners", MATRIX, [("ac", CORNERS, again)] + corner_run(first), tmp_path / "first.md")
+    assert code == 1 and "did not run" in stderr
+
+
+@pytest.mark.parametrize("case, corners, benches, edit, words", [
+    ("other corners", "tt,ss_cold", "ac", lambda lines: [line for line in lines if ",ff_hot," not in line],
+     "other corners"),
+    ("bench not in the first run", CORNERS, "ac,offset", lambda lines: lines, "offset again, which"),
+    ("a corner missing", CORNERS, "ac", lambda lines: [line for line in lines if ",ss_cold," not in line],
+     "no value at ss_cold"),
+])
+def test_bad_later_run_fails(tmp_path, case, corners, benches, edit, words):
+    first = copy_run("corners", tmp_path)
+    again = again_run(tmp_path / "again", edit)
+    code, _, stderr = make_table("corners", MATRIX, corner_run(first) + [(benches, corners, again)],
+                                 tmp_path / "table.md")
+    assert code == 1, f"{case} passed"
+    assert words in stderr, stderr
+
+
+def test_later_run_of_other_netlists_fails(tmp_path):
+    first = copy_run("corners", tmp_path)
+    again = again_run(tmp_path / "again", lambda lines: lines)
+    netlists = again.parent.parent / "netlists"
+    (netlists / "core.spice").write_text("* extracted by magic\n")
+    code, _, stderr = make_table("corners", MATRIX, corner_run(first) + [("ac", CORNERS, again)], tmp_path / "table.md")
+    assert code == 1 and "other netlists" in stderr
+
+
 # Corner table, inputs that must fail
 
 def test_missing_values_fails(tmp_path):

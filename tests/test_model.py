@@ -221,12 +221,13 @@ def test_series_rc_of_the_load():
 
 def test_c_sum_counts_each_load_once():
     params = {"c_mim_x": 26e-12, "c_mim_y": 9e-12, "c_out": 0.1e-12, "c_in": 0.5e-12, "c_cmfb": 0.03e-12,
-              "c_park_x": 0.001e-12, "c_park_y": 0.002e-12, "c_wire_x": 0.15e-12, "c_wire_y": 0.12e-12,
-              "g_out": 1e-9, "g_in": 2e-12, "g_cmfb": 3e-13, "g_park_x": 4e-14, "g_park_y": 5e-15}
+              "c_cmfb_x": 0.07e-12, "c_park_x": 0.001e-12, "c_park_y": 0.002e-12, "c_wire_x": 0.15e-12,
+              "c_wire_y": 0.12e-12, "g_out": 1e-9, "g_in": 2e-12, "g_cmfb": 3e-13, "g_cmfb_x": 8e-13,
+              "g_park_x": 4e-14, "g_park_y": 5e-15}
     c1_parts, c2_parts, gx, gy = bench.node_totals(params)
-    assert sum(c1_parts.values()) == pytest.approx(26e-12 + 0.2e-12 + 0.5e-12 + 0.06e-12 + 0.001e-12 + 0.15e-12)
+    assert sum(c1_parts.values()) == pytest.approx(26e-12 + 0.2e-12 + 0.5e-12 + 0.14e-12 + 0.001e-12 + 0.15e-12)
     assert sum(c2_parts.values()) == pytest.approx(9e-12 + 0.2e-12 + 1.0e-12 + 0.06e-12 + 0.002e-12 + 0.12e-12)
-    assert gx == pytest.approx(2e-9 + 2e-12 + 6e-13 + 4e-14)
+    assert gx == pytest.approx(2e-9 + 2e-12 + 1.6e-12 + 4e-14)
     assert gy == pytest.approx(2e-9 + 4e-12 + 6e-13 + 5e-15)
 
 
@@ -307,6 +308,7 @@ def test_fit_blocks_known_answers(tmp_path):
     for name in ("c_in", "c_out", "g_out", "c_cmfb", "c_mim_x", "c_mim_y", "load_r", "load_c"):
         assert params[name] == pytest.approx(KNOWN[name], rel=1e-4), name
     assert params["c_park_x"] == pytest.approx(KNOWN["c_park"], rel=1e-4)
+    assert params["c_cmfb_x"] == pytest.approx(KNOWN["c_cmfb"], rel=1e-4)
     model = bench.build(params)
     expected_c1 = KNOWN["c_mim_x"] + 2 * KNOWN["c_out"] + KNOWN["c_in"] + 2 * KNOWN["c_cmfb"] + KNOWN["c_park"] + 150e-15
     assert model.c1 == pytest.approx(expected_c1, rel=1e-4)
@@ -354,6 +356,13 @@ def test_fit_blocks_reads_the_range_of_its_suffix(tmp_path):
         assert narrow[name] == pytest.approx(KNOWN_1M[name], rel=1e-4), name
     assert narrow["g"] == pytest.approx(G, rel=1e-5)
 
+    # X's CMFBs load X as in the 500 kHz range, Y's switch with it
+    assert wide["c_cmfb_x"] == pytest.approx(KNOWN["c_cmfb"], rel=1e-4)
+    assert narrow["c_cmfb_x"] == pytest.approx(KNOWN["c_cmfb"], rel=1e-4)
+    c1_parts, c2_parts, _, _ = bench.node_totals(narrow)
+    assert c1_parts["cmfb_in"] == pytest.approx(2 * KNOWN["c_cmfb"], rel=1e-4)
+    assert c2_parts["cmfb_in"] == pytest.approx(2 * KNOWN_1M["c_cmfb"], rel=1e-4)
+
     # f0 follows 1/sqrt(C1*C2) with the same transconductors
     wide_model, narrow_model = bench.build(wide), bench.build(narrow)
     f0_ratio = narrow_model.f0() / wide_model.f0()
@@ -369,6 +378,14 @@ def test_fit_blocks_needs_the_range_records(tmp_path):
         bench.fit_blocks(tmp_path, "_1m")
     block_raws(tmp_path, known=KNOWN_1M, suffix="_1m")
     (tmp_path / "blocks_ac_out_1m.raw").write_bytes((HERE / "garbled.raw").read_bytes())
+    with pytest.raises(RawFileError):
+        bench.fit_blocks(tmp_path, "_1m")
+
+
+def test_fit_blocks_1m_needs_x_cmfb_of_the_500k_range(tmp_path):
+    block_raws(tmp_path)
+    block_raws(tmp_path, known=KNOWN_1M, suffix="_1m")
+    (tmp_path / "blocks_ac_out.raw").write_bytes((HERE / "garbled.raw").read_bytes())
     with pytest.raises(RawFileError):
         bench.fit_blocks(tmp_path, "_1m")
 

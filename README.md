@@ -29,7 +29,7 @@ H(s) = (G1·G2/C1C2) / (s² + s·G3/C2 + G2·G4/C1C2). With equal transconductor
 
 ## Results
 
-The tt column and the worst corner come from `make corners` (29 corners of process, supply, temperature and passives, table in doc/corners.md), run on 2026-12-26 with every leaf block extracted. The spread comes from `make mc SEEDS=20` (20 fixed-seed mismatch samples at tt, table in doc/mismatch.md), run on 2026-12-26 on the same netlists. doc/layouts.md sets the corner figures of f0, Q, THD, CMFB margin, wake and noise with only the core extracted (doc/corners_core.md) beside those with every block extracted. The arrays' unit counts were set again for their drawn wiring (122 and 43 units per side, 68 and 35 of them switched, from 126, 45, 64 and 33), so f0 at tt stays near 486 kHz and the table shows what the layouts moved after that. Unless a row says otherwise, TRIM is 16 and RANGE low.
+The tt column and the worst corner come from `make corners` (29 corners of process, supply, temperature and passives, table in doc/corners.md), run on 2026-12-26 with every leaf block extracted, with the three CMFB margin benches run again by `make corners-again` after a fix of their deck's operating point. The spread comes from `make mc SEEDS=20` (20 fixed-seed mismatch samples at tt, table in doc/mismatch.md), run on 2026-12-26 on the same netlists. doc/layouts.md sets the corner figures of f0, Q, THD, CMFB margin, wake and noise with only the core extracted (doc/corners_core.md) beside those with every block extracted. The arrays' unit counts were set again for their drawn wiring (122 and 43 units per side, 68 and 35 of them switched, from 126, 45, 64 and 33), so f0 at tt stays near 486 kHz and the table shows what the layouts moved after that. Unless a row says otherwise, TRIM is 16 and RANGE low.
 
 | figure | limit | tt | worst over 29 corners | over 20 samples at tt |
 |---|---|---|---|---|
@@ -50,19 +50,23 @@ The tt column and the worst corner come from `make corners` (29 corners of proce
 | step overshoot, 0.5 V differential | (4.3 % for an ideal Butterworth) | 4.1 % | 3.8 to 4.7 % | 3.9 to 4.4 % |
 | model f0 against the transistors | ≤ 3 % | 0.20 % | 0.39 % at sf_3v0_hot | up to 1.65 % (`make model`, every block extracted) |
 
-The 1 MHz range (RANGE high) repeats the benches with their own rows, at the limits of the plan's table; the filter's tone moves to 100 kHz and the stop band to 8 MHz.
+The 1 MHz range (RANGE high) repeats the benches with their own rows, at the limits of the plan's table; the filter's tone moves to 100 kHz and the stop band to 8 MHz. RANGE high also turns off 0.55 of the two CMFBs on Y, while the two on X keep their whole tails.
 
 | figure, 1 MHz range | limit | tt | worst over 29 corners | over 20 samples at tt |
 |---|---|---|---|---|
-| 100 kHz passed over 8 MHz | ≥ 25 dB | 36.3 dB | 30.3 dB at ff_cold | 36.2 to 36.6 dB |
-| f0, −3 dB | 660 to 1520 kHz | 974.7 kHz | 732.1 kHz at ss_hot, 1392.9 kHz at ff_cold | 962.2 to 985.6 kHz, σ 6.2 kHz |
-| DC gain | 0 ± 0.3 dB | −0.0000 dB | −0.0067 dB at ff_hot_rchigh | −0.067 to 0.041 dB |
-| THD, 100 kHz, 1 Vppd | ≤ −40 dBc (stretch −50 dBc) | −62.9 dBc | −55.1 dBc at sf_3v0_hot | −62.3 to −55.1 dBc |
-| CMFB phase margin, worse of X and Y | ≥ 45° | 63.6° | 57.7° at ff_cold | 63.2° and more |
-| wake to 1 % | ≤ 10 µs | 7.28 µs | 7.28 µs at tt | 7.12 to 7.30 µs |
-| output common mode after wake | ≤ 50 mV from VCM | 0.68 mV | 7.68 mV at ss_cold_rclow | up to 8.8 mV |
+| 100 kHz passed over 8 MHz | ≥ 25 dB | 36.4 dB | 30.3 dB at ff_cold | 36.2 to 36.6 dB |
+| f0, −3 dB | 660 to 1520 kHz | 974.0 kHz | 731.6 kHz at ss_hot, 1391.9 kHz at ff_cold | 961.5 to 984.9 kHz, σ 6.2 kHz |
+| DC gain | 0 ± 0.3 dB | −0.0000 dB | −0.0067 dB at ss_3v6_hot | −0.067 to 0.041 dB |
+| THD, 100 kHz, 1 Vppd | ≤ −40 dBc (stretch −50 dBc) | −63.0 dBc | −55.0 dBc at sf_3v0_hot | −62.4 to −55.1 dBc |
+| CMFB phase margin, worse of X and Y | ≥ 45° | 62.0° | 57.5° at ff_cold | 61.8° and more |
+| wake to 1 % | ≤ 10 µs | 7.12 µs | 7.23 µs at sf_3v6_cold | 7.12 to 7.13 µs |
+| output common mode after wake | ≤ 50 mV from VCM | 0.68 mV | 7.75 mV at ss_cold_rclow | up to 8.8 mV |
 | plates opened after X and Y settle at VCM | ≥ 0 (own row) | 3.23 µs | 2.77 µs at ss_3v6_cold | 3.04 µs and more |
-| ready after the output settles | ≥ 0 (own row) | 2.96 µs | 2.96 µs at tt | 2.94 µs and more |
+| ready after the output settles | ≥ 0 (own row) | 3.12 µs | 3.01 µs at sf_3v6_cold | 3.11 µs and more |
+| output common mode 10 µs after 1.0 V differential for 2 µs, 0.5 V differential DC input, TRIM 0 (own row) | ≤ 50 mV from VCM | 12.3 mV | 51.9 mV at ss_cold_rclow, the only miss | |
+| differential output after that overdrive, against its value before (own row) | ≤ 1 % | 0.0006 % | 0.0027 % at sf_3v0_hot | |
+| output common mode after a wake with RANGE high at its pin, same input (own row) | ≤ 50 mV from VCM | 12.3 mV | 52.0 mV at ss_cold_rclow, the only miss | |
+| differential output after that wake, against the normal wake (own row) | ≤ 1 % | 0.0004 % | 0.0019 % at sf_3v6_hot | |
 
 The trim bench searches the code at 27 °C and 3.3 V with each corner's own process and passives, then runs the filter at the corner's supply and temperature with that code. The code found goes from 6 (the ff part with low passives) to 28 (the ss part with high passives), and is 18 at tt in both ranges.
 
@@ -71,21 +75,21 @@ The trim bench searches the code at 27 °C and 3.3 V with each corner's own proc
 | f0 error at 27 °C, 500 kHz range (own row) | ± 3 % | 0.00 % | 0.67 % at sf_3v0_cold | −0.66 to 0.63 % |
 | f0 at the corner, 500 kHz range (own row) | 330 to 760 kHz | 500.0 kHz | 420.9 kHz at ss_hot, 630.9 kHz at ff_cold_rchigh | 496.7 to 503.2 kHz |
 | THD at the code found, 50 kHz (own row) | ≤ −40 dBc (stretch −50 dBc) | −64.3 dBc | −55.5 dBc at sf_3v0_hot | |
-| f0 error at 27 °C, 1 MHz range (own row) | ± 3 % | 0.31 % | 0.68 % at ff_cold_rchigh | −0.68 to 0.56 % |
-| f0 at the corner, 1 MHz range (own row) | 660 to 1520 kHz | 1003.1 kHz | 842.4 kHz at ss_hot, 1269.9 kHz at ff_cold_rchigh | 993.2 to 1005.6 kHz |
-| THD at the code found, 100 kHz (own row) | ≤ −40 dBc (stretch −50 dBc) | −63.4 dBc | −55.3 dBc at ss_cold_rclow | |
+| f0 error at 27 °C, 1 MHz range (own row) | ± 3 % | 0.24 % | 0.61 % at ff_cold_rchigh | −0.68 to 0.70 % |
+| f0 at the corner, 1 MHz range (own row) | 660 to 1520 kHz | 1002.4 kHz | 840.5 kHz at ss_hot, 1269.2 kHz at ff_cold_rchigh | 993.2 to 1007.0 kHz |
+| THD at the code found, 100 kHz (own row) | ≤ −40 dBc (stretch −50 dBc) | −63.5 dBc | −55.4 dBc at ss_cold_rclow | |
 | active supply current at TRIM 31 (own row) | ≤ 550 µA (judged at tt) | 515 µA | 539 µA at sf_3v6_hot | |
 | power-down supply current at TRIM 0 and 31 (own row) | ≤ 2 µA (judged at ff_hot) | 0.0036 µA | 0.0070 µA at sf_3v6_hot | |
-| CMFB phase margin at TRIM 0 and 31, both ranges (own rows) | ≥ 45° | 63.5° (500 kHz range) | 58.4° at ff_cold in the 500 kHz range, 56.6° at ff_cold in the 1 MHz range | |
+| CMFB phase margin at TRIM 0 and 31, both ranges (own rows) | ≥ 45° | 63.5° (500 kHz range) | 58.4° at ff_cold in the 500 kHz range, 56.7° at ff_cold in the 1 MHz range | |
 
-`make trim-table` (doc/trim.md, run on 2026-12-26 with every leaf block extracted) gives f0 at tt against the code: from 0.844 of its value at code 16 at code 0 to 1.214 at code 31 in the 500 kHz range (410.3 to 589.9 kHz), with steps of 0.73 to 1.44 % of f0, and 0.842 to 1.217 in the 1 MHz range.
+`make trim-table` (doc/trim.md, run on 2026-12-26 with every leaf block extracted) gives f0 at tt against the code: from 0.844 of its value at code 16 at code 0 to 1.214 at code 31 in the 500 kHz range (410.3 to 589.9 kHz), with steps of 0.73 to 1.44 % of f0, and 0.842 to 1.216 in the 1 MHz range.
 
 The mode bench drives ortaf_ctrl in d_cosim. It wakes from power-down with RANGE high and TRIM at 0, sets RANGE low and then TRIM to 31, and takes the later of the output within 1 % and its common mode within 50 mV of VCM after each of the three events.
 
 | figure, mode changes | limit | tt | worst over 29 corners | over 20 samples at tt |
 |---|---|---|---|---|
-| settling after the wake and each change (own row) | ≤ 10 µs | 7.37 µs | 7.37 µs at tt | 7.34 to 7.38 µs |
-| ready after the output settles (own row) | ≥ 0 | 2.87 µs | 2.87 µs at tt | 2.86 µs and more |
+| settling after the wake and each change (own row) | ≤ 10 µs | 7.33 µs | 7.33 µs at tt | 7.14 to 7.36 µs |
+| ready after the output settles (own row) | ≥ 0 | 2.91 µs | 2.91 µs at tt | 2.88 µs and more |
 
 The model row comes from `make model` (doc/model.md), run on 2026-12-26 at the same 29 corners and with 20 mismatch samples at tt, and compares the model's f0 with the filter's own AC sweep on the same netlists. The logic's own figures come from one run each and no corner moves them: the logic bench counts 0 failures in 155,174 checks and its reset test 0 unknowns in 1,736 samples, and the flow ends with 0 violations, a worst setup slack of 13.60 ns and a worst hold slack of 0.21 ns over the slow and fast corners (doc/logic.md).
 
@@ -121,7 +125,7 @@ The bench then runs benches/ac.sp on the same netlists and prints the model's fi
 | f0 error, largest over 29 corners | 0.39 % at sf_3v0_hot (row model_f0 allows 3 %) | |
 | f0 error over 20 mismatch samples at tt | up to 1.65 % (each sample fits one transconductor, while the filter holds four) | |
 | f0 over 29 corners | 364.4 kHz at ss_hot to 698.0 kHz at ff_cold | 363.1 to 698.3 kHz |
-| f0 error in the 1 MHz range (own row model_f0_1m, 3 %) | 0.70 % at tt, 1.41 % at ss_cold_rclow the largest over 29 corners, up to 2.16 % over the samples | |
+| f0 error in the 1 MHz range (own row model_f0_1m, 3 %) | 0.69 % at tt, 1.41 % at ss_cold_rclow the largest over 29 corners, up to 2.16 % over the samples | |
 | Q at tt | 0.7130 | 0.7110 |
 | THD at 1 Vppd, 50 kHz, worst over 29 corners | −53.1 dBc at sf_3v0_hot | see doc/corners.md |
 | output noise, 1 kHz to 1 MHz, at tt | 54.5 µV rms | see doc/corners.md |
@@ -196,6 +200,7 @@ The subcircuit is `ortaf` in spice/ortaf.spice, with its pins in the order `inp 
 | `make sim BENCH=mode CORNER=ss_hot` | runs one bench of signoff/ortaf.toml at one corner, after drawing the blocks and compiling the logic that it needs |
 | `make check` | the test command: sets up a local Python environment, runs the tests, runs `signoff run` on each configuration in signoff/, and prints signoff/pending |
 | `make corners` | runs every filter bench and the core's DC sweep gm_dc over the 29 corners of matrix/ortaf_matrix.toml, and writes doc/corners.md. It stays out of CI. Set `JOBS` to the cores you may use (default `nproc`) |
+| `make corners-again AGAIN=cmfb,cmfb_codes` | runs the named benches over the 29 corners again, and writes doc/corners.md with them taken from this run and every other bench from the last `make corners` |
 | `make mc SEEDS=20` | runs every filter bench with SEEDS fixed-seed mismatch samples at tt, and the AC sweep also at ss_hot and ff_cold, from matrix/ortaf_mc.toml, and writes doc/mismatch.md |
 | `make logic-sim` | compiles ortaf_ctrl into build/logic/ortaf_ctrl.vvp for the d_cosim of the wake, wake_1m and mode benches |
 | `make flow` | takes ortaf_ctrl through the stock OpenROAD flow in build/flow and prints its violations and worst slack (doc/logic.md) |
@@ -226,8 +231,8 @@ The integrating arrays are generated. After you change a unit count, run `python
 
 ## Status
 
-Every part of the specification is built: the four blocks, every leaf block drawn and extracted, the model with its bench, the enable logic with its benches and flow run, the planted faults and the datasheet. The plan's later work is built too: the f0 trim through the tail current, the 1 MHz range on bottom-plate switches, and the mode changes carried by ortaf_ctrl, with rows of their own. `signoff run signoff/ortaf.toml` holds every locked row, the project's own rows (ready margins, THD with the common modes at 1.55 V, the rows of the 1 MHz range, of the trim and of the mode changes, and the model's f0, DC gain and THD held to the specification's limits) and seven planted faults: G4's inputs swapped (row f0), the park of n1 left out of the core (row ipd), the vbn diode drawn too short in the bias block's script and schematic (row model_f0_range), ready one clock early and ready kept high over a change of TRIM (both row logic_bench), the range switches' gates on the inverted range line (row f0_1m), and the DAC's base segment at half its width, drawn and written alike (row trim_f0_err). Each drawn block's own configuration holds its DRC, LVS, extraction and row, and the core's also a layout fault caught by LVS. `make check` prints the verdict of each configuration, and only SIGNOFF PASS is signed off.
+Every part of the specification is built: the four blocks, every leaf block drawn and extracted, the model with its bench, the enable logic with its benches and flow run, the planted faults and the datasheet. The plan's later work is built too: the f0 trim through the tail current, the 1 MHz range on bottom-plate switches, and the mode changes carried by ortaf_ctrl, with rows of their own. `signoff run signoff/ortaf.toml` holds every locked row, the project's own rows (ready margins, THD with the common modes at 1.55 V, the rows of the 1 MHz range, of the trim and of the mode changes, the recovery from an overdrive and from a wake with RANGE high, and the model's f0, DC gain and THD held to the specification's limits) and seven planted faults: G4's inputs swapped (row f0), the park of n1 left out of the core (row ipd), the vbn diode drawn too short in the bias block's script and schematic (row model_f0_range), ready one clock early and ready kept high over a change of TRIM (both row logic_bench), the range switches' gates on the inverted range line (row f0_1m), and the DAC's base segment at half its width, drawn and written alike (row trim_f0_err). Each drawn block's own configuration holds its DRC, LVS, extraction and row, and the core's also a layout fault caught by LVS. `make check` prints the verdict of each configuration, and only SIGNOFF PASS is signed off.
 
-What is not met is listed, with its reason, in signoff/pending, which `make check` prints. It holds four entries of the project's own: the core's linearity and added-current rows of the corner matrix, stretch rows that gate nothing, while THD, which they stand in for, meets −50 dBc at every corner; the DAC's step of 3.12 % of the tail at ss_cold against the design target of 3 %, while the f0 error after the trim stays within ±0.7 % at every corner; the bias block's area, 18,980 µm² after three drawings against the plan's 15,000 µm²; and the compaction of the drawn core, which comes with the macro's floorplan.
+What is not met is listed, with its reason, in signoff/pending, which `make check` prints. It holds five entries of the project's own: the core's linearity and added-current rows of the corner matrix, stretch rows that gate nothing, while THD, which they stand in for, meets −50 dBc at every corner; the DAC's step of 3.12 % of the tail at ss_cold against the design target of 3 %, while the f0 error after the trim stays within ±0.7 % at every corner; the bias block's area, 18,980 µm² after three drawings against the plan's 15,000 µm²; the output common mode with a full-scale DC input in the 1 MHz range at TRIM 0, 51.9 mV from VCM at ss_cold_rclow against the recover rows' 50 mV; and the compaction of the drawn core, which comes with the macro's floorplan.
 
 The review findings and their coverage are in doc/design_review.rst, and the failures met while designing are in doc/design_notes.md.

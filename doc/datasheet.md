@@ -57,24 +57,24 @@ Min and max are taken over the 29 corners of the corner matrix, which cover proc
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| f0, −3 dB | 29 corners | 363.1 (ss_hot) | 486.0 | 698.3 (ff_cold) | kHz | 330 to 760 | extracted blocks | `make corners`, 2026-12-26 |
+| f0, −3 dB | 29 corners | 363.1 (ss_hot) | 486.0 | 698.3 (ff_cold) | kHz | 330 to 760 | extracted blocks | `make corners, then make corners-again AGAIN=cmfb,cmfb_codes,cmfb_1m`, 2026-12-26 |
 | f0, −3 dB | tt, 20 mismatch samples | 479.9 | 486.7 | 491.1 | kHz | 330 to 760 | extracted blocks | `make mc SEEDS=20`, 2026-12-26 |
-| Q | 29 corners | 0.697 (ss_cold) | 0.711 | 0.725 (ff_hot) | – | none (0.707 nominal) | extracted blocks | `make corners`, 2026-12-26 |
-| DC gain | 29 corners | −0.0036 (ss_3v6_hot) | −0.0001 | 0.0006 (fs_3v0_cold) | dB | −0.3 to 0.3 | extracted blocks | `make corners`, 2026-12-26 |
+| Q | 29 corners | 0.697 (ss_cold) | 0.711 | 0.725 (ff_hot) | – | none (0.707 nominal) | extracted blocks | `make corners, then make corners-again AGAIN=cmfb,cmfb_codes,cmfb_1m`, 2026-12-26 |
+| DC gain | 29 corners | −0.0036 (ss_3v6_hot) | −0.0001 | 0.0006 (fs_3v0_cold) | dB | −0.3 to 0.3 | extracted blocks | `make corners, then make corners-again AGAIN=cmfb,cmfb_codes,cmfb_1m`, 2026-12-26 |
 | DC gain | tt, 20 mismatch samples | −0.0664 | −0.0027 | 0.0416 | dB | −0.3 to 0.3 | extracted blocks | `make mc SEEDS=20`, 2026-12-26 |
-| THD | 50 kHz, 1 Vppd, 29 corners | −72.2 (tt_3v6_hot) | −64.3 | −54.2 (sf_3v0_hot) | dBc | ≤ −40 (stretch ≤ −50) | extracted blocks | `make corners`, 2026-12-26 |
+| THD | 50 kHz, 1 Vppd, 29 corners | −72.2 (tt_3v6_hot) | −64.3 | −54.2 (sf_3v0_hot) | dBc | ≤ −40 (stretch ≤ −50) | extracted blocks | `make corners, then make corners-again AGAIN=cmfb,cmfb_codes,cmfb_1m`, 2026-12-26 |
 | Input common-mode range, low end | THD and DC gain within their limits, at tt, ss_cold, ff_hot, tt_3v0_cold, ff_3v0_cold, sf_3v0_cold, fs_3v0_cold | – | 1.5 | 1.6 (ss_cold, tt_3v0_cold, ff_3v0_cold, fs_3v0_cold) | V | 1.65 V nominal | extracted blocks | `make cmrange`, 2026-12-26 |
 | Input common-mode range, high end | THD and DC gain within their limits, at tt, ss_cold, ff_hot, tt_3v0_cold, ff_3v0_cold, sf_3v0_cold, fs_3v0_cold | 1.8 (ff_hot, sf_3v0_cold) | 1.9 | – | V | 1.65 V nominal | extracted blocks | `make cmrange`, 2026-12-26 |
-| Rejection at 4 MHz | 50 kHz passed over 4 MHz, 0.25 Vppd each, 29 corners | 30.2 (ff_cold) | 36.5 | 41.5 (ss_hot) | dB | ≥ 25 | extracted blocks | `make corners`, 2026-12-26 |
-| Step rise time | 10 to 90 %, 0.5 V differential step, 29 corners | 475 (ff_cold) | 693 | 942 (ss_hot) | ns | none | extracted blocks | `make corners`, 2026-12-26 |
-| Step overshoot | 0.5 V differential step, 29 corners | 3.81 (ss_3v6_cold) | 4.11 | 4.73 (ff_3v0_cold) | % | none (4.3 for an ideal Butterworth) | extracted blocks | `make corners`, 2026-12-26 |
-| Output noise | 1 kHz to 1 MHz, differential, estimated from .noise, 29 corners | 44.6 (ff_cold_rchigh) | 54.6 | 63.6 (ss_hot_rclow) | µV rms | ≤ 150 (stretch) | extracted blocks | `make corners`, 2026-12-26 |
+| Rejection at 4 MHz | 50 kHz passed over 4 MHz, 0.25 Vppd each, 29 corners | 30.2 (ff_cold) | 36.5 | 41.5 (ss_hot) | dB | ≥ 25 | extracted blocks | `make corners, then make corners-again AGAIN=cmfb,cmfb_codes,cmfb_1m`, 2026-12-26 |
+| Step rise time | 10 to 90 %, 0.5 V differential step, 29 corners | 475 (ff_cold) | 693 | 942 (ss_hot) | ns | none | extracted blocks | `make corners, then make corners-again AGAIN=cmfb,cmfb_codes,cmfb_1m`, 2026-12-26 |
+| Step overshoot | 0.5 V differential step, 29 corners | 3.81 (ss_3v6_cold) | 4.11 | 4.73 (ff_3v0_cold) | % | none (4.3 for an ideal Butterworth) | extracted blocks | `make corners, then make corners-again AGAIN=cmfb,cmfb_codes,cmfb_1m`, 2026-12-26 |
+| Output noise | 1 kHz to 1 MHz, differential, estimated from .noise, 29 corners | 44.6 (ff_cold_rchigh) | 54.6 | 63.6 (ss_hot_rclow) | µV rms | ≤ 150 (stretch) | extracted blocks | `make corners, then make corners-again AGAIN=cmfb,cmfb_codes,cmfb_1m`, 2026-12-26 |
 | Output offset, sigma | untrimmed, tt, 20 mismatch samples | – | 2.44 | – | mV | ≤ 4 | extracted blocks | `make mc SEEDS=20`, 2026-12-26 |
-| Active supply current | VDDA and VCCD, 29 corners | 350.3 (ss_cold) | 359.4 | 385.0 (sf_3v6_hot) | µA | ≤ 550 at tt | extracted blocks | `make corners`, 2026-12-26 |
-| Power-down supply current | ENA low, worst of three states, 29 corners | 1.46 (ss_cold) | 4.21 | 7.03 (sf_3v6_hot) | nA | ≤ 2000 at ff_hot | extracted blocks | `make corners`, 2026-12-26 |
-| Wake-up time | to 1 % of the final output, 100 mV DC input, 29 corners | 4.00 (ff_3v0_hot) | 4.94 | 5.70 (ss_3v6_hot) | µs | ≤ 10 | extracted blocks | `make corners`, 2026-12-26 |
-| Ready after settling | ready of ortaf_ctrl at 50 MHz after the output is within 1 %, 29 corners | 4.54 (ss_3v6_hot) | 5.30 | 6.24 (ff_3v0_hot) | µs | ≥ 0 | extracted blocks | `make corners`, 2026-12-26 |
-| Output common mode after wake-up | from VCM, 29 corners | 0.09 (ss_hot_rclow) | 0.60 | 4.04 (ff_3v0_cold) | mV | ≤ 50 | extracted blocks | `make corners`, 2026-12-26 |
+| Active supply current | VDDA and VCCD, 29 corners | 350.3 (ss_cold) | 359.4 | 385.0 (sf_3v6_hot) | µA | ≤ 550 at tt | extracted blocks | `make corners, then make corners-again AGAIN=cmfb,cmfb_codes,cmfb_1m`, 2026-12-26 |
+| Power-down supply current | ENA low, worst of three states, 29 corners | 1.46 (ss_cold) | 4.21 | 7.03 (sf_3v6_hot) | nA | ≤ 2000 at ff_hot | extracted blocks | `make corners, then make corners-again AGAIN=cmfb,cmfb_codes,cmfb_1m`, 2026-12-26 |
+| Wake-up time | to 1 % of the final output, 100 mV DC input, 29 corners | 4.00 (ff_3v0_hot) | 4.94 | 5.70 (ss_3v6_hot) | µs | ≤ 10 | extracted blocks | `make corners, then make corners-again AGAIN=cmfb,cmfb_codes,cmfb_1m`, 2026-12-26 |
+| Ready after settling | ready of ortaf_ctrl at 50 MHz after the output is within 1 %, 29 corners | 4.54 (ss_3v6_hot) | 5.30 | 6.24 (ff_3v0_hot) | µs | ≥ 0 | extracted blocks | `make corners, then make corners-again AGAIN=cmfb,cmfb_codes,cmfb_1m`, 2026-12-26 |
+| Output common mode after wake-up | from VCM, 29 corners | 0.09 (ss_hot_rclow) | 0.60 | 4.04 (ff_3v0_cold) | mV | ≤ 50 | extracted blocks | `make corners, then make corners-again AGAIN=cmfb,cmfb_codes,cmfb_1m`, 2026-12-26 |
 | CMFB phase margin, node X | both CMFB loops of the node, 29 corners | 72.2 (ff_cold) | 75.1 | 77.5 (ff_3v0_hot_rchigh) | ° | ≥ 45 | extracted blocks | `make margins`, 2026-12-26 |
 | CMFB phase margin, node Y | both CMFB loops of the node, 29 corners | 58.3 (ff_cold) | 63.5 | 68.1 (ss_hot) | ° | ≥ 45 | extracted blocks | `make margins`, 2026-12-26 |
 | Model f0 against transistors | magnitude, 29 corners | – | 0.20 | 0.39 (sf_3v0_hot) | % | ≤ 3 | model, against the transistors with every leaf block extracted | `make model`, 2026-12-26 |
@@ -85,22 +85,26 @@ The power-down current is the largest of three states: powered down from the sta
 
 ## 1 MHz range
 
-RANGE high opens bottom-plate switches on part of each capacitor array, which halves the capacitance on X and Y, and turns off 0.55 of every CMFB so that both common-mode loops keep their crossover. ortaf_ctrl holds RANGE low for 350 clock cycles after a wake (7 µs at 50 MHz), until X and Y sit at VCM, because a plate opened while the nodes are parked would share charge when it closes again. The wake in the 1 MHz range is therefore set by that count, and it stays within 10 µs for a clock of 35 MHz or more. The rows below are the project's own, with the limits that the plan gives the 1 MHz range.
+RANGE high opens bottom-plate switches on part of each capacitor array, which halves the capacitance on X and Y, and turns off 0.55 of the two CMFBs on Y so that Y's common-mode loops keep their crossover. The two CMFBs on X keep their whole tails in both ranges, which holds X's common mode, and with it the filter's one operating point, under a full-scale input. ortaf_ctrl holds RANGE low for 350 clock cycles after a wake (7 µs at 50 MHz), until X and Y sit at VCM, because a plate opened while the nodes are parked would share charge when it closes again. The wake in the 1 MHz range is therefore set by that count, and it stays within 10 µs for a clock of 35 MHz or more. The rows below are the project's own, with the limits that the plan gives the 1 MHz range.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| f0, −3 dB | 29 corners, RANGE high | 732.1 (ss_hot) | 974.7 | 1392.9 (ff_cold) | kHz | 660 to 1520 (own row) | extracted blocks | `make corners`, 2026-12-26 |
-| DC gain | 29 corners, RANGE high | −0.0067 (ff_hot_rchigh) | −0.00004 | 0.0014 (fs_3v0_cold) | dB | −0.3 to 0.3 | extracted blocks | `make corners`, 2026-12-26 |
-| THD | 100 kHz, 1 Vppd, 29 corners, RANGE high | −71.8 (tt_3v6_hot) | −62.9 | −55.1 (sf_3v0_hot) | dBc | ≤ −40 (stretch ≤ −50) | extracted blocks | `make corners`, 2026-12-26 |
-| Rejection at 8 MHz | 100 kHz passed over 8 MHz, 0.25 Vppd each, 29 corners, RANGE high | 30.3 (ff_cold) | 36.4 | 41.1 (ss_hot) | dB | ≥ 25 | extracted blocks | `make corners`, 2026-12-26 |
-| Wake-up time | to 1 % of the final output, 100 mV DC input, 29 corners, RANGE high | 4.00 (ff_3v0_hot) | 7.28 | 7.28 (tt) | µs | ≤ 10 | extracted blocks | `make corners`, 2026-12-26 |
-| Ready after settling | ready of ortaf_ctrl at 50 MHz, 29 corners, RANGE high | 2.96 (tt) | 2.96 | 6.24 (ff_3v0_hot) | µs | ≥ 0 | extracted blocks | `make corners`, 2026-12-26 |
-| Range plates opened after X and Y settle | RANGE after both common modes are within 10 mV of VCM, 29 corners, RANGE high | 2.77 (ss_3v6_cold) | 3.23 | 3.60 (sf_3v0_hot) | µs | ≥ 0 | extracted blocks | `make corners`, 2026-12-26 |
-| Output common mode after wake-up | from VCM, 29 corners, RANGE high | 0.68 (tt) | 0.68 | 7.68 (ss_cold_rclow) | mV | ≤ 50 | extracted blocks | `make corners`, 2026-12-26 |
-| CMFB phase margin | worse of X and Y, 29 corners, RANGE high | 57.7 (ff_cold) | 63.6 | 68.8 (fs_3v0_hot) | ° | ≥ 45 | extracted blocks | `make corners`, 2026-12-26 |
-| CMFB phase margin at TRIM 0 and 31 | worse of X and Y, 29 corners, RANGE high | 56.6 (ff_cold) | 62.3 | 66.8 (ss_hot) | ° | ≥ 45 | extracted blocks | `make corners`, 2026-12-26 |
-| f0, −3 dB, RANGE high | tt, 20 mismatch samples | 962.2 | 976.2 | 985.6 | kHz | 660 to 1520 | extracted blocks | `make mc SEEDS=20`, 2026-12-26 |
-| THD, 100 kHz, RANGE high | tt, 20 mismatch samples | −62.3 | −58.0 | −55.1 | dBc | ≤ −40 | extracted blocks | `make mc SEEDS=20`, 2026-12-26 |
+| f0, −3 dB | 29 corners, RANGE high | 731.6 (ss_hot) | 974.0 | 1391.9 (ff_cold) | kHz | 660 to 1520 (own row) | extracted blocks | `make corners, then make corners-again AGAIN=cmfb,cmfb_codes,cmfb_1m`, 2026-12-26 |
+| DC gain | 29 corners, RANGE high | −0.0067 (ss_3v6_hot) | −0.00004 | 0.0015 (fs_3v0_cold) | dB | −0.3 to 0.3 | extracted blocks | `make corners, then make corners-again AGAIN=cmfb,cmfb_codes,cmfb_1m`, 2026-12-26 |
+| THD | 100 kHz, 1 Vppd, 29 corners, RANGE high | −71.7 (tt_3v6_hot) | −63.0 | −55.0 (sf_3v0_hot) | dBc | ≤ −40 (stretch ≤ −50) | extracted blocks | `make corners, then make corners-again AGAIN=cmfb,cmfb_codes,cmfb_1m`, 2026-12-26 |
+| Rejection at 8 MHz | 100 kHz passed over 8 MHz, 0.25 Vppd each, 29 corners, RANGE high | 30.3 (ff_cold) | 36.4 | 41.0 (ss_hot) | dB | ≥ 25 | extracted blocks | `make corners, then make corners-again AGAIN=cmfb,cmfb_codes,cmfb_1m`, 2026-12-26 |
+| Wake-up time | to 1 % of the final output, 100 mV DC input, 29 corners, RANGE high | 4.00 (ff_3v0_hot) | 7.12 | 7.23 (sf_3v6_cold) | µs | ≤ 10 | extracted blocks | `make corners, then make corners-again AGAIN=cmfb,cmfb_codes,cmfb_1m`, 2026-12-26 |
+| Ready after settling | ready of ortaf_ctrl at 50 MHz, 29 corners, RANGE high | 3.01 (sf_3v6_cold) | 3.12 | 6.24 (ff_3v0_hot) | µs | ≥ 0 | extracted blocks | `make corners, then make corners-again AGAIN=cmfb,cmfb_codes,cmfb_1m`, 2026-12-26 |
+| Range plates opened after X and Y settle | RANGE after both common modes are within 10 mV of VCM, 29 corners, RANGE high | 2.77 (ss_3v6_cold) | 3.23 | 3.60 (sf_3v0_hot) | µs | ≥ 0 | extracted blocks | `make corners, then make corners-again AGAIN=cmfb,cmfb_codes,cmfb_1m`, 2026-12-26 |
+| Output common mode after wake-up | from VCM, 29 corners, RANGE high | 0.68 (tt) | 0.68 | 7.75 (ss_cold_rclow) | mV | ≤ 50 | extracted blocks | `make corners, then make corners-again AGAIN=cmfb,cmfb_codes,cmfb_1m`, 2026-12-26 |
+| CMFB phase margin | worse of X and Y, 29 corners, RANGE high | 57.5 (ff_cold) | 62.0 | 65.8 (ss_hot) | ° | ≥ 45 | extracted blocks | `make corners, then make corners-again AGAIN=cmfb,cmfb_codes,cmfb_1m`, 2026-12-26 |
+| CMFB phase margin at TRIM 0 and 31 | worse of X and Y, 29 corners, RANGE high | 56.7 (ff_cold) | 60.9 | 64.1 (ff_3v0_hot_rchigh) | ° | ≥ 45 | extracted blocks | `make corners, then make corners-again AGAIN=cmfb,cmfb_codes,cmfb_1m`, 2026-12-26 |
+| Output common mode after an overdrive | 0.5 V differential DC input, 10 µs after 1.0 V differential for 2 µs, TRIM 0, 29 corners, RANGE high | 0.02 (ff_hot_rchigh) | 12.27 | 51.94 (ss_cold_rclow) | mV | ≤ 50 (own row) | extracted blocks | `make corners, then make corners-again AGAIN=cmfb,cmfb_codes,cmfb_1m`, 2026-12-26 |
+| Differential output after an overdrive | against its value before the overdrive, same run, 29 corners, RANGE high | 0.0000 (tt_3v6_hot) | 0.0006 | 0.0027 (sf_3v0_hot) | % | ≤ 1 (own row) | extracted blocks | `make corners, then make corners-again AGAIN=cmfb,cmfb_codes,cmfb_1m`, 2026-12-26 |
+| Output common mode after a wake with RANGE high | RANGE high at its pin before ENA, 0.5 V differential DC input, 27 µs after ENA, TRIM 0, 29 corners, RANGE high | 0.04 (ff_hot_rchigh) | 12.28 | 51.95 (ss_cold_rclow) | mV | ≤ 50 (own row) | extracted blocks | `make corners, then make corners-again AGAIN=cmfb,cmfb_codes,cmfb_1m`, 2026-12-26 |
+| Differential output after a wake with RANGE high | against its value after the normal wake, same input, 29 corners, RANGE high | 0.000000000 (ss_cold_rclow) | 0.0004 | 0.0019 (sf_3v6_hot) | % | ≤ 1 (own row) | extracted blocks | `make corners, then make corners-again AGAIN=cmfb,cmfb_codes,cmfb_1m`, 2026-12-26 |
+| f0, −3 dB, RANGE high | tt, 20 mismatch samples | 961.5 | 975.5 | 984.9 | kHz | 660 to 1520 | extracted blocks | `make mc SEEDS=20`, 2026-12-26 |
+| THD, 100 kHz, RANGE high | tt, 20 mismatch samples | −62.4 | −58.0 | −55.1 | dBc | ≤ −40 | extracted blocks | `make mc SEEDS=20`, 2026-12-26 |
 
 ## f0 trim
 
@@ -109,60 +113,60 @@ TRIM[4:0] scales the whole tail current of every transconductor, and with it the
 | Range | f0 at TRIM 0 over TRIM 16 | f0 at TRIM 31 over TRIM 16 | Least step (%) | Largest step (%) |
 |---|---|---|---|---|
 | 500 kHz | 0.844 | 1.214 | 0.73 | 1.44 |
-| 1 MHz | 0.842 | 1.217 | 0.75 | 1.46 |
+| 1 MHz | 0.842 | 1.216 | 0.75 | 1.46 |
 
 Every code, with the step of a code taken over the code below (sch+ext: the extracted core and the other blocks from their schematics, ext: every block extracted), from `make trim-table`, 2026-12-26:
 
 | TRIM | f0, 500 kHz range (kHz) | Step (%) | f0, 1 MHz range (kHz) | Step (%) |
 |---|---|---|---|---|
-| 0 | 410.3 ext | – | 821.1 ext | – |
-| 1 | 414.3 ext | 0.98 | 829.2 ext | 0.99 |
-| 2 | 418.4 ext | 0.98 | 837.5 ext | 1.00 |
-| 3 | 422.4 ext | 0.95 | 845.4 ext | 0.94 |
-| 4 | 426.4 ext | 0.96 | 853.7 ext | 0.98 |
-| 5 | 430.2 ext | 0.88 | 861.4 ext | 0.90 |
-| 6 | 434 ext | 0.89 | 869.1 ext | 0.90 |
-| 7 | 437.7 ext | 0.86 | 876.8 ext | 0.88 |
-| 8 | 443.3 ext | 1.26 | 888 ext | 1.28 |
-| 9 | 449.1 ext | 1.32 | 899.7 ext | 1.32 |
-| 10 | 454.8 ext | 1.28 | 911.4 ext | 1.30 |
-| 11 | 460.5 ext | 1.23 | 922.9 ext | 1.26 |
-| 12 | 466.2 ext | 1.24 | 934.5 ext | 1.27 |
-| 13 | 471.8 ext | 1.20 | 945.9 ext | 1.21 |
-| 14 | 477.2 ext | 1.15 | 956.8 ext | 1.16 |
-| 15 | 482.5 ext | 1.10 | 967.5 ext | 1.12 |
-| 16 | 486 ext | 0.73 | 974.7 ext | 0.75 |
-| 17 | 493 ext | 1.44 | 989 ext | 1.46 |
-| 18 | 500 ext | 1.42 | 1003 ext | 1.43 |
+| 0 | 410.3 ext | – | 820.5 ext | – |
+| 1 | 414.3 ext | 0.98 | 828.6 ext | 0.99 |
+| 2 | 418.4 ext | 0.98 | 836.9 ext | 1.00 |
+| 3 | 422.4 ext | 0.95 | 844.8 ext | 0.95 |
+| 4 | 426.4 ext | 0.96 | 853.1 ext | 0.98 |
+| 5 | 430.2 ext | 0.88 | 860.7 ext | 0.90 |
+| 6 | 434 ext | 0.89 | 868.5 ext | 0.90 |
+| 7 | 437.7 ext | 0.86 | 876.1 ext | 0.88 |
+| 8 | 443.3 ext | 1.26 | 887.3 ext | 1.28 |
+| 9 | 449.1 ext | 1.32 | 899 ext | 1.32 |
+| 10 | 454.8 ext | 1.28 | 910.7 ext | 1.30 |
+| 11 | 460.5 ext | 1.23 | 922.2 ext | 1.26 |
+| 12 | 466.2 ext | 1.24 | 933.8 ext | 1.27 |
+| 13 | 471.8 ext | 1.20 | 945.2 ext | 1.21 |
+| 14 | 477.2 ext | 1.15 | 956.1 ext | 1.16 |
+| 15 | 482.5 ext | 1.10 | 966.8 ext | 1.12 |
+| 16 | 486 ext | 0.73 | 974 ext | 0.75 |
+| 17 | 493 ext | 1.44 | 988.2 ext | 1.46 |
+| 18 | 500 ext | 1.42 | 1002 ext | 1.43 |
 | 19 | 506.6 ext | 1.32 | 1016 ext | 1.33 |
-| 20 | 513.5 ext | 1.36 | 1031 ext | 1.39 |
-| 21 | 520 ext | 1.26 | 1044 ext | 1.28 |
-| 22 | 526.5 ext | 1.25 | 1057 ext | 1.27 |
-| 23 | 532.8 ext | 1.19 | 1070 ext | 1.18 |
-| 24 | 540 ext | 1.35 | 1084 ext | 1.37 |
-| 25 | 547.6 ext | 1.40 | 1100 ext | 1.43 |
-| 26 | 555.1 ext | 1.39 | 1115 ext | 1.42 |
-| 27 | 562.6 ext | 1.34 | 1130 ext | 1.32 |
-| 28 | 569.7 ext | 1.27 | 1145 ext | 1.30 |
-| 29 | 576.5 ext | 1.19 | 1159 ext | 1.23 |
-| 30 | 583.3 ext | 1.17 | 1173 ext | 1.21 |
-| 31 | 589.9 ext | 1.13 | 1187 ext | 1.17 |
+| 20 | 513.5 ext | 1.36 | 1030 ext | 1.39 |
+| 21 | 520 ext | 1.26 | 1043 ext | 1.28 |
+| 22 | 526.5 ext | 1.25 | 1056 ext | 1.27 |
+| 23 | 532.8 ext | 1.19 | 1069 ext | 1.18 |
+| 24 | 540 ext | 1.35 | 1083 ext | 1.37 |
+| 25 | 547.6 ext | 1.40 | 1099 ext | 1.43 |
+| 26 | 555.1 ext | 1.39 | 1114 ext | 1.41 |
+| 27 | 562.6 ext | 1.34 | 1129 ext | 1.32 |
+| 28 | 569.7 ext | 1.27 | 1144 ext | 1.29 |
+| 29 | 576.5 ext | 1.19 | 1158 ext | 1.21 |
+| 30 | 583.3 ext | 1.17 | 1171 ext | 1.19 |
+| 31 | 589.9 ext | 1.13 | 1185 ext | 1.15 |
 
 Over the corner matrix, with the code found at 27 °C:
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| TRIM code, 500 kHz range | 29 corners, code found at 27 °C and 3.3 V | 6 (ff_cold) | 18 | 28 (ss_cold) | – | 0 to 31 | extracted blocks | `make corners`, 2026-12-26 |
-| f0 error at 27 °C, 500 kHz range | 29 corners, code found at 27 °C and 3.3 V | −0.42 (fs_3v0_cold) | 0.002 | 0.67 (sf_3v0_cold) | % | −3 to 3 (own row) | extracted blocks | `make corners`, 2026-12-26 |
-| f0 after the trim, 500 kHz range | at the corner, 29 corners, code found at 27 °C and 3.3 V | 420.9 (ss_hot) | 500.0 | 630.9 (ff_cold_rchigh) | kHz | 330 to 760 (own row) | extracted blocks | `make corners`, 2026-12-26 |
-| THD after the trim, 500 kHz range | 50 kHz, 1 Vppd, 29 corners, code found at 27 °C and 3.3 V | −81.9 (ff_hot_rchigh) | −64.3 | −55.5 (sf_3v0_hot) | dBc | ≤ −40 (stretch ≤ −50) | extracted blocks | `make corners`, 2026-12-26 |
-| TRIM code, 1 MHz range | 29 corners, code found at 27 °C and 3.3 V | 8 (ff_cold) | 18 | 27 (ss_cold) | – | 0 to 31 | extracted blocks | `make corners`, 2026-12-26 |
-| f0 error at 27 °C, 1 MHz range | 29 corners, code found at 27 °C and 3.3 V | 0.20 (ff_cold) | 0.31 | 0.68 (ff_cold_rchigh) | % | −3 to 3 (own row) | extracted blocks | `make corners`, 2026-12-26 |
-| f0 after the trim, 1 MHz range | at the corner, 29 corners, code found at 27 °C and 3.3 V | 842.4 (ss_hot) | 1003.1 | 1269.9 (ff_cold_rchigh) | kHz | 660 to 1520 (own row) | extracted blocks | `make corners`, 2026-12-26 |
-| THD after the trim, 1 MHz range | 100 kHz, 1 Vppd, 29 corners, code found at 27 °C and 3.3 V | −75.1 (ff_3v0_hot_rchigh) | −63.4 | −55.3 (ss_cold_rclow) | dBc | ≤ −40 (stretch ≤ −50) | extracted blocks | `make corners`, 2026-12-26 |
-| Active supply current at TRIM 31 | VDDA and VCCD, 29 corners | 503.1 (fs_3v0_hot) | 515.2 | 539.1 (sf_3v6_hot) | µA | ≤ 550 at tt | extracted blocks | `make corners`, 2026-12-26 |
-| CMFB phase margin at TRIM 0 and 31 | worse of X and Y, 29 corners | 58.4 (ff_cold) | 63.5 | 67.7 (ff_3v0_hot_rchigh) | ° | ≥ 45 | extracted blocks | `make corners`, 2026-12-26 |
-| Power-down supply current at TRIM 0 and 31 | worst of three states, 29 corners | 1.77 (ss_cold) | 4.66 | 7.04 (sf_3v6_hot) | nA | ≤ 2000 at ff_hot | extracted blocks | `make corners`, 2026-12-26 |
+| TRIM code, 500 kHz range | 29 corners, code found at 27 °C and 3.3 V | 6 (ff_cold) | 18 | 28 (ss_cold) | – | 0 to 31 | extracted blocks | `make corners, then make corners-again AGAIN=cmfb,cmfb_codes,cmfb_1m`, 2026-12-26 |
+| f0 error at 27 °C, 500 kHz range | 29 corners, code found at 27 °C and 3.3 V | −0.42 (fs_3v0_cold) | 0.002 | 0.67 (sf_3v0_cold) | % | −3 to 3 (own row) | extracted blocks | `make corners, then make corners-again AGAIN=cmfb,cmfb_codes,cmfb_1m`, 2026-12-26 |
+| f0 after the trim, 500 kHz range | at the corner, 29 corners, code found at 27 °C and 3.3 V | 420.9 (ss_hot) | 500.0 | 630.9 (ff_cold_rchigh) | kHz | 330 to 760 (own row) | extracted blocks | `make corners, then make corners-again AGAIN=cmfb,cmfb_codes,cmfb_1m`, 2026-12-26 |
+| THD after the trim, 500 kHz range | 50 kHz, 1 Vppd, 29 corners, code found at 27 °C and 3.3 V | −81.9 (ff_hot_rchigh) | −64.3 | −55.5 (sf_3v0_hot) | dBc | ≤ −40 (stretch ≤ −50) | extracted blocks | `make corners, then make corners-again AGAIN=cmfb,cmfb_codes,cmfb_1m`, 2026-12-26 |
+| TRIM code, 1 MHz range | 29 corners, code found at 27 °C and 3.3 V | 8 (ff_cold) | 18 | 27 (ss_cold) | – | 0 to 31 | extracted blocks | `make corners, then make corners-again AGAIN=cmfb,cmfb_codes,cmfb_1m`, 2026-12-26 |
+| f0 error at 27 °C, 1 MHz range | 29 corners, code found at 27 °C and 3.3 V | 0.12 (ff_cold) | 0.24 | 0.61 (ff_cold_rchigh) | % | −3 to 3 (own row) | extracted blocks | `make corners, then make corners-again AGAIN=cmfb,cmfb_codes,cmfb_1m`, 2026-12-26 |
+| f0 after the trim, 1 MHz range | at the corner, 29 corners, code found at 27 °C and 3.3 V | 840.5 (ss_hot) | 1002.4 | 1269.2 (ff_cold_rchigh) | kHz | 660 to 1520 (own row) | extracted blocks | `make corners, then make corners-again AGAIN=cmfb,cmfb_codes,cmfb_1m`, 2026-12-26 |
+| THD after the trim, 1 MHz range | 100 kHz, 1 Vppd, 29 corners, code found at 27 °C and 3.3 V | −73.3 (ff_3v0_hot_rchigh) | −63.5 | −55.4 (ss_cold_rclow) | dBc | ≤ −40 (stretch ≤ −50) | extracted blocks | `make corners, then make corners-again AGAIN=cmfb,cmfb_codes,cmfb_1m`, 2026-12-26 |
+| Active supply current at TRIM 31 | VDDA and VCCD, 29 corners | 503.1 (fs_3v0_hot) | 515.2 | 539.1 (sf_3v6_hot) | µA | ≤ 550 at tt | extracted blocks | `make corners, then make corners-again AGAIN=cmfb,cmfb_codes,cmfb_1m`, 2026-12-26 |
+| CMFB phase margin at TRIM 0 and 31 | worse of X and Y, 29 corners | 58.4 (ff_cold) | 63.5 | 67.7 (ff_3v0_hot_rchigh) | ° | ≥ 45 | extracted blocks | `make corners, then make corners-again AGAIN=cmfb,cmfb_codes,cmfb_1m`, 2026-12-26 |
+| Power-down supply current at TRIM 0 and 31 | worst of three states, 29 corners | 1.77 (ss_cold) | 4.66 | 7.04 (sf_3v6_hot) | nA | ≤ 2000 at ff_hot | extracted blocks | `make corners, then make corners-again AGAIN=cmfb,cmfb_codes,cmfb_1m`, 2026-12-26 |
 
 ## Mode changes
 
@@ -170,12 +174,12 @@ A change of TRIM or RANGE while enabled drops ready, and ortaf_ctrl raises it ag
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| Settling after a wake or a mode change | the later of the output within 1 % and its common mode within 50 mV of VCM, worst of the three changes, 29 corners | 5.07 (tt_3v0_hot) | 7.37 | 7.37 (tt) | µs | ≤ 10 | extracted blocks | `make corners`, 2026-12-26 |
-| Ready after settling, mode changes | worst of the three changes, 29 corners | 2.87 (tt) | 2.87 | 5.17 (tt_3v0_hot) | µs | ≥ 0 | extracted blocks | `make corners`, 2026-12-26 |
+| Settling after a wake or a mode change | the later of the output within 1 % and its common mode within 50 mV of VCM, worst of the three changes, 29 corners | 5.07 (tt_3v0_hot) | 7.33 | 7.33 (tt) | µs | ≤ 10 | extracted blocks | `make corners, then make corners-again AGAIN=cmfb,cmfb_codes,cmfb_1m`, 2026-12-26 |
+| Ready after settling, mode changes | worst of the three changes, 29 corners | 2.91 (tt) | 2.91 | 5.17 (tt_3v0_hot) | µs | ≥ 0 | extracted blocks | `make corners, then make corners-again AGAIN=cmfb,cmfb_codes,cmfb_1m`, 2026-12-26 |
 
 ## Model
 
-The behavioural model is fitted at each corner from block sweeps of the transistors, with every leaf block extracted, and every model figure below comes from it. The records were made by `make model`, 2026-12-26. The transistor columns come from the same netlists, the model's own AC run for f0 and `make corners`, 2026-12-26 for THD.
+The behavioural model is fitted at each corner from block sweeps of the transistors, with every leaf block extracted, and every model figure below comes from it. The records were made by `make model`, 2026-12-26. The transistor columns come from the same netlists, the model's own AC run for f0 and `make corners, then make corners-again AGAIN=cmfb,cmfb_codes,cmfb_1m`, 2026-12-26 for THD.
 
 | Corner | Model f0 (kHz) | Transistor f0 (kHz) | f0 error (%) | Model Q | Model DC gain (dB) | Model THD at 1 Vppd (dBc) | Transistor THD at 1 Vppd (dBc) |
 |---|---|---|---|---|---|---|---|
@@ -215,7 +219,7 @@ The model's mismatch at tt comes from 20 samples of the block sweeps: an input-r
 
 ![frequency response](datasheet_response.png)
 
-Frequency response. Lines are the model at tt, ss_cold, ss_hot, ff_cold, ff_hot (`make model`, 2026-12-26). Dots mark the transistor f0 at each corner, from the extracted blocks (`make corners`, 2026-12-26).
+Frequency response. Lines are the model at tt, ss_cold, ss_hot, ff_cold, ff_hot (`make model`, 2026-12-26). Dots mark the transistor f0 at each corner, from the extracted blocks (`make corners, then make corners-again AGAIN=cmfb,cmfb_codes,cmfb_1m`, 2026-12-26).
 
 ![THD against amplitude](datasheet_thd.png)
 

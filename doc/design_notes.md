@@ -331,3 +331,21 @@ In the same run the cmfb_codes bench in the 1 MHz range at TRIM 0 gave no margin
 
 `make corners` was run again alone on the machine, with the bias block's third drawing and the cmfb deck's start. It took 4454 s, and every row of the matrix is measured. The worst CMFB margin in the 1 MHz range at TRIM 0 and 31 is 56.6° at ff_cold.
 
+
+## Second state in the 1 MHz range
+
+With every CMFB cut to 0.45 of its transconductance in the 1 MHz range, a full-scale DC input (0.5 V differential about 1.65 V) could hold the filter in a second state at fs_3v6_cold: OUTP at 3.31 V and OUTN at 2.32 V, X at 1.84 and 1.23 V, the CMFB outputs of Y at 2.41 V against 2.19 V, and twice the normal gain. The recover bench (benches/recover.sp) shows it: at TRIM 0, with every leaf block extracted, the output common mode ended 1169 mV above VCM and the differential output 98.2 % above its settled value, both after 1.0 V differential held for 2 µs and after a wake with RANGE already high at its pin (`signoff sim matrix/ortaf_matrix.toml recover --corner fs_3v6_cold`). In the 500 kHz range the same bench recovered, with 19.8 mV and 0.001 %.
+
+The currents of the state were read from copies of the deck in which each transconductor's output stage meets its core through 0 V sources, with the operating point taken from ngspice's transient start, which lands in the state at this corner. G2's inputs sit on X with 0.61 V across them and their common mode 115 mV below VCM, and there its first square-law cell has run away: its tail gate n1 sits at 2.85 V, the cell's own tail at 2 mV, the pair's tail at 9 mV and the copy line at 32 mV. The transfer and copy devices are both deep in triode and share the cell's current by their drain voltages, so the copy to the output sources (280 µA) is 3.6 times the 77.6 µA that flows in the pair, and G2's output sources push the excess into both sides of Y. Y then sat where the inputs of G3 and G4 leave their common-mode range, G4's transconductance collapses and the gain doubles, which in turn holds X at its wide differential.
+
+A first mend gave the CMFB its whole authority in the 1 MHz range in place of the fixed sink: the 2.75 µA sink moved into the sensing pairs' tails, and an extra device on the VCM side, switched in with RANGE, took the output diode's share. In that copy the CMFB outputs of Y went to VDDA and turned the output sources fully off, and the filter still stayed in the state, with Y at 3.40 and 2.96 V, because the copy current that holds it does not pass through the CMFB. Started from the state with .ic on every node, the original netlist stayed in it, and so did this copy. Copies with the CMFBs of X kept at their whole tails in the 1 MHz range, or those of Y, or all four, had left it by the end of the same 15 µs run and recovered from both the overdrive and the wake. The state needs both nodes' loops at 0.45 of their gain, because X's common mode then sags under a wide differential and starts the chain at G2.
+
+The CMFBs of X (those of G1 and G4) now keep their whole tails in both ranges, with their range inputs tied to the 500 kHz state in spice/ortaf.spice. X's loop had about 72° in the 500 kHz range and now crosses about twice as high in the 1 MHz range. Y's CMFBs are unchanged. At fs_3v6_cold the recover bench now ends with the common mode 28.8 mV from VCM and the differential output within 0.0014 % of its settled value after the overdrive, and 28.8 mV and 0.0006 % after the wake. With 1.6 V differential for 2 µs it recovers at TRIM 0, 2, 16 and 31, and so does each of six mismatch samples at TRIM 0 and 16 (`signoff sim matrix/ortaf_matrix.toml recover --corner fs_3v6_cold --samples 6 --at trim=0,16`). One of those samples settles 53.0 mV from VCM in its normal state, before the overdrive and after it alike, from the offset of Y's CMFBs with a full-scale input. The model now takes X's CMFB input admittance from the 500 kHz range's AC run in both ranges, and `make model` gives the 1 MHz range's f0 within 0.69 % of the transistors at tt, 1.41 % at worst (ss_cold_rclow) and 2.16 % over the samples.
+
+The review of the changed plan, which read only the specification and the plan, found the recovery check outside CI, so the recover rows are in signoff/ortaf.toml and run at the five locked corners in CI as well as at all 29 in `make corners`. It also asked for TRIM 31, which the overdrive run above covers at fs_3v6_cold, and noted that X's margin in the 1 MHz range falls below the plan's 60° target. It is 57.5° at worst, against the 45° of the row, close to Y's in the same range.
+
+`make corners` with the change took 5722 s, and every row that held before still holds at every corner: the CMFB margin in the 1 MHz range is 57.5° at worst (ff_cold), and 56.7° at TRIM 0 and 31, the 1 MHz wake 7.23 µs at worst, the mode changes 7.33 µs and THD at 100 kHz −55.0 dBc. The figures of the 500 kHz range moved only in their last printed digit. `make mc SEEDS=20` (4632 s, partly beside `make model`) met every mismatch row, with the offset's sigma at 2.44 mV and the CMFB margin of the 1 MHz range at 61.8° or more. The recover rows hold at 28 of the 29 corners. At ss_cold_rclow the normal state itself sits 51.9 mV from VCM with the full-scale input, before the overdrive and after it, and signoff/pending lists it. A copy of that run's deck with the former filter netlist gave 50.6 mV there.
+
+## CMFB bench's operating point at ss_cold, TRIM 31
+
+In the same `make corners` the cmfb_codes bench at ss_cold in the 500 kHz range at TRIM 31 stopped in its post script, with X's |L| starting at 3.7e-7. Newton's gmin and source stepping had failed again and ngspice's transient operating point had taken over, as described above for ss_cold_rclow, although X and Y started at VCM. The deck now also starts each CMFB output and gate line 1.35 V below VDDA, near the output diode's drop. With it the operating point of that run converges in gmin stepping and gives 75.3° on X and 66.5° on Y, and the cmfb, cmfb_codes and cmfb_1m benches gave a margin at all 174 runs of the 29 corners (`make corners-again AGAIN=cmfb,cmfb_codes,cmfb_1m`, 272 s beside the mismatch run). Where the former start had converged, the margins moved by at most 0.04°. doc/corners.md takes those three benches from this run and every other bench from `make corners`.

@@ -3,7 +3,7 @@
 
 # What the drawn blocks moved
 
-This table is generated. Before is corners_core.md (`make corners`, 2026-12-25), from the extracted core and the other blocks as schematics. After is corners.md (`make corners`, 2026-12-26), from every block extracted. Least and greatest are taken over the 29 corners of each table, with the corner where each falls.
+This table is generated. Before is corners_core.md (`make corners`, 2026-12-25), from the extracted core and the other blocks as schematics. After is corners.md (`make corners, then make corners-again AGAIN=cmfb,cmfb_codes,cmfb_1m`, 2026-12-26), from every block extracted. Least and greatest are taken over the 29 corners of each table, with the corner where each falls.
 
 | Figure | tt, before | tt, after | change at tt | least, before | least, after | greatest, before | greatest, after |
 |---|---|---|---|---|---|---|---|

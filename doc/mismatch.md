@@ -22,38 +22,38 @@ In each cell, ✓ marks a figure that meets the row's limit and ✗ one that mis
 | Row | Corner | Limit | Unit | Samples | Least | Greatest | Mean | Sigma | Worst | Status |
 |---|---|---|---|---|---|---|---|---|---|---|
 | offset: differential output offset, untrimmed | tt | ≤ 4 | mV | 20 | – | – | – | sigma 2.4389 ✓ ext | sigma 2.4389 ✓ ext | met |
-| function_mc: 50 kHz passed over 4 MHz rejected, each sample | tt | ≥ 25 | dB | 20 | 36.322 | 36.646 | 36.469 | 0.087055 | 36.322 ✓ ext, sample 9 | met by all 20 |
+| function_mc: 50 kHz passed over 4 MHz rejected, each sample | tt | ≥ 25 | dB | 20 | 36.322 | 36.646 | 36.469 | 0.087054 | 36.322 ✓ ext, sample 9 | met by all 20 |
 | f0_mc: -3 dB corner of the differential output, each sample | tt | ≥ 330, ≤ 760 | kHz | 20 | 479.93 | 491.1 | 486.72 | 3.0169 | 479.93 ✓ ext, sample 13 | met by all 20 |
 | dc_gain_mc: DC gain, each sample | tt | ≥ -0.3, ≤ 0.3 | dB | 20 | -0.066377 | 0.041635 | -0.0027008 | 0.030935 | -0.066377 ✓ ext, sample 15 | met by all 20 |
 | q_mc: Q of the differential output, each sample | tt | none | – | 20 | 0.70663 | 0.71675 | 0.7117 | 0.0024169 | – ext | recorded (stretch) |
 | offset_mc: differential output offset, untrimmed, each sample | tt | none | mV | 20 | -4.2795 | 5.5086 | -0.48505 | 2.4389 | – ext | recorded (stretch) |
 | thd_mc: THD at 50 kHz, 1 Vppd input, each sample | tt | ≤ -40 | dBc | 20 | -63.601 | -55.218 | -58.404 | 2.3734 | -55.218 ✓ ext, sample 17 | met by all 20 |
 | thd_stretch_mc: THD at 50 kHz against the stretch limit, each sample | tt | ≤ -50 | dBc | 20 | -63.601 | -55.218 | -58.404 | 2.3734 | -55.218 ✓ ext, sample 17 | met by all 20 (stretch) |
-| wake_mc: wake-up to within 1 % of the final output, each sample | tt | ≤ 10 | us | 20 | 4.8371 | 5.0209 | 4.9403 | 0.04518 | 5.0209 ✓ ext, sample 13 | met by all 20 |
+| wake_mc: wake-up to within 1 % of the final output, each sample | tt | ≤ 10 | us | 20 | 4.8371 | 5.0209 | 4.9403 | 0.045179 | 5.0209 ✓ ext, sample 13 | met by all 20 |
 | startup_mc: output common mode against VCM after wake-up, each sample | tt | ≤ 50 | mV | 20 | 0.30658 | 5.1532 | 2.1114 | 1.3987 | 5.1532 ✓ ext, sample 2 | met by all 20 |
 | idd_mc: active supply current, each sample | tt | ≤ 550 | uA | 20 | 351.24 | 364.97 | 358.95 | 3.3488 | 364.97 ✓ ext, sample 9 | met by all 20 |
-| ipd_mc: power-down supply current, each sample | tt | ≤ 2 | uA | 20 | 0.004047 | 0.0044303 | 0.0041927 | 9.7185e-05 | 0.0044303 ✓ ext, sample 13 | met by all 20 |
+| ipd_mc: power-down supply current, each sample | tt | ≤ 2 | uA | 20 | 0.004047 | 0.0044304 | 0.0041927 | 9.721e-05 | 0.0044304 ✓ ext, sample 13 | met by all 20 |
 | noise_mc: integrated output noise from 1 kHz to 1 MHz, from .noise, each sample | tt | ≤ 150 | uV | 20 | 54.419 | 54.764 | 54.592 | 0.090597 | 54.764 ✓ ext, sample 18 | met by all 20 (stretch) |
-| cmfb_margin_mc: phase margin of both common-mode loops, each sample | tt | ≥ 45 | deg | 20 | 63.173 | 63.703 | 63.518 | 0.13819 | 63.173 ✓ ext, sample 15 | met by all 20 |
+| cmfb_margin_mc: phase margin of both common-mode loops, each sample | tt | ≥ 45 | deg | 20 | 63.173 | 63.703 | 63.519 | 0.13851 | 63.173 ✓ ext, sample 15 | met by all 20 |
 | step_rise_mc: 10 to 90 % rise after an input step, each sample | tt | none | ns | 20 | 679.71 | 703.09 | 692.11 | 5.5211 | – ext | recorded (stretch) |
 | step_overshoot_mc: overshoot after an input step, each sample | tt | none | % | 20 | 3.9374 | 4.3766 | 4.1436 | 0.1283 | – ext | recorded (stretch) |
 | step_gain_mc: settled output step over input step, each sample | tt | none | – | 20 | 0.99197 | 1.007 | 1 | 0.0046257 | – ext | recorded (stretch) |
-| f0_1m_mc: -3 dB corner in the 1 MHz range, each sample | tt | ≥ 660, ≤ 1520 | kHz | 20 | 962.22 | 985.62 | 976.22 | 6.2268 | 962.22 ✓ ext, sample 13 | met by all 20 |
-| dc_gain_1m_mc: DC gain in the 1 MHz range, each sample | tt | ≥ -0.3, ≤ 0.3 | dB | 20 | -0.067076 | 0.041091 | -0.0026022 | 0.030862 | -0.067076 ✓ ext, sample 15 | met by all 20 |
-| thd_1m_mc: 100 kHz, 1 Vppd in the 1 MHz range, each sample | tt | ≤ -40 | dBc | 20 | -62.335 | -55.104 | -57.976 | 2.0677 | -55.104 ✓ ext, sample 17 | met by all 20 |
-| function_1m_mc: 100 kHz passed over 8 MHz rejected, each sample | tt | ≥ 25 | dB | 20 | 36.197 | 36.555 | 36.368 | 0.091383 | 36.197 ✓ ext, sample 10 | met by all 20 |
-| cmfb_margin_1m_mc: phase margin of both common-mode loops in the 1 MHz range, each sample | tt | ≥ 45 | deg | 20 | 63.188 | 64.142 | 63.704 | 0.25844 | 63.188 ✓ ext, sample 15 | met by all 20 |
-| wake_1m_mc: wake-up to 1 % in the 1 MHz range, each sample | tt | ≤ 10 | us | 20 | 7.1179 | 7.2979 | 7.2297 | 0.082071 | 7.2979 ✓ ext, sample 14 | met by all 20 |
-| startup_1m_mc: output common mode after the wake in the 1 MHz range, each sample | tt | ≤ 50 | mV | 20 | 0.50876 | 8.8251 | 3.1327 | 2.2849 | 8.8251 ✓ ext, sample 2 | met by all 20 |
+| f0_1m_mc: -3 dB corner in the 1 MHz range, each sample | tt | ≥ 660, ≤ 1520 | kHz | 20 | 961.49 | 984.89 | 975.5 | 6.2347 | 961.49 ✓ ext, sample 13 | met by all 20 |
+| dc_gain_1m_mc: DC gain in the 1 MHz range, each sample | tt | ≥ -0.3, ≤ 0.3 | dB | 20 | -0.067077 | 0.041132 | -0.0025975 | 0.030866 | -0.067077 ✓ ext, sample 15 | met by all 20 |
+| thd_1m_mc: 100 kHz, 1 Vppd in the 1 MHz range, each sample | tt | ≤ -40 | dBc | 20 | -62.354 | -55.107 | -57.996 | 2.0743 | -55.107 ✓ ext, sample 17 | met by all 20 |
+| function_1m_mc: 100 kHz passed over 8 MHz rejected, each sample | tt | ≥ 25 | dB | 20 | 36.245 | 36.593 | 36.39 | 0.092036 | 36.245 ✓ ext, sample 9 | met by all 20 |
+| cmfb_margin_1m_mc: phase margin of both common-mode loops in the 1 MHz range, each sample | tt | ≥ 45 | deg | 20 | 61.765 | 62.175 | 61.979 | 0.10362 | 61.765 ✓ ext, sample 20 | met by all 20 |
+| wake_1m_mc: wake-up to 1 % in the 1 MHz range, each sample | tt | ≤ 10 | us | 20 | 7.1178 | 7.1268 | 7.1235 | 0.0020984 | 7.1268 ✓ ext, sample 6 | met by all 20 |
+| startup_1m_mc: output common mode after the wake in the 1 MHz range, each sample | tt | ≤ 50 | mV | 20 | 0.51965 | 8.8098 | 3.1361 | 2.2938 | 8.8098 ✓ ext, sample 2 | met by all 20 |
 | range_open_1m_mc: RANGE after X and Y settle at VCM, each sample | tt | ≥ 0 | us | 20 | 3.0423 | 3.3321 | 3.2199 | 0.059424 | 3.0423 ✓ ext, sample 15 | met by all 20 |
-| ready_margin_1m_mc: ready after the output settles in the 1 MHz range, each sample | tt | ≥ 0 | us | 20 | 2.9421 | 3.1221 | 3.0103 | 0.082073 | 2.9421 ✓ ext, sample 14 | met by all 20 |
-| mode_mc: settling after the wake and each mode change, each sample | tt | ≤ 10 | us | 20 | 7.3367 | 7.3796 | 7.3641 | 0.010818 | 7.3796 ✓ ext, sample 2 | met by all 20 |
-| mode_ready_margin_mc: ready after the wake and each mode change, each sample | tt | ≥ 0 | us | 20 | 2.8604 | 2.9033 | 2.8759 | 0.010818 | 2.8604 ✓ ext, sample 2 | met by all 20 |
+| ready_margin_1m_mc: ready after the output settles in the 1 MHz range, each sample | tt | ≥ 0 | us | 20 | 3.1132 | 3.1222 | 3.1165 | 0.0020978 | 3.1132 ✓ ext, sample 6 | met by all 20 |
+| mode_mc: settling after the wake and each mode change, each sample | tt | ≤ 10 | us | 20 | 7.1367 | 7.364 | 7.2819 | 0.095495 | 7.364 ✓ ext, sample 2 | met by all 20 |
+| mode_ready_margin_mc: ready after the wake and each mode change, each sample | tt | ≥ 0 | us | 20 | 2.876 | 3.1033 | 2.9581 | 0.095497 | 2.876 ✓ ext, sample 2 | met by all 20 |
 | thd_cm_low_mc: THD with the input and VCM at 1.55 V, each sample | tt | ≤ -40 | dBc | 20 | -63.463 | -55.425 | -58.45 | 2.0718 | -55.425 ✓ ext, sample 17 | met by all 20 |
 | trim_f0_err_mc: f0 error at 27 C after the trim search, 500 kHz range, each sample | tt | ≥ -3, ≤ 3 | % | 20 | -0.6598 | 0.6346 | 0.14401 | 0.44764 | -0.6598 ✓ ext, sample 1 | met by all 20 |
 | trim_f0_mc: f0 at the corner with the code found, 500 kHz range, each sample | tt | ≥ 330, ≤ 760 | kHz | 20 | 496.7 | 503.17 | 500.72 | 2.2382 | 496.7 ✓ ext, sample 1 | met by all 20 |
-| trim_f0_err_1m_mc: f0 error at 27 C after the trim search, 1 MHz range, each sample | tt | ≥ -3, ≤ 3 | % | 20 | -0.6839 | 0.559 | -0.23887 | 0.43877 | -0.6839 ✓ ext, sample 5 | met by all 20 |
-| trim_f0_1m_mc: f0 at the corner with the code found, 1 MHz range, each sample | tt | ≥ 660, ≤ 1520 | kHz | 20 | 993.16 | 1005.6 | 997.61 | 4.3877 | 993.16 ✓ ext, sample 5 | met by all 20 |
+| trim_f0_err_1m_mc: f0 error at 27 C after the trim search, 1 MHz range, each sample | tt | ≥ -3, ≤ 3 | % | 20 | -0.6797 | 0.701 | -0.029425 | 0.51949 | 0.701 ✓ ext, sample 19 | met by all 20 |
+| trim_f0_1m_mc: f0 at the corner with the code found, 1 MHz range, each sample | tt | ≥ 660, ≤ 1520 | kHz | 20 | 993.2 | 1007 | 999.71 | 5.1949 | 993.2 ✓ ext, sample 7 | met by all 20 |
 | f0_mc: -3 dB corner of the differential output, each sample | ss_hot | ≥ 330, ≤ 760 | kHz | 20 | 359.3 | 366.09 | 363.52 | 1.8652 | 359.3 ✓ ext, sample 13 | met by all 20 |
 | f0_mc: -3 dB corner of the differential output, each sample | ff_cold | ≥ 330, ≤ 760 | kHz | 20 | 687.27 | 707.93 | 699.65 | 5.5752 | 707.93 ✓ ext, sample 4 | met by all 20 |
 | dc_gain_mc: DC gain, each sample | ss_hot | ≥ -0.3, ≤ 0.3 | dB | 20 | -0.060184 | 0.030337 | -0.0049624 | 0.025728 | -0.060184 ✓ ext, sample 15 | met by all 20 |

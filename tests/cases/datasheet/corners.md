@@ -41,6 +41,10 @@ A hand-written test table in the generator's format, three corners.
 | startup_1m | ≤ 50 | mV | 0.3 ✓ sch+ext | 2.2 ✓ sch+ext | 1.5 ✓ sch+ext | 2.2 | ss_hot | met at all 3 |
 | cmfb_margin_1m | ≥ 45 | deg | 62 ✓ sch+ext | 66 ✓ sch+ext | 57 ✓ sch+ext | 57 | ff_cold | met at all 3 |
 | cmfb_margin_1m_codes | ≥ 45 | deg | 60 ✓ sch+ext | 64 ✓ sch+ext | 55 ✓ sch+ext | 55 | ff_cold | met at all 3 |
+| recover_overdrive_cm | ≤ 50 | mV | 1.1 ✓ sch+ext | 7.4 ✓ sch+ext | 13.5 ✓ sch+ext | 13.5 | ff_cold | met at all 3 |
+| recover_overdrive_vod | ≤ 1 | % | 0.0012 ✓ sch+ext | 0.0009 ✓ sch+ext | 0.0004 ✓ sch+ext | 0.0012 | tt | met at all 3 |
+| recover_wake_cm | ≤ 50 | mV | 1.2 ✓ sch+ext | 0.4 ✓ sch+ext | 28.7 ✓ sch+ext | 28.7 | ff_cold | met at all 3 |
+| recover_wake_vod | ≤ 1 | % | 0.0011 ✓ sch+ext | 0.0006 ✓ sch+ext | 0.0015 ✓ sch+ext | 0.0015 | ff_cold | met at all 3 |
 | trim_code | none | – | 18 sch+ext | 28 sch+ext | 6 sch+ext | 6 to 28 | ff_cold, ss_hot | recorded |
 | trim_f0_err | ≥ -3, ≤ 3 | % | 0.19 ✓ sch+ext | -0.46 ✓ sch+ext | 0.37 ✓ sch+ext | -0.46 | ss_hot | met at all 3 |
 | trim_f0 | ≥ 330, ≤ 760 | kHz | 501 ✓ sch+ext | 420 ✓ sch+ext | 626 ✓ sch+ext | 420 | ss_hot | met at all 3 |
