@@ -145,9 +145,9 @@ Each drawn block has a configuration of its own, signoff/CELL.toml, which checks
 |---|---|---|---|---|---|
 | ortaf_gm_core | the pair and both square-law cells in three isolated p-wells, interdigitated with dummies, the cells mirrored about the pair | 28,651 µm² (12,000 µm² at the macro step) | 25 devices, 12 ports | 1646 fF | f0 373.6 to 724.0 kHz |
 | ortaf_gm_out | output sources and copy mirror interdigitated in one row with dummies, P and N halves mirrored, each cascode under its source | 4,202 µm² (6,000) | 10 devices, 11 ports | 704 fF | thd −59.5 dBc at ss_cold |
-| ortaf_cmfb | each part's four sensing devices in a common-centroid quad, tails and diodes mirrored | 2,717 µm² (3,500) | 19 devices, 9 ports | 261 fF | cmfb_margin 57.2° at ff_cold, 54.6° in the 1 MHz range (own row) |
+| ortaf_cmfb | each part's four sensing devices in a common-centroid quad, tails and diodes mirrored | 2,717 µm² (3,500) | 19 devices, 9 ports | 261 fF | cmfb_margin 57.2° at ff_cold, 54.8° in the 1 MHz range (own row) |
 | ortaf_bias | DAC segments in one row beside the vbp diode, by weight, with the base split across the centre and dummies at both ends, the vbcp resistors between dummy strips, one tap ring around each run of like devices | 18,980 µm² (15,000) | 94 devices, 27 ports | 2041 fF | wake 4.88 µs at ff_hot |
-| ortaf_cint | each unit at the place its instance name gives, one ring of dummy units around both arrays, range switches at the right edge | 68,545 µm² (70,000) | 334 devices, 6 ports | 3543 fF | f0 365.5 to 700.0 kHz, f0_1m 740.1 to 1402.7 kHz (own row) |
+| ortaf_cint | each unit at the place its instance name gives, one ring of dummy units around both arrays, range switches at the right edge | 68,545 µm² (70,000) | 334 devices, 6 ports | 3543 fF | f0 365.5 to 700.0 kHz, f0_1m 739.5 to 1401.6 kHz (own row) |
 
 The figures come from `make check` in the clean-clone run of .ci/run on 2026-12-26, where every configuration ended with SIGNOFF PASS but ortaf_bias, which ended SIGNOFF OPEN on its area alone. The core's configuration also plants a layout fault, cell 2's transfer device wired to n1 (tests/faults/mx2_gate_on_n1.patch), which LVS catches. The bias block misses its area target after three drawings, and signoff/pending says why. A block's configuration keeps the other blocks as schematics, whose wiring to each other is only estimated, so its figures sit a little off those of the filter with every block extracted: f0 at ff_cold is 724.0 kHz with the core alone extracted against 698.3 kHz with every block extracted, because the arrays' own wiring is missing.
 
@@ -227,7 +227,7 @@ The integrating arrays are generated. After you change a unit count, run `python
 | Icarus Verilog, Yosys, OpenROAD flow ($FLOW_HOME) | the logic benches, ortaf_ctrl in d_cosim, and its flow run |
 | sky130A | the process kit, found at $PDK_ROOT |
 
-.ci/run installs the system packages, checks that ngspice, signoff, Magic, netgen, KLayout, Icarus Verilog, Yosys and OpenROAD are on the PATH, that $FLOW_HOME and $PDK_ROOT exist and that $PYTHON_EXE holds the klayout module, and runs the test command, `make check`. Every target that simulates the filter depends on the drawn blocks' GDS files in build/layout/, which make draws again when a block's schematic, its script in layout/ or layout/common.py is newer, and on the compiled ortaf_ctrl, so on a fresh clone `make tb CORNER=tt` and `make check` need nothing run before them. A clean clone of commit a809e57 ran .ci/run with an empty HOME on this 8-core machine, with nothing else running, in 912 s (15.2 minutes), exit code 0, 609 passed tests, and `make tb CORNER=tt` ran green on another fresh clone in 129 s. A clean clone of commit a8c988b, whose layout scripts draw the same geometry, ran .ci/run the same way in 1173 s (19.6 minutes), exit code 0, with the same verdicts. The single-block configurations run beside signoff/ortaf.toml at a lower priority, and the tests beside both.
+.ci/run installs the system packages, checks that ngspice, signoff, Magic, netgen, KLayout, Icarus Verilog, Yosys and OpenROAD are on the PATH, that $FLOW_HOME and $PDK_ROOT exist and that $PYTHON_EXE holds the klayout module, and runs the test command, `make check`. Every target that simulates the filter depends on the drawn blocks' GDS files in build/layout/, which make draws again when a block's schematic, its script in layout/ or layout/common.py is newer, and on the compiled ortaf_ctrl, so on a fresh clone `make tb CORNER=tt` and `make check` need nothing run before them. A clean clone of commit 890c145 ran .ci/run with an empty HOME on this 8-core machine, with nothing else running, in 1234 s (20.6 minutes), exit code 0, 615 passed tests, signoff/ortaf.toml and four block configurations SIGNOFF PASS and ortaf_bias SIGNOFF OPEN on its area alone, and `make tb CORNER=tt` ran green on another fresh clone in 134 s. The single-block configurations run beside signoff/ortaf.toml at a lower priority, and the tests beside both.
 
 ## Status
 
