@@ -132,7 +132,7 @@ Figures below are from schematic runs of ``signoff sim signoff/ortaf.toml BENCH 
    * - R6-2
      - With RANGE held low until ready, as the plan suggested, the plates of the 1 MHz range open 10.24 µs after ENA at 50 MHz, so the 1 MHz wake cannot settle within 10 µs.
      - serious
-     - ortaf_ctrl opens the plates after a count of its own, 350 cycles, shorter than the 512 of ready. The count holds for a clock of 35 MHz or more. A slower clock opens them later, which stays safe for the plates but moves the 1 MHz wake past 10 µs.
+     - ortaf_ctrl opens the plates after a count of its own, 350 cycles, shorter than the 512 of ready. With the 50 MHz clock of the wake benches they open 7.0 µs after ENA. A slower clock opens them later, which stays safe for the plates but moves the 1 MHz wake later: at 35 MHz RANGE itself rises 10.0 µs after ENA, so the wake fails.
      - Rows wake_1m and range_open_1m at every locked corner.
    * - R7-1
      - .ci/run without PYTHON_EXE passed its own checks, then six tests errored and ``make check`` stopped on "klayout.db is missing".

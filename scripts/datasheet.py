@@ -481,8 +481,9 @@ class Sheet:
         lines.append(self.spread_line("Active supply current", f"VDDA and VCCD, {over}", idd, 1, "µA",
                                       "≤ 550 at tt"))
         ipd = corner_spread(table, "ipd")
-        lines.append(self.spread_line("Power-down supply current", f"ENA low, worst of three states, {over}", ipd, 2,
-                                      "nA", "≤ 2000 at ff_hot", scale=1000))
+        lines.append(self.spread_line("Power-down supply current",
+                                      f"VDDA and VCCD, ENA low, worst of three states, {over}", ipd, 2, "nA",
+                                      "≤ 2000 at ff_hot", scale=1000))
         wake = corner_spread(table, "wake")
         lines.append(self.spread_line("Wake-up time", f"to 1 % of the final output, 100 mV DC input, {over}", wake, 2,
                                       "µs", "≤ 10"))
@@ -592,8 +593,8 @@ class Sheet:
         lines = self.corner_lines(rows)
         ipd = corner_spread(table, "ipd_trim")
         lines.append(self.spread_line("Power-down supply current at TRIM 0 and 31",
-                                      f"worst of three states, {len(corner_names(table))} corners", ipd, 2, "nA",
-                                      "≤ 2000 at ff_hot", scale=1000))
+                                      f"VDDA and VCCD, worst of three states, {len(corner_names(table))} corners",
+                                      ipd, 2, "nA", "≤ 2000 at ff_hot", scale=1000))
         return lines
 
     def mode_lines(self):
@@ -727,7 +728,8 @@ PINS = [
     ["INP, INN", "input", "differential input, common mode 1.65 V, full scale 1 Vppd"],
     ["OUTP, OUTN", "output", "differential output to the ADC, common mode set by VCM"],
     ["VCM", "input", "1.65 V common-mode reference, gate load only"],
-    ["IREF", "input", "10 µA reference current into the pin, flat in temperature"],
+    ["IREF", "input", "10 µA reference current into the pin, flat in temperature. IREF is tied to VSSA while ENA is "
+     "low, so switch the reference off with ENA. The power-down current counts VDDA and VCCD"],
     ["ENA", "input", "1.8 V enable, high for active. Low, or VCCD missing, keeps ORTAF powered down"],
     ["TRIM[4:0]", "input", "1.8 V f0 trim code, 16 from ortaf_ctrl at reset. It scales the whole tail current of "
      "every transconductor"],
@@ -808,7 +810,9 @@ def write_sheet(sheet, plots, out, command, inputs):
         *table_text(head, characteristics),
         "",
         "The power-down current is the largest of three states: powered down from the start, and powered down "
-        "after an active phase with VCCD at its corner value and at 0 V. The noise is an estimate from .noise. "
+        "after an active phase with VCCD at its corner value and at 0 V. IREF is tied to VSSA while ENA is low, so "
+        "switch the reference off with ENA. The power-down current counts VDDA and VCCD. "
+        "The noise is an estimate from .noise. "
         "The input common-mode range was swept in steps of 0.1 V or less, so each true end lies up to one step "
         "beyond the value given, and an end marked ≤ or ≥ is the end of the sweep.",
         "",
@@ -819,8 +823,10 @@ def write_sheet(sheet, plots, out, command, inputs):
         "The two CMFBs on X keep their whole tails in both ranges, which holds X's common mode, and with it the "
         "filter's one operating point, under a full-scale input. "
         "ortaf_ctrl holds RANGE low for 350 clock cycles after a wake (7 µs at 50 MHz), until X and Y sit at VCM, "
-        "because a plate opened while the nodes are parked would share charge when it closes again. The wake in "
-        "the 1 MHz range is therefore set by that count, and it stays within 10 µs for a clock of 35 MHz or more. "
+        "because a plate opened while the nodes are parked would share charge when it closes again. Where the "
+        "opening moves the output by more than 1 %, as at tt, the wake in the 1 MHz range ends just after that count. "
+        "It stays within 10 µs with the 50 MHz clock of the wake benches, the one clock that they run. At 35 MHz the "
+        "wake fails, because RANGE itself rises 10.0 µs after ENA. "
         "The rows below are the project's own, with the limits that the plan gives the 1 MHz range.",
         "",
         *table_text(head, sheet.range_lines()),

@@ -298,7 +298,7 @@ def test_datasheet_known(tmp_path):
     assert (f0["Source"], f0["Run"]) == ("extracted core", "`make corners`, 2026-01-02")
     thd = lines[("THD", "50 kHz, 1 Vppd, 3 corners")]
     assert (thd["Min"], thd["Typ"], thd["Max"]) == ("−66.0 (ss_hot)", "−62.0", "−58.0 (ff_cold)")
-    ipd = lines[("Power-down supply current", "ENA low, worst of three states, 3 corners")]
+    ipd = lines[("Power-down supply current", "VDDA and VCCD, ENA low, worst of three states, 3 corners")]
     assert (ipd["Typ"], ipd["Unit"]) == ("3.70", "nA")
     offset = next(line for key, line in lines.items() if key[0] == "Output offset, sigma")
     assert (offset["Typ"], offset["Run"]) == ("2.30", "`make mc SEEDS=20`, 2026-01-03")

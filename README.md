@@ -4,7 +4,7 @@ ORTAF is a hard macro for the 3.3 V analog domain of a microcontroller, placed i
 
 Each transconductor is a long-tail pair linearized by adaptive tail biasing. Two square-law cells add K/4·(V1−V2)² to the tail current IB, so the output current is sqrt(K·IB)·(V1−V2) over the whole 1 Vppd input range. A copy of the cells' current feeds the PMOS output sources, so the common-mode feedback only corrects mismatch.
 
-Every leaf block exists as a hand-written schematic and is drawn and extracted. Every filter bench in signoff/ortaf.toml simulates the five leaf blocks extracted together, and every row of the filter that transistors make is met at the five locked corners in CI. The corner matrix with every block extracted leaves the rows of the 1 MHz wake unmeasured at five corners and the CMFB margin at TRIM 0 in the 1 MHz range unmet at two cold corners with low passives, as signoff/pending lists. A Python model fitted from block sweeps at each corner gives THD against amplitude and the yield of f0 and DC gain, and the control logic ortaf_ctrl (doc/logic.md) drives ENA, TRIM and RANGE in the wake and mode benches and goes through the stock OpenROAD flow. The datasheet is doc/datasheet.md.
+Every leaf block exists as a hand-written schematic and is drawn and extracted. Every filter bench in signoff/ortaf.toml simulates the five leaf blocks extracted together, and every row of the filter that transistors make is met at the five locked corners in CI. A Python model fitted from block sweeps at each corner gives THD against amplitude and the yield of f0 and DC gain, and the control logic ortaf_ctrl (doc/logic.md) drives ENA, TRIM and RANGE in the wake and mode benches and goes through the stock OpenROAD flow. The datasheet is doc/datasheet.md.
 
 ## Block diagram
 
@@ -93,7 +93,7 @@ The mode bench drives ortaf_ctrl in d_cosim. It wakes from power-down with RANGE
 
 The model row comes from `make model` (doc/model.md), run on 2026-12-26 at the same 29 corners and with 20 mismatch samples at tt, and compares the model's f0 with the filter's own AC sweep on the same netlists. The logic's own figures come from one run each and no corner moves them: the logic bench counts 0 failures in 155,174 checks and its reset test 0 unknowns in 1,736 samples, and the flow ends with 0 violations, a worst setup slack of 13.60 ns and a worst hold slack of 0.21 ns over the slow and fast corners (doc/logic.md).
 
-The power-down current is the largest of three states of the supply bench: powered down from the start, where leakage sets every undriven node, and powered down after an active phase with VCCD at its corner value and at 0 V. The mismatch run also repeats the AC sweep at ss_hot (f0 from 359.3 to 366.1 kHz) and at ff_cold (687.3 to 707.9 kHz).
+The power-down current is the largest of three states of the supply bench: powered down from the start, where leakage sets every undriven node, and powered down after an active phase with VCCD at its corner value and at 0 V. It counts VDDA and VCCD. IREF is tied to VSSA while ENA is low, so a reference left on sinks its 10 µA into VSSA outside that figure; switch the reference off with ENA. The mismatch run also repeats the AC sweep at ss_hot (f0 from 359.3 to 366.1 kHz) and at ff_cold (687.3 to 707.9 kHz).
 
 The corner matrix also runs the core's DC sweep gm_dc. The added tail current at V1−V2 = 0.5 V lies between 0.84 and 1.11 of K/4·(V1−V2)² over the 29 corners, and the linearity error over ±0.5 V between 0.16 and 1.82 %. The cells' sizes were set for the best worst-case THD, and the ratio at each corner, and at the codes that the trim finds, is kept in doc/design_notes.md.
 
@@ -181,12 +181,12 @@ In every transistor block the device sizes are one table at the top of the block
 | INP, INN | input | differential input, common mode 1.65 V, full scale 1 Vppd |
 | OUTP, OUTN | output | differential output to the ADC, common mode set by VCM |
 | VCM | input | 1.65 V common-mode reference, gate load only |
-| IREF | input | 10 µA reference current into the pin, flat in temperature |
+| IREF | input | 10 µA reference current into the pin, flat in temperature. IREF is tied to VSSA while ENA is low, so switch the reference off with ENA. The power-down current counts VDDA and VCCD. |
 | ENA | input | 1.8 V enable, high for active; low, or VCCD missing, keeps ORTAF powered down |
 | TRIM[4:0] | input | 1.8 V f0 trim code, 16 from ortaf_ctrl at reset; it scales the whole tail current of every transconductor |
 | RANGE | input | 1.8 V range select, low for the 500 kHz range, high for the 1 MHz range; low, or VCCD missing, keeps the 500 kHz range |
 
-The subcircuit is `ortaf` in spice/ortaf.spice, with its pins in the order `inp inn outp outn vcm iref ena trim4 trim3 trim2 trim1 trim0 range vccd vdda vssa`. ortaf_ctrl (rtl/ortaf_ctrl.sv) drives ENA, TRIM and RANGE from flops, takes the code and the range from the microcontroller's registers (trim_in, range_in), and raises ready 512 clock cycles after a wake or a change of either while enabled. After a wake it holds RANGE low for 350 cycles (7 µs at 50 MHz), until X and Y sit at VCM, so the 1 MHz range needs a clock of 35 MHz or more to wake within 10 µs. Include spice/ortaf_gm.spice and spice/ortaf.spice, and the leaf blocks (ortaf_gm_core, ortaf_gm_out, ortaf_cmfb, ortaf_bias, ortaf_cint) from spice/.
+The subcircuit is `ortaf` in spice/ortaf.spice, with its pins in the order `inp inn outp outn vcm iref ena trim4 trim3 trim2 trim1 trim0 range vccd vdda vssa`. ortaf_ctrl (rtl/ortaf_ctrl.sv) drives ENA, TRIM and RANGE from flops, takes the code and the range from the microcontroller's registers (trim_in, range_in), and raises ready 512 clock cycles after a wake or a change of either while enabled. After a wake it holds RANGE low for 350 cycles (7 µs at 50 MHz), until X and Y sit at VCM. The 1 MHz range wakes within 10 µs with the 50 MHz clock, the one clock of the wake benches. At 35 MHz the wake fails, because RANGE itself rises 10.0 µs after ENA. Include spice/ortaf_gm.spice and spice/ortaf.spice, and the leaf blocks (ortaf_gm_core, ortaf_gm_out, ortaf_cmfb, ortaf_bias, ortaf_cint) from spice/.
 
 ## Commands
 

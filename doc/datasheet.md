@@ -30,7 +30,7 @@ H(s) = (G1·G2/C1C2) / (s² + s·G3/C2 + G2·G4/C1C2). With equal transconductor
 | INP, INN | input | differential input, common mode 1.65 V, full scale 1 Vppd |
 | OUTP, OUTN | output | differential output to the ADC, common mode set by VCM |
 | VCM | input | 1.65 V common-mode reference, gate load only |
-| IREF | input | 10 µA reference current into the pin, flat in temperature |
+| IREF | input | 10 µA reference current into the pin, flat in temperature. IREF is tied to VSSA while ENA is low, so switch the reference off with ENA. The power-down current counts VDDA and VCCD |
 | ENA | input | 1.8 V enable, high for active. Low, or VCCD missing, keeps ORTAF powered down |
 | TRIM[4:0] | input | 1.8 V f0 trim code, 16 from ortaf_ctrl at reset. It scales the whole tail current of every transconductor |
 | RANGE | input | 1.8 V range select, low for the 500 kHz range and high for the 1 MHz range. Low, or VCCD missing, keeps the 500 kHz range |
@@ -71,7 +71,7 @@ Min and max are taken over the 29 corners of the corner matrix, which cover proc
 | Output noise | 1 kHz to 1 MHz, differential, estimated from .noise, 29 corners | 44.6 (ff_cold_rchigh) | 54.6 | 63.6 (ss_hot_rclow) | µV rms | ≤ 150 (stretch) | extracted blocks | `make corners, then make corners-again AGAIN=cmfb,cmfb_codes,cmfb_1m`, 2026-12-26 |
 | Output offset, sigma | untrimmed, tt, 20 mismatch samples | – | 2.44 | – | mV | ≤ 4 | extracted blocks | `make mc SEEDS=20`, 2026-12-26 |
 | Active supply current | VDDA and VCCD, 29 corners | 350.3 (ss_cold) | 359.4 | 385.0 (sf_3v6_hot) | µA | ≤ 550 at tt | extracted blocks | `make corners, then make corners-again AGAIN=cmfb,cmfb_codes,cmfb_1m`, 2026-12-26 |
-| Power-down supply current | ENA low, worst of three states, 29 corners | 1.46 (ss_cold) | 4.21 | 7.03 (sf_3v6_hot) | nA | ≤ 2000 at ff_hot | extracted blocks | `make corners, then make corners-again AGAIN=cmfb,cmfb_codes,cmfb_1m`, 2026-12-26 |
+| Power-down supply current | VDDA and VCCD, ENA low, worst of three states, 29 corners | 1.46 (ss_cold) | 4.21 | 7.03 (sf_3v6_hot) | nA | ≤ 2000 at ff_hot | extracted blocks | `make corners, then make corners-again AGAIN=cmfb,cmfb_codes,cmfb_1m`, 2026-12-26 |
 | Wake-up time | to 1 % of the final output, 100 mV DC input, 29 corners | 4.00 (ff_3v0_hot) | 4.94 | 5.70 (ss_3v6_hot) | µs | ≤ 10 | extracted blocks | `make corners, then make corners-again AGAIN=cmfb,cmfb_codes,cmfb_1m`, 2026-12-26 |
 | Ready after settling | ready of ortaf_ctrl at 50 MHz after the output is within 1 %, 29 corners | 4.54 (ss_3v6_hot) | 5.30 | 6.24 (ff_3v0_hot) | µs | ≥ 0 | extracted blocks | `make corners, then make corners-again AGAIN=cmfb,cmfb_codes,cmfb_1m`, 2026-12-26 |
 | Output common mode after wake-up | from VCM, 29 corners | 0.09 (ss_hot_rclow) | 0.60 | 4.04 (ff_3v0_cold) | mV | ≤ 50 | extracted blocks | `make corners, then make corners-again AGAIN=cmfb,cmfb_codes,cmfb_1m`, 2026-12-26 |
@@ -81,11 +81,11 @@ Min and max are taken over the 29 corners of the corner matrix, which cover proc
 | Model f0 yield | f0 330 to 760 kHz, 1000 draws at each of 29 corners, seed 1 | 100.0 (tt) | 100.0 | – | % | – | model | `make model`, 2026-12-26 |
 | Model DC gain yield | DC gain 0 ± 0.3 dB, 1000 draws at each of 29 corners, seed 1 | 100.0 (tt) | 100.0 | – | % | – | model | `make model`, 2026-12-26 |
 
-The power-down current is the largest of three states: powered down from the start, and powered down after an active phase with VCCD at its corner value and at 0 V. The noise is an estimate from .noise. The input common-mode range was swept in steps of 0.1 V or less, so each true end lies up to one step beyond the value given, and an end marked ≤ or ≥ is the end of the sweep.
+The power-down current is the largest of three states: powered down from the start, and powered down after an active phase with VCCD at its corner value and at 0 V. IREF is tied to VSSA while ENA is low, so switch the reference off with ENA. The power-down current counts VDDA and VCCD. The noise is an estimate from .noise. The input common-mode range was swept in steps of 0.1 V or less, so each true end lies up to one step beyond the value given, and an end marked ≤ or ≥ is the end of the sweep.
 
 ## 1 MHz range
 
-RANGE high opens bottom-plate switches on part of each capacitor array, which halves the capacitance on X and Y, and turns off 0.55 of the two CMFBs on Y so that Y's common-mode loops keep their crossover. The two CMFBs on X keep their whole tails in both ranges, which holds X's common mode, and with it the filter's one operating point, under a full-scale input. ortaf_ctrl holds RANGE low for 350 clock cycles after a wake (7 µs at 50 MHz), until X and Y sit at VCM, because a plate opened while the nodes are parked would share charge when it closes again. The wake in the 1 MHz range is therefore set by that count, and it stays within 10 µs for a clock of 35 MHz or more. The rows below are the project's own, with the limits that the plan gives the 1 MHz range.
+RANGE high opens bottom-plate switches on part of each capacitor array, which halves the capacitance on X and Y, and turns off 0.55 of the two CMFBs on Y so that Y's common-mode loops keep their crossover. The two CMFBs on X keep their whole tails in both ranges, which holds X's common mode, and with it the filter's one operating point, under a full-scale input. ortaf_ctrl holds RANGE low for 350 clock cycles after a wake (7 µs at 50 MHz), until X and Y sit at VCM, because a plate opened while the nodes are parked would share charge when it closes again. Where the opening moves the output by more than 1 %, as at tt, the wake in the 1 MHz range ends just after that count. It stays within 10 µs with the 50 MHz clock of the wake benches, the one clock that they run. At 35 MHz the wake fails, because RANGE itself rises 10.0 µs after ENA. The rows below are the project's own, with the limits that the plan gives the 1 MHz range.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source | Run |
 |---|---|---|---|---|---|---|---|---|
@@ -166,7 +166,7 @@ Over the corner matrix, with the code found at 27 °C:
 | THD after the trim, 1 MHz range | 100 kHz, 1 Vppd, 29 corners, code found at 27 °C and 3.3 V | −73.3 (ff_3v0_hot_rchigh) | −63.5 | −55.4 (ss_cold_rclow) | dBc | ≤ −40 (stretch ≤ −50) | extracted blocks | `make corners, then make corners-again AGAIN=cmfb,cmfb_codes,cmfb_1m`, 2026-12-26 |
 | Active supply current at TRIM 31 | VDDA and VCCD, 29 corners | 503.1 (fs_3v0_hot) | 515.2 | 539.1 (sf_3v6_hot) | µA | ≤ 550 at tt | extracted blocks | `make corners, then make corners-again AGAIN=cmfb,cmfb_codes,cmfb_1m`, 2026-12-26 |
 | CMFB phase margin at TRIM 0 and 31 | worse of X and Y, 29 corners | 58.4 (ff_cold) | 63.5 | 67.7 (ff_3v0_hot_rchigh) | ° | ≥ 45 | extracted blocks | `make corners, then make corners-again AGAIN=cmfb,cmfb_codes,cmfb_1m`, 2026-12-26 |
-| Power-down supply current at TRIM 0 and 31 | worst of three states, 29 corners | 1.77 (ss_cold) | 4.66 | 7.04 (sf_3v6_hot) | nA | ≤ 2000 at ff_hot | extracted blocks | `make corners, then make corners-again AGAIN=cmfb,cmfb_codes,cmfb_1m`, 2026-12-26 |
+| Power-down supply current at TRIM 0 and 31 | VDDA and VCCD, worst of three states, 29 corners | 1.77 (ss_cold) | 4.66 | 7.04 (sf_3v6_hot) | nA | ≤ 2000 at ff_hot | extracted blocks | `make corners, then make corners-again AGAIN=cmfb,cmfb_codes,cmfb_1m`, 2026-12-26 |
 
 ## Mode changes
 

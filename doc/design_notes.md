@@ -259,7 +259,7 @@ The trim bench (`signoff sim signoff/ortaf.toml trim --corner C`) searches the c
 | ff_cold | 5 | -0.45 % | 623.20 kHz | -60.43 dBc |
 | ff_hot | 5 | -0.45 % | 428.76 kHz | -68.53 dBc |
 
-These are the 500 kHz range. The 1 MHz range runs the same way with RANGE high and a 1000 kHz target, but no range switch acts yet, so its search ends at code 31 and its rows are pending.
+These are the 500 kHz range, run before the range switches were built. The 1 MHz range runs the same way with RANGE high and a 1000 kHz target; at the time of these runs no range switch acted, so its search ended at code 31. The trim rows of both ranges at all 29 corners are now in doc/corners.md.
 
 The first version of the search returned code 0 as soon as the target lay below f0 at code 0, without running code 31, so a falling curve went through unseen and its own test failed. The search now runs both end codes first and checks that every f0 it has measured rises with the code.
 

@@ -27,19 +27,25 @@ ortaf_ctrl (rtl/ortaf_ctrl.sv) turns the system's enable and mode registers into
 | en falls | ENA, RANGE and ready fall together on the third rising edge, counted from the first that samples en low, and the count restarts from zero |
 | rst_n falls | ENA, RANGE and ready low, TRIM at 16, the synchronisers and the count cleared at once, without a clock |
 
-The worst wake-up to 1 % of the final output in the corner matrix of doc/corners.md is 6.97 us (ss_3v6_hot), and the specification allows 10 us. At 50 MHz the 512 cycles last 10.24 us, so ready holds for any part that meets the specification. A slower clock only lengthens the wait. Never run the block above 50 MHz, because the count would then end before a slow part has settled.
+The worst wake-up to 1 % of the final output in the corner matrix of doc/corners.md is 5.70 us in the 500 kHz range (ss_3v6_hot) and 7.23 us in the 1 MHz range (sf_3v6_cold), both at TRIM 16, and the mode bench's wake with RANGE asked high and TRIM 0 settles within 7.33 us at worst (tt). The specification allows 10 us. At 50 MHz the 512 cycles last 10.24 us, so ready holds for any part that meets the specification. A slower clock lengthens the wait for ready, and in the 1 MHz range it also delays the opening of the plates, as below. Never run the block above 50 MHz, because the count would then end before a slow part has settled.
 
-RANGE is held low for the first 350 cycles of a wake because a range plate must only open while its node sits at VCM. A plate opened while X and Y are still parked at 0 V rides up to about 1.6 V, and closing it later shares charge that halves the node's voltage. The 1 MHz wake bench (wake_1m) times the common mode of X and of Y into 10 mV of VCM up to the rise of RANGE, and row range_open_1m holds RANGE after both at every locked corner. At code 16 the times from ENA, and the margin of the rise of RANGE after the later node, are these.
+RANGE is held low for the first 350 cycles of a wake because a range plate must only open while its node sits at VCM. A plate opened while X and Y are still parked at 0 V rides up to about 1.6 V, and closing it later shares charge that halves the node's voltage. The 1 MHz wake bench (wake_1m) times the common mode of X and of Y into 10 mV of VCM up to the rise of RANGE, and row range_open_1m holds RANGE after both at every locked corner. At code 16 and a 50 MHz clock the times from ENA, and the margin of the rise of RANGE after the later node, are these.
 
 | corner | X within 10 mV | Y within 10 mV | margin of RANGE | output within 1 % |
 |---|---|---|---|---|
-| tt | 4.42 us | 5.01 us | 1.99 us | 6.22 us |
-| ss_cold | 4.76 us | 5.33 us | 1.67 us | 6.41 us |
-| ss_hot | 4.63 us | 4.96 us | 2.04 us | 5.86 us |
-| ff_cold | 4.25 us | 5.04 us | 1.96 us | 5.79 us |
-| ff_hot | 4.21 us | 4.78 us | 2.22 us | 6.08 us |
+| tt | 3.16 us | 3.77 us | 3.23 us | 7.12 us |
+| ss_cold | 3.23 us | 3.82 us | 3.18 us | 4.87 us |
+| ss_hot | 3.26 us | 3.64 us | 3.36 us | 4.51 us |
+| ff_cold | 3.08 us | 3.85 us | 3.15 us | 7.22 us |
+| ff_hot | 3.26 us | 3.78 us | 3.22 us | 5.07 us |
 
-The 7.0 us of the range count leave about a third more time than the latest of these (Y at ss_cold) for the slower wake at the lowest code, which `signoff sim signoff/ortaf.toml wake_1m --corner C --at trim=0` checks once the trim DAC acts. Note that the count is in cycles, so RANGE opens within the 10 us of a wake only with clk at 35 MHz or more. The output has also settled in the 500 kHz range before the plates open, so the 1 MHz wake ends at about the time of the 500 kHz wake and ready still comes after it. Holding RANGE low until ready instead would keep the filter in the 500 kHz range for the first 10.24 us, past the 10 us of a wake, and the change of RANGE at ready would then put ready another 512 cycles later.
+These come from the wake_1m runs of `make corners` of 2026-12-26 (every leaf block extracted), the run of doc/corners.md. Over its 29 corners the rise of RANGE comes at least 2.77 us after the later node (range_open_1m, ss_3v6_cold).
+
+The output has settled in the 500 kHz range before the plates open. Where their opening moves the output by more than 1 %, as at tt and ff_cold, the 1 MHz wake ends just after RANGE rises; elsewhere it ends with the 500 kHz wake. ready comes at least 3.01 us after it over the 29 corners (ready_margin_1m, sf_3v6_cold). The wake at the lowest code in the 1 MHz range is the first segment of the mode bench below, which doesn't time X and Y.
+
+The count is in cycles, and the wake benches run clk at 50 MHz alone. The 1 MHz range wakes within 10 us with that clock. At 35 MHz the wake fails, because RANGE itself rises 10.0 us after ENA, and at tt the opening of the plates moves the output by more than 1 %.
+
+Holding RANGE low until ready instead would keep the filter in the 500 kHz range for the first 10.24 us, past the 10 us of a wake, and the change of RANGE at ready would then put ready another 512 cycles later.
 
 ## Mode changes
 
@@ -89,27 +95,27 @@ The wake bench holds trim_in and range_in at the deck's `.param trim=16 range=0`
 
 | figure | row | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| wake_us, 500 kHz | wake, at most 10 us | 6.22 | | 5.86 | 5.79 | |
-| wake_us, 1 MHz | wake_1m, at most 10 us | 6.22 | 6.41 | 5.86 | 5.79 | 6.08 |
-| vcm_err_mv, 500 kHz | startup, at most 50 mV | 0.18 | | 2.40 | 1.84 | |
-| vcm_err_mv, 1 MHz | startup_1m, at most 50 mV | 0.18 | 0.93 | 2.40 | 1.84 | 0.51 |
-| ready_margin_us, 500 kHz | ready_margin, at least 0 | 4.02 | | 4.38 | 4.45 | |
-| ready_margin_us, 1 MHz | ready_margin_1m, at least 0 | 4.02 | 3.83 | 4.38 | 4.45 | 4.16 |
-| open_margin_us, 1 MHz | range_open_1m, at least 0 | 1.99 | 1.67 | 2.04 | 1.96 | 2.22 |
+| wake_us, 500 kHz | wake, at most 10 us | 4.94 | 4.86 | 4.50 | 4.57 | 5.07 |
+| wake_us, 1 MHz | wake_1m, at most 10 us | 7.12 | 4.87 | 4.51 | 7.22 | 5.07 |
+| vcm_err_mv, 500 kHz | startup, at most 50 mV | 0.60 | 2.88 | 2.58 | 3.50 | 0.15 |
+| vcm_err_mv, 1 MHz | startup_1m, at most 50 mV | 0.68 | 5.75 | 4.25 | 5.11 | 0.75 |
+| ready_margin_us, 500 kHz | ready_margin, at least 0 | 5.30 | 5.38 | 5.74 | 5.67 | 5.17 |
+| ready_margin_us, 1 MHz | ready_margin_1m, at least 0 | 3.12 | 5.37 | 5.73 | 3.02 | 5.17 |
+| open_margin_us, 1 MHz | range_open_1m, at least 0 | 3.23 | 3.18 | 3.36 | 3.15 | 3.22 |
 
-These come from `signoff sim signoff/ortaf.toml wake --corner C` and `signoff sim signoff/ortaf.toml wake_1m --corner C`, with the extracted core in all four transconductors and the other blocks as schematics. The wake_1m figures at ss_hot and ff_cold come from runs made before open_margin_us was added, whose raw files were read again by the present post script. The 500 kHz wake was not run at ss_cold and ff_hot with this deck. The TRIM and RANGE pins reach the bias block but do not act inside it yet, so both ranges give the same figures here. In the 1 MHz runs RANGE rose 7.00 us after ENA, as designed.
+These come from the wake and wake_1m runs of `make corners` of 2026-12-26, at TRIM 16 with every leaf block extracted; doc/corners.md gives all 29 corners. In the 1 MHz runs RANGE rose 7.00 us after ENA, as designed.
 
 The mode bench starts powered down with range_in high and trim_in at 0, sets range_in low at 14.2 us (2 us after ready) and trim_in to 31 at 26.5 us (2 us after the next ready), and stops at 38 us, 1 us after its clock. The change times are the deck's parameters range_at, trim_at and stop. benches/scripts/mode_post.py takes each change where its pin crosses half of its swing (ENA rising, RANGE falling, TRIM0 rising). For each change it finds the later of the differential output within 1 % of its final value (the mean of the last 1 us before the next change) and the output common mode within 50 mV of VCM, and prints it as mode_us. mode_ready_margin_us is the time from that point to the last rise of ready before the next change, so a ready that stays high over a change gives a negative margin. A segment that ends outside its band, a ready that is low at the end of a segment, and a change vector without exactly one edge of its direction end the post script with an error.
 
 | change | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| mode_us, wake with RANGE asked high and TRIM 0 | 6.22 | 6.41 | 5.86 | 5.79 | 6.08 |
+| mode_us, wake with RANGE asked high and TRIM 0 | 7.33 | 6.21 | 7.17 | 7.28 | 7.12 |
 | mode_us, RANGE low | 0 | 0 | 0 | 0 | 0 |
-| mode_us, TRIM 31 | 0 | 0 | 0 | 0 | 0 |
-| mode_ready_margin_us, wake | 4.02 | 3.83 | 4.38 | 4.45 | 4.16 |
+| mode_us, TRIM 31 | 0.31 | 0.08 | 0.44 | 0.20 | 0.36 |
+| mode_ready_margin_us, wake | 2.91 | 4.03 | 3.07 | 2.96 | 3.12 |
 | mode_ready_margin_us, RANGE low | 10.24 | 10.24 | 10.24 | 10.24 | 10.24 |
-| mode_ready_margin_us, TRIM 31 | 10.24 | 10.24 | 10.24 | 10.24 | 10.24 |
+| mode_ready_margin_us, TRIM 31 | 9.93 | 10.16 | 9.80 | 10.04 | 9.88 |
 
-These come from `signoff sim signoff/ortaf.toml mode --corner C` (extracted core, other blocks as schematics). At tt its ngspice run took 117 s for the 38 us, with 40,568 time points, while other runs shared the machine.
+These come from the mode runs of `make corners` of 2026-12-26, with every leaf block extracted; doc/corners.md gives the worst of the three changes at all 29 corners. At tt the run holds 40,697 time points for the 38 us.
 
-Until the trim DAC and the range switches act, a mode change does not move the output, so the two changes give 0 us and the mode rows can't fail on the filter yet. They must be run again once both blocks are in. A short run (`signoff sim signoff/ortaf.toml mode --corner tt --at stop=30u`) ends with the error "change 3 at 26.5682 us: ready is low at 30 us", so rows mode and mode_ready_margin fail on it, as they must. A segment that does not settle can't be made on the transistors here, because RANGE can't open before the wake has settled and the later changes move nothing. That case is covered by the post script's tests alone.
+The fall of RANGE leaves the output within 1 % at all five corners, so it gives 0 us. The change of TRIM to 31 moves the output out of its band, and it settles again within 0.44 us. A run cut short before the last ready (`signoff sim signoff/ortaf.toml mode --corner tt --at stop=30u`, made on an earlier netlist with only the core extracted) ended with the error "change 3 at 26.5682 us: ready is low at 30 us", so rows mode and mode_ready_margin fail on it, as they must. No run on the transistors has made a segment that does not settle before the next change; tests/test_mode_post.py makes that case from written waveforms.
