@@ -173,7 +173,7 @@ Figures below are from schematic runs of ``signoff sim signoff/ortaf.toml BENCH 
      - Four more configurations run one after another and the filter with every block extracted would take CI to 30 to 35 minutes.
      - minor
      - The single-block configurations run beside the filter's in ``make check``. Two benches were made cheaper with their figures unchanged: THD at a 20 ns step and the model's static curve from a ramp (design notes).
-     - The clean-clone CI time in the README: 1234 s (20.6 minutes) on 8 cores, with nothing else running, on 2026-12-26.
+     - The clean-clone CI time in the README: 1312 s (21.9 minutes) on 8 cores, with nothing else running, on 2026-12-26.
    * - R9-1
      - 1 MHz range, fs_3v6_cold, full-scale DC input: an overdrive or a wake with RANGE high held Y near 2.8 V.
      - serious

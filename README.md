@@ -227,7 +227,7 @@ The integrating arrays are generated. After you change a unit count, run `python
 | Icarus Verilog, Yosys, OpenROAD flow ($FLOW_HOME) | the logic benches, ortaf_ctrl in d_cosim, and its flow run |
 | sky130A | the process kit, found at $PDK_ROOT |
 
-.ci/run installs the system packages, checks that ngspice, signoff, Magic, netgen, KLayout, Icarus Verilog, Yosys and OpenROAD are on the PATH, that $FLOW_HOME and $PDK_ROOT exist and that $PYTHON_EXE holds the klayout module, and runs the test command, `make check`. Every target that simulates the filter depends on the drawn blocks' GDS files in build/layout/, which make draws again when a block's schematic, its script in layout/ or layout/common.py is newer, and on the compiled ortaf_ctrl, so on a fresh clone `make tb CORNER=tt` and `make check` need nothing run before them. A clean clone of commit 890c145 ran .ci/run with an empty HOME on this 8-core machine, with nothing else running, in 1234 s (20.6 minutes), exit code 0, 615 passed tests, signoff/ortaf.toml and four block configurations SIGNOFF PASS and ortaf_bias SIGNOFF OPEN on its area alone, and `make tb CORNER=tt` ran green on another fresh clone in 134 s. The single-block configurations run beside signoff/ortaf.toml at a lower priority, and the tests beside both.
+.ci/run installs the system packages, checks that ngspice, signoff, Magic, netgen, KLayout, Icarus Verilog, Yosys and OpenROAD are on the PATH, that $FLOW_HOME and $PDK_ROOT exist and that $PYTHON_EXE holds the klayout module, and runs the test command, `make check`. Every target that simulates the filter depends on the drawn blocks' GDS files in build/layout/, which make draws again when a block's schematic, its script in layout/ or layout/common.py is newer, and on the compiled ortaf_ctrl, so on a fresh clone `make tb CORNER=tt` and `make check` need nothing run before them. A clean clone of commit 1878b3d ran .ci/run with an empty HOME on this 8-core machine, with nothing else running, in 1312 s (21.9 minutes), exit code 0, 615 passed tests, signoff/ortaf.toml and four block configurations SIGNOFF PASS and ortaf_bias SIGNOFF OPEN on its area alone, and `make tb CORNER=tt` ran green on a fresh clone of commit 890c145 in 134 s. The single-block configurations run beside signoff/ortaf.toml at a lower priority, and the tests beside both.
 
 ## Status
 
